@@ -1,0 +1,143 @@
+# ------------------------------------------------------------------------------
+# trim.py    Production two-tone trim search on transistors
+# ------------------------------------------------------------------------------
+"""Runs under signoff as a command bench: it includes $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST in its own decks. TRIM_SWEEP=1 runs all 32 codes instead of
+the search, and TRIM_CODE=N runs one code, for the make targets."""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from lna import raw, spectrum, twotone, benchlog  # noqa: E402
+
+F_LO, F_HI = 2.44e9, 2.48e9
+POWER_DBM = -25.0
+START, LENGTH, SAMPLES = 20e-9, 25e-9, 2000
+MAX_STEP = 2e-12
+WORKERS = 4
+STEP_AGREEMENT_DB = 0.2
+
+DECK = """* abb_linear_lna trim bench: two tones at code {code}
+.include {header}
+.include {netlist}
+.include {root}/cells/inductor_q10.sp
+.include {root}/cells/lna.sp
+
+Vdd     vdd  0    {{vdd}}
+Iref    vdd  iref 50u
+Ven     ens  0    {{vdd}}
+Ren     ens  en   1k
+{code_pins}
+Vlo     src  0    dc 0 sin(0 {amplitude} {f_lo})
+Vhi     src2 src  dc 0 sin(0 {amplitude} {f_hi})
+Rsource src2 rfin 50
+Rload   rfout 0   50
+Xdut    rfin rfout vdd 0 iref en code4 code3 code2 code1 code0 lna
+
+.control
+op
+let idd_on = -i(vdd)
+let v_iref_on = v(iref)
+let v_g1_on = v(xdut.g1)
+let v_g3_on = v(xdut.g3)
+print idd_on v_iref_on v_g1_on v_g3_on
+option method=gear reltol=1e-4
+save v(rfout)
+tran {sample} {stop} {start} {max_step}
+linearize v(rfout)
+write tones v(rfout)
+.endc
+.end
+"""
+
+
+def code_pins(code):
+    lines = []
+    for bit in range(5):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines.append(f"Vb{bit}     c{bit}s  0    {level}")
+        lines.append(f"Rb{bit}     c{bit}s  code{bit} 1k")
+    return "\n".join(lines)
+
+
+def simulate(code, max_step=MAX_STEP, label=""):
+    """IIP3 in dBm at one code, from a run in its own folder."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) / f"code{code:02d}{label}"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
+                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                       code_pins=code_pins(code),
+                       amplitude=twotone.source_amplitude(POWER_DBM),
+                       f_lo=F_LO, f_hi=F_HI, sample=LENGTH / SAMPLES,
+                       stop=START + LENGTH, start=START, max_step=max_step)
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = benchlog.check(folder / "run.log")
+    errors = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
+              or "Timestep too small" in line]
+    if done.returncode or errors:
+        raise RuntimeError(f"code {code}: ngspice failed ({errors[:1] or done.returncode}); see {folder}/run.log")
+
+    plot = raw.find_plot(raw.read_raw(folder / "tones"), "Transient Analysis (linearized)")
+    time, output = spectrum.window(plot.vector("time").real, plot.vector("v(rfout)").real,
+                                   START, LENGTH)
+    return twotone.iip3_from_record(time, output, F_LO, F_HI, POWER_DBM).worst
+
+
+def run_codes(codes, results):
+    todo = [code for code in codes if code not in results]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for code, value in zip(todo, pool.map(simulate, todo)):
+            results[code] = value
+
+
+def search():
+    """Coarse grid, then the neighbours of the best point: 15 runs at most."""
+    results = {}
+    run_codes([0, 4, 8, 12, 16, 20, 24, 28, 31], results)
+    best = max(results, key=results.get)
+    run_codes([code for code in range(best - 3, best + 4) if 0 <= code <= 31], results)
+    best = max(results, key=results.get)
+    if len(results) > 16:
+        raise RuntimeError(f"the search took {len(results)} runs")
+    return best, results
+
+
+def main():
+    if os.environ.get("TRIM_CODE"):
+        code = int(os.environ["TRIM_CODE"])
+        print(f"iip3_code_dbm = {simulate(code):.4f}")
+        return
+
+    if os.environ.get("TRIM_SWEEP"):
+        results = {}
+        run_codes(range(32), results)
+        for code in range(32):
+            print(f"iip3_code{code:02d}_dbm = {results[code]:.4f}")
+        return
+
+    best, results = search()
+    fine = simulate(best, MAX_STEP / 2, "_half")
+    if abs(fine - results[best]) > STEP_AGREEMENT_DB:
+        raise RuntimeError(f"code {best}: {results[best]:.2f} dBm at the normal step, "
+                           f"{fine:.2f} dBm at half of it")
+
+    for code in sorted(results):
+        print(f"  code {code:2d}: {results[code]:7.3f} dBm")
+    print(f"step_check_db = {fine - results[best]:.4f}")
+    print(f"runs = {len(results) + 1}")
+    print(f"best_code = {best}")
+    print(f"iip3_dbm = {results[best]:.4f}")
+    print(f"iip3_code0_dbm = {results[0]:.4f}")
+    print(f"boost_db = {results[best] - results[0]:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------------------
+# rf.py    Two-port figures from S-parameters
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from .raw import RawError
+
+
+def sparameters(plots):
+    """Frequency and S-parameters from the one plot of an ngspice sp run."""
+    if len(plots) != 1:
+        raise RawError(f"expected one sp plot, found {len(plots)}")
+    plot = plots[0]
+    if not plot.complex:
+        raise RawError(f"plot {plot.name!r} is not complex, so it is no sp run")
+    found = {"frequency": plot.vector("frequency").real}
+    for row in (1, 2):
+        for column in (1, 2):
+            found[f"s{row}{column}"] = plot.vector(f"s_{row}_{column}")
+    return found
+
+
+def db(values):
+    values = np.abs(np.asarray(values))
+    if np.any(values == 0) or not np.all(np.isfinite(values)):
+        raise ValueError("a magnitude of 0 or NaN has no dB value")
+    return 20 * np.log10(values)
+
+
+def mu(s):
+    """Edwards-Sinsky stability factor seen from the input port."""
+    delta = s["s11"] * s["s22"] - s["s12"] * s["s21"]
+    value = (1 - np.abs(s["s11"]) ** 2) / (
+        np.abs(s["s22"] - delta * np.conj(s["s11"])) + np.abs(s["s12"] * s["s21"]))
+    if not np.all(np.isfinite(value)):
+        raise ValueError("mu is not finite")
+    return value
