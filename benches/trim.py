@@ -2,8 +2,9 @@
 # trim.py    Production two-tone trim search on transistors
 # ------------------------------------------------------------------------------
 """Runs under signoff as a command bench: it includes $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST in its own decks. TRIM_SWEEP=1 runs all 32 codes instead of
-the search, and TRIM_CODE=N runs one code, for the make targets."""
+$SIGNOFF_NETLIST in its own decks. TRIM_SWEEP=FILE runs all 32 codes instead
+of the search and writes them to FILE as CSV, and TRIM_CODE=N runs one code, for
+the make targets."""
 
 import os
 import subprocess
@@ -119,8 +120,12 @@ def main():
     if os.environ.get("TRIM_SWEEP"):
         results = {}
         run_codes(range(32), results)
-        for code in range(32):
-            print(f"iip3_code{code:02d}_dbm = {results[code]:.4f}")
+        lines = ["code,iip3_dbm"] + [f"{code},{results[code]:.4f}" for code in range(32)]
+        Path(os.environ["TRIM_SWEEP"]).write_text("\n".join(lines) + "\n")
+        best = max(results, key=results.get)
+        print(f"best_code = {best}")
+        print(f"iip3_dbm = {results[best]:.4f}")
+        print(f"iip3_code0_dbm = {results[0]:.4f}")
         return
 
     best, results = search()
