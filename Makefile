@@ -45,12 +45,12 @@ check: all test
 # Design records, outside CI
 #===============================================================================
 sweep:
-	TRIM_SWEEP=$(CURDIR)/runs/sweep_tt.csv $(SIGNOFF) sim signoff/lna.toml trim --corner tt | tee runs/sweep_tt.log
+	TRIM_SWEEP=$(CURDIR)/runs/sweep_tt.csv $(SIGNOFF) sim signoff/lna.toml trim --corner tt --out build/signoff/sweep | tee runs/sweep_tt.log
 	$(PYTHON) benches/sweep_plot.py runs/sweep_tt.csv doc/img/iip3_code.png
 
 hold:
 	@test -n "$(CODE)" || { echo "make hold CODE=N: the code found at 27 C"; exit 1; }
-	TRIM_CODE=$(CODE) $(SIGNOFF) sim signoff/lna.toml trim --corner tt --at temp=-40,27,85 | tee runs/hold_tt.log
+	TRIM_CODE=0,$(CODE) $(SIGNOFF) sim signoff/lna.toml trim --corner tt --at temp=-40,27,85 --out build/signoff/hold | tee runs/hold_tt.log
 
 clean:
 	rm -rf build

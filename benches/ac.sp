@@ -82,7 +82,9 @@ foreach code 0 16 31
   let v_g1_on = v(xsp.g1)
   let v_g3_on = v(xsp.g3)
   let v_x_on = v(xsp.xcore.x)
-  print idd_on v_iref_on v_g1_on v_g3_on v_x_on
+  let vds_margin_m1 = @n.xsp.xcore.xm1.nsg13_lv_nmos[vds] - @n.xsp.xcore.xm1.nsg13_lv_nmos[vdss]
+  let vds_margin_m2 = @n.xsp.xcore.xm2.nsg13_lv_nmos[vds] - @n.xsp.xcore.xm2.nsg13_lv_nmos[vdss]
+  print idd_on v_iref_on v_g1_on v_g3_on v_x_on vds_margin_m1 vds_margin_m2
   sp lin 41 2.402e9 2.480e9
   write band_$code s_1_1 s_2_1 s_1_2 s_2_2
   sp dec 40 0.1e9 10e9

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 """Runs under signoff as a command bench: it includes $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST in its own decks. TRIM_SWEEP=FILE runs all 32 codes instead
-of the search and writes them to FILE as CSV, and TRIM_CODE=N runs one code, for
-the make targets."""
+of the search and writes them to FILE as CSV, and TRIM_CODE=N,M runs the codes
+listed, for the make targets."""
 
 import os
 import subprocess
@@ -67,7 +67,7 @@ def code_pins(code):
 
 
 def simulate(code, max_step=MAX_STEP, label=""):
-    """IIP3 in dBm at one code, from a run in its own folder."""
+    """IIP3 in dBm of each IM3 side at one code, from a run in its own folder."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / f"code{code:02d}{label}"
     folder.mkdir(parents=True, exist_ok=True)
     deck = DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
@@ -89,14 +89,16 @@ def simulate(code, max_step=MAX_STEP, label=""):
     plot = raw.find_plot(raw.read_raw(folder / "tones"), "Transient Analysis (linearized)")
     time, output = spectrum.window(plot.vector("time").real, plot.vector("v(rfout)").real,
                                    START, LENGTH)
-    return twotone.iip3_from_record(time, output, F_LO, F_HI, POWER_DBM).worst
+    return twotone.iip3_from_record(time, output, F_LO, F_HI, POWER_DBM)
 
 
-def run_codes(codes, results):
+def run_codes(codes, results, sides=None):
     todo = [code for code in codes if code not in results]
     with ThreadPoolExecutor(WORKERS) as pool:
-        for code, value in zip(todo, pool.map(simulate, todo)):
-            results[code] = value
+        for code, intercept in zip(todo, pool.map(simulate, todo)):
+            results[code] = intercept.worst
+            if sides is not None:
+                sides[code] = intercept
 
 
 def search():
@@ -113,14 +115,18 @@ def search():
 
 def main():
     if os.environ.get("TRIM_CODE"):
-        code = int(os.environ["TRIM_CODE"])
-        print(f"iip3_code_dbm = {simulate(code):.4f}")
+        results = {}
+        run_codes([int(code) for code in os.environ["TRIM_CODE"].split(",")], results)
+        for code, value in sorted(results.items()):
+            print(f"iip3_code{code:02d}_dbm = {value:.4f}")
         return
 
     if os.environ.get("TRIM_SWEEP"):
-        results = {}
-        run_codes(range(32), results)
-        lines = ["code,iip3_dbm"] + [f"{code},{results[code]:.4f}" for code in range(32)]
+        results, sides = {}, {}
+        run_codes(range(32), results, sides)
+        lines = ["code,iip3_dbm,low_side_dbm,high_side_dbm"] + [
+            f"{code},{sides[code].worst:.4f},{sides[code].low_side:.4f},{sides[code].high_side:.4f}"
+            for code in range(32)]
         Path(os.environ["TRIM_SWEEP"]).write_text("\n".join(lines) + "\n")
         best = max(results, key=results.get)
         print(f"best_code = {best}")
@@ -129,7 +135,7 @@ def main():
         return
 
     best, results = search()
-    fine = simulate(best, MAX_STEP / 2, "_half")
+    fine = simulate(best, MAX_STEP / 2, "_half").worst
     if abs(fine - results[best]) > STEP_AGREEMENT_DB:
         raise RuntimeError(f"code {best}: {results[best]:.2f} dBm at the normal step, "
                            f"{fine:.2f} dBm at half of it")

@@ -1,0 +1,61 @@
+============================
+abb_linear_lna design notes
+============================
+
+Each note below is a design failure met while sizing the circuit, with its cause and its
+fix. The exploration runs named here used ideal bias sources around the same devices and
+are recorded in runs/exploration.md; the figures of the final circuit come from the runs
+named in README.md.
+
+1. First cut gave a 2 dB boost
+==============================
+
+The first cut followed the plan's sizing: M1 at L = 0.13 um near 100 uA/um, a cascode M2
+of 64 um and X at about 0.3 V. The two-tone search found at most 2 to 3 dB of boost over
+code 0. With the cascode replaced by an ideal one (X held, drain current copied to D) the
+same M1 and M3 gave 13 dB, so the residue came from X. M1 worked with 0.3 V across it,
+close to its saturation edge, and the X swing through a narrow M2 mixed with the gate
+signal in M1's drain-voltage terms. The fix was M1 at L = 0.2 um, which has weaker
+drain-voltage terms, and a 768 um cascode M2, so that X barely moves, with X raised to
+about 0.5 V.
+
+2. Cascode gate impedance at the tone spacing
+=============================================
+
+With the replica bias and 2 pF on VCAS the boost fell from 6.6 dB (ideal VCAS) to 3 dB. A
+1 nF ideal capacitor on VCAS gave the 6.6 dB back, and 48 pF gave 6.2 dB, so the cause is
+the VCAS impedance at the 40 MHz tone spacing. The second-order current at the beat moves X,
+couples through the large Cgs of M2 into VCAS, and mixes back into IM3. VCAS now has
+48 pF of cap_cmim. Note that the boost shrinks for tones closer than 40 MHz, where 48 pF is
+no longer a short.
+
+3. Too much gain for the cascode headroom
+=========================================
+
+The first matched circuit had 15 dB of gain, and the drain swing of M2 limited the trimmed
+IIP3. The shunt capacitor of the output tap went from 0.6 to 0.26 pF, which lowers the
+resistance seen at D. The gain is 13.3 dB at tt after the change.
+
+4. mu at the edge of 1 at 0.1 GHz
+=================================
+
+The ac bench read mu = 1.0002 at 0.1 GHz, where C1 isolates the output and the output port
+is almost lossless. That meets the limit only by rounding. A 1 kohm rsil from RFOUT to VSS
+gives the output some loss at low frequency and RFOUT a DC path. mu is now 1.033 or more
+at every corner, and the resistor costs about 0.3 dB of gain.
+
+5. Mirror ratio of the M1 bias
+==============================
+
+MB at 0.5 um gave 4.7 mA in M1 instead of the 6 mA of a 1:120 width ratio, because the
+threshold of a 0.5 um wide device differs from that of the 2 um fingers of M1. MB is
+0.4 um wide, which gives 5.9 mA at tt.
+
+6. M3 bias point against the plan
+=================================
+
+The plan put M3 at an inversion coefficient of 0.1 or less with 0.8 mA, which needs about
+2 mm of width at L = 0.13 um and 1.9 pF of gate capacitance behind Cc. The transistor runs
+put the IM3 null at about 0.25 mA in a 96 um M3, near an inversion coefficient of 0.7, with
+a 1 pF Cc. The DAC was sized from that run: a 2.4 uA step gives the null at code 17 at tt,
+with twice the null current at code 31.

@@ -1,0 +1,50 @@
+# Exploration runs before the cells were written
+
+These runs sized the signal path at tt, 27 C, 1.2 V. They used scratch decks with ideal
+bias sources (VB1 or a mirror from an ideal IREF, an ideal VCAS, an ideal VB3 or DAC
+current), ideal Cin, Cc and Cex, and the same sg13_lv devices and Q = 10 inductors as the
+cells. The decks themselves were not kept: the cells and benches in this repository
+replace them. Each run matched the input (S11 null at 2.44 GHz by Lg and Ls), tuned Ld for
+the largest S21 and then ran the two-tone transient (2.44 and 2.48 GHz, -25 dBm each, 25 ns
+window) at several M3 biases. IIP3 is the lower side. Boost is best IIP3 less the IIP3
+with M3 off.
+
+## 1. Plan-like first cut
+
+M1 32 um, L = 0.13 um, 3.4 mA; M2 64 um; VCAS 1.0 V (X = 0.29 V); Cex 0.45 pF.
+
+| Case | IIP3, M3 off | Best IIP3 | Boost |
+|---|---|---|---|
+| M3 24 um | +0.3 dBm | +1.4 dBm | 1.1 dB |
+| M3 96 um | +0.4 dBm | +2.6 dBm | 2.2 dB |
+| M3 96 um, VDD 1.6 V, VCAS 1.3 V | +4.6 dBm | +8.2 dBm | 3.6 dB |
+| M1 replaced by a linear transconductor | +6.7 dBm | | |
+| Cascode replaced by an ideal one (X held, current copied to D) | +2.2 dBm | +15.0 dBm | 12.8 dB |
+
+The phasor of the IM3 that M3 adds pointed about 140 degrees away from the code-0 IM3,
+not 180, so at most about 4 dB could cancel.
+
+## 2. Longer M1, wider cascode
+
+Mirror bias from an ideal 50 uA, VCAS 1.1 V ideal, Cex 0.3 pF, M3 96 um.
+
+| M1 | M2 | Cc | IIP3, M3 off | Best IIP3 | Boost |
+|---|---|---|---|---|---|
+| 48 um, 0.13 um | 512 um | 0.5 pF | +1.5 dBm | +5.2 dBm | 3.7 dB |
+| 48 um, 0.2 um | 512 um | 0.5 pF | +2.4 dBm | +8.8 dBm | 6.3 dB |
+| 40 um, 0.2 um | 512 um | 0.5 pF | +2.4 dBm | +11.9 dBm | 9.5 dB |
+| 48 um, 0.2 um | 768 um | 0.5 pF | +3.3 dBm | +14.2 dBm | 10.9 dB |
+| 48 um, 0.2 um | 512 um | 1 pF | +2.6 dBm | +13.4 dBm | 10.8 dB |
+
+## 3. The written cells, VCAS variants
+
+The cells of this repository with the variants below; best of codes 0, 6, 10, 13, 16, 20
+and 26.
+
+| VCAS | C2 | IIP3, code 0 | Best IIP3 | Boost |
+|---|---|---|---|---|
+| replica, 2 pF | 0.6 pF | -1.8 dBm | +0.9 dBm | 2.7 dB |
+| ideal 1.02 V | 0.6 pF | +0.3 dBm | +6.9 dBm | 6.6 dB |
+| replica, 1 nF ideal | 0.6 pF | +0.3 dBm | +6.8 dBm | 6.5 dB |
+| replica, 48 pF cap_cmim | 0.6 pF | +0.2 dBm | +6.4 dBm | 6.2 dB |
+| replica, 48 pF cap_cmim | 0.43 pF | +0.4 dBm | +7.7 dBm | 7.3 dB |
