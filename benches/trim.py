@@ -19,6 +19,7 @@ from lna import raw, spectrum, twotone, benchlog  # noqa: E402
 F_LO, F_HI = 2.44e9, 2.48e9
 POWER_DBM = -25.0
 START, LENGTH, SAMPLES = 20e-9, 25e-9, 2000
+# reltol 1e-5: at 1e-4 the IM3 near the null moved by up to 1 dB with the step
 MAX_STEP = 2e-12
 WORKERS = 4
 STEP_AGREEMENT_DB = 0.2
@@ -47,7 +48,7 @@ let v_iref_on = v(iref)
 let v_g1_on = v(xdut.g1)
 let v_g3_on = v(xdut.g3)
 print idd_on v_iref_on v_g1_on v_g3_on
-option method=gear reltol=1e-4
+option method=gear reltol=1e-5
 save v(rfout)
 tran {sample} {stop} {start} {max_step}
 linearize v(rfout)

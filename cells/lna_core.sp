@@ -10,9 +10,9 @@
 *===============================================================================
 * M1 sits past its own g3 zero at about 125 uA/um, so its g3 is negative.
 * L = 0.2 um cuts the drain-voltage cross terms that limit the trim at 0.13 um.
-XM1     x    g1   s    vss  sg13_lv_nmos w=48u  l=0.2u  ng=24    ; 6 mA, gm about 28 mS
+XM1     x    g1   s    vss  sg13_lv_nmos w=48u  l=0.2u  ng=24    ; 6 mA, gm about 24 mS
 XM2     d    vcas x    vss  sg13_lv_nmos w=768u l=0.13u ng=96    ; wide, so X barely swings
-XM3     x    g3   s    vss  sg13_lv_nmos w=96u  l=0.13u ng=24    ; 240 uA at the tt best code
+XM3     x    g3   s    vss  sg13_lv_nmos w=96u  l=0.13u ng=24    ; 0.2 mA at the tt best code
 
 *===============================================================================
 * M1 mirror
@@ -23,11 +23,11 @@ XMB     iref iref vss  vss  sg13_lv_nmos w=0.4u l=0.2u  ng=1     ; 1:120 of M1 f
 * Cascode bias
 *===============================================================================
 * VCAS is a replica of VGS2 stacked on MC1, which holds X near 0.5 V.
-XMN2    pc   iref vss  vss  sg13_lv_nmos w=0.5u l=0.2u  ng=1     ; 50 uA copy of IREF
+XMN2    pc   iref vss  vss  sg13_lv_nmos w=0.5u l=0.2u  ng=1     ; about 60 uA, 1.25 times MB
 XMP1    pc   pc   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2
 XMP2    vcas pc   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMC2    vcas vcas nc   vss  sg13_lv_nmos w=6.4u l=0.13u ng=1     ; M2 density at 50 uA
-XMC1    nc   nc   vss  vss  sg13_lv_nmos w=4u   l=0.2u  ng=1     ; VGS near 0.5 V sets X
+XMC2    vcas vcas nc   vss  sg13_lv_nmos w=6.4u l=0.13u ng=1     ; near M2 density
+XMC1    nc   nc   vss  vss  sg13_lv_nmos w=3u   l=0.2u  ng=1     ; VGS near 0.5 V sets X
 
 *===============================================================================
 * M3 bias

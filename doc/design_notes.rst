@@ -57,5 +57,22 @@ threshold of a 0.5 um wide device differs from that of the 2 um fingers of M1. M
 The plan put M3 at an inversion coefficient of 0.1 or less with 0.8 mA, which needs about
 2 mm of width at L = 0.13 um and 1.9 pF of gate capacitance behind Cc. The transistor runs
 put the IM3 null at about 0.25 mA in a 96 um M3, near an inversion coefficient of 0.7, with
-a 1 pF Cc. The DAC was sized from that run: a 2.4 uA step gives the null at code 17 at tt,
+a 1 pF Cc. The DAC was sized from that run: a 2.4 uA step put the null at code 17 at tt,
 with twice the null current at code 31.
+
+7. Lower IM3 side short of 8 dB
+===============================
+
+The sweep at tt gained 7.45 dB on the lower IM3 side (2 f1 - f2) and 8.13 dB on the upper
+one, so the sides were unequal, which points at a node that moves at the tone spacing. A
+5 pF cap_cmim on VB3, the gate bias of M3 behind R3, raised both sides above 8.9 dB, and a
+narrower MC1 (3 um) lifted X by 20 mV for 0.3 dB more. The best code moved from 17 to
+about 11.
+
+8. Trim search chasing numerical noise
+======================================
+
+Once the null deepened, the IM3 at the best code lay near -70 dBc, and at reltol = 1e-4
+the same code read 10.1 dBm at the normal step and 9.2 dBm at half of it, so the half-step
+check of the trim bench stopped the run. The trim decks now run at reltol = 1e-5, where the
+step change moves the figure by 0.01 dB, at about 1.4 times the CPU time.

@@ -135,25 +135,27 @@ schematic.
    * - ID
      - State
    * - DR1
-     - Open. At tt the boost is 7.45 dB (trim bench in ``signoff run``). The run with a
+     - Open. At tt the boost is 9.45 dB (trim bench in ``signoff run``). The run with a
        linear M1 and M3 needs the transconductance cell.
    * - DR2
-     - Partly met. ``make sweep`` (runs/sweep_tt.csv) has its maximum at code 17, inside
-       the range, and the half-step rerun agrees within 0.13 dB. The lower IM3 side gains
-       7.45 dB and the upper 8.13 dB, so the lower side misses the 8 dB aim of this test.
+     - Met at tt. ``make sweep`` (runs/sweep_tt.csv) has its maximum at code 11, inside
+       the range. The lower IM3 side gains 9.46 dB and the upper 10.18 dB over code 0. The
+       trim bench reruns the best code at half the time step, within 0.01 dB.
    * - DR3
-     - Open. The best code is 14 at ss and 28 at ff (section 4).
+     - Open. The best code is 16 at ss, 11 at tt and 7 at ff (section 4); mismatch is not
+       run yet.
    * - DR4
-     - Met at tt. Code 17 held at -40 and 85 C gives +6.87 and +7.92 dBm (runs/hold_tt.log),
-       so no temperature-dependent DAC share is needed at tt.
+     - Met at tt. Code 11 held at -40 and 85 C gives +7.58 and +9.45 dBm, against +0.82 and
+       +0.53 dBm at code 0 (runs/hold_tt.log), so no temperature-dependent DAC share is
+       needed at tt.
    * - DR5
-     - Met. The wake-up is 1.31 us at ss_hot, the worst corner.
+     - Met. The wake-up is 1.32 us at ss_hot, the worst corner.
    * - DR6
      - Met. In power-down the supply draws 50 uA, which is IREF.
    * - DR7
      - Open. The margins are printed by the ac bench; the row comes with the drawn core.
    * - DR8
-     - Met. S21 at 2.480 GHz is 11.38 dB at ss_hot.
+     - Met. S21 at 2.480 GHz is 11.45 dB at ss_hot.
    * - DR9
      - Not built yet.
    * - DR10
@@ -164,19 +166,19 @@ schematic.
      - Open. The process corners were run before any layout (section 4); the held IIP3 at
        the corners' own temperatures is not run yet.
    * - DR13
-     - Fixed. The boost measured on transistors at tt is 7.45 dB.
+     - Fixed. The boost measured on transistors at tt is 9.45 dB.
    * - DR14
-     - Held for the plan; not needed at tt, where the held IIP3 stays above +6.8 dBm.
+     - Held for the plan; not needed at tt, where the held IIP3 stays above +7.5 dBm.
    * - DR15
      - Not built yet; the rule is part of the model's pending row.
 
 4. Process corners at the trim point
 ====================================
 
-The trim search and the 32-code sweep were run on transistors at the slow and fast
-process corners at the production trim point, 27 C and 1.2 V, with the passives at their
-corners (runs/trim_process_27c.log, runs/sweep_ss_27c.csv, runs/sweep_ff_27c.csv). The
-results are given below beside tt.
+The 32-code sweep was run on transistors at the slow and fast process corners at the
+production trim point, 27 C and 1.2 V, with the passives at their corners
+(runs/sweep_ss_27c.csv, runs/sweep_ff_27c.csv, beside runs/sweep_tt.csv). The results are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -187,25 +189,26 @@ results are given below beside tt.
      - IIP3, code 0
      - Boost
    * - ss
-     - 14
-     - +7.81 dBm
-     - +1.39 dBm
-     - 6.41 dB
+     - 16
+     - +7.33 dBm
+     - +1.52 dBm
+     - 5.81 dB
    * - tt
-     - 17
-     - +7.89 dBm
-     - +0.44 dBm
-     - 7.45 dB
+     - 11
+     - +10.14 dBm
+     - +0.69 dBm
+     - 9.45 dB
    * - ff
-     - 28
-     - +3.89 dBm
-     - -0.65 dBm
-     - 4.54 dB
+     - 7
+     - +5.16 dBm
+     - -0.30 dBm
+     - 5.46 dB
 
-At ff the IIP3 rises by less than 0.1 dB from code 24 to 31, so the best code lies on a
-plateau and the cancellation no longer sets the figure. The ac bench gives the reason at
-the corners: the VDS margin of M1 over its saturation voltage is 0.12 V at tt but only
-0.03 V at ss_hot and 0.07 V at ff_hot, while M2 keeps 0.45 to 0.65 V. DR3 and DR12 stay
-open until the cascode headroom is shared better between M1 and M2. No limit is missed by
-this at the present state, since the transistor rows of the trim are judged at tt alone and
-the model rows wait for the model.
+The best code stays between 7 and 16, well inside 2 to 29. At ff the IIP3 changes by less
+than 0.2 dB from code 5 to 10, so the best code lies on a plateau and the cancellation no
+longer sets the figure there. The ac bench points at the likely cause: at tt the VDS
+margin of M1 over its saturation voltage is 0.14 V, but only 0.04 V at ss_hot and 0.10 V
+at ff_hot, while M2 keeps 0.44 to 0.62 V. DR3 and DR12 stay open until the cascode headroom is shared
+better between M1 and M2 and the held IIP3 has been run at each corner's own supply and
+temperature. No limit is missed by this at present, since the transistor rows of the trim
+are judged at tt alone and the model rows wait for the model.

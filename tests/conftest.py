@@ -55,3 +55,13 @@ def run_ngspice(deck_text, folder, name, outputs):
 @pytest.fixture(scope="session")
 def ngspice():
     return run_ngspice
+
+
+@pytest.fixture(scope="session")
+def run_case(tmp_path_factory, ngspice):
+    """Run a deck of tests/cases in a fresh folder and return the folder."""
+    def run(name, outputs):
+        folder = tmp_path_factory.mktemp(Path(name).stem)
+        ngspice((CASES / name).read_text(), folder, name, outputs)
+        return folder
+    return run

@@ -2,7 +2,6 @@
 # test_raw.py    raw file reader against a known RC
 # ------------------------------------------------------------------------------
 
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,7 +9,6 @@ import pytest
 from lna.raw import RawError, find_plot, lookup, read_raw
 from lna.spectrum import uniform_step, window
 
-CASES = Path(__file__).parent / "cases"
 TAU_S = 1e-6      # 1 kohm and 1 nF
 
 OUTPUTS = ("rc_tran.raw", "rc_tran_ascii.raw", "rc_ac.raw", "rc_ac_ascii.raw",
@@ -18,11 +16,8 @@ OUTPUTS = ("rc_tran.raw", "rc_tran_ascii.raw", "rc_ac.raw", "rc_ac_ascii.raw",
 
 
 @pytest.fixture(scope="module")
-def folder(tmp_path_factory, ngspice):
-    folder = tmp_path_factory.mktemp("rc")
-    deck = (CASES / "rc_lowpass.cir").read_text()
-    ngspice(deck, folder, "rc_lowpass.cir", OUTPUTS)
-    return folder
+def folder(run_case):
+    return run_case("rc_lowpass.cir", OUTPUTS)
 
 
 def low_pass(frequency):

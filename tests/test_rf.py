@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,7 +10,6 @@ import pytest
 from lna.raw import RawError, read_raw
 from lna.rf import db, mu, sparameters
 
-CASES = Path(__file__).parent / "cases"
 
 FREQUENCIES_HZ = [2.402e9, 2.441e9, 2.48e9]
 OUTPUTS = ("pi_pad_sp.raw", "pi_pad_unequal.raw", "pi_pad_two.raw",
@@ -112,11 +110,8 @@ def test_db_raises(value):
 # ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def folder(tmp_path_factory, ngspice):
-    folder = tmp_path_factory.mktemp("pi_pad")
-    deck = (CASES / "pi_pad_sp.cir").read_text()
-    ngspice(deck, folder, "pi_pad_sp.cir", OUTPUTS)
-    return folder
+def folder(run_case):
+    return run_case("pi_pad_sp.cir", OUTPUTS)
 
 
 def test_matched_pad(folder):

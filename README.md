@@ -18,24 +18,25 @@ by a two-tone search at 27 C and then held.
 The block diagram below shows the signal path and the bias paths.
 
 ```
-                                           VDD
-                                            |
-                                        Ld (Q 10)
-                                            |
-                                       D ---+---- C1 ----+---- RFOUT (50 ohm)
-                                            |            |
-             VCAS (replica, 48 pF) ---| M2            C2, 1 kohm
-                                            |            |
-                                       X ---+--------+  VSS
-                                            |        |
- RFIN --Cin--Lg (Q 10)--+-- G1 ---------| M1      M3 |---- G3 --R3--- VB3
-                        |   |   \                |        |           |
-                        |   |    Cex --- S ------+       Cc          MD diode <-- 5-bit DAC
-                       RB1  +------------------------------+                 (CODE, EN)
-                        |                    |
-  IREF (50 uA) --> MB diode (1:120)      Ls (Q 10)
-                                             |
-                                            VSS
+                                   VDD
+                                    |
+                                Ld (Q 10)
+                                    |
+                               D ---+---- C1 ---+---- RFOUT (50 ohm)
+                                    |           |
+      VCAS (replica, 48 pF) ---| M2            C2 || 1 kohm
+                                    |           |
+                               X ---+------+   VSS
+                                    |      |
+ RFIN -- Cin -- Lg (Q 10) -- G1 --| M1    M3 |-- G3 -- R3 -- VB3 (5 pF)
+                             |  |   |      |     |            |
+                             |  +---|------|-----+ Cc         MD diode
+                             |     Cex     |                  |
+                            RB1     +--- S +             5-bit DAC (CODE, EN)
+                             |           |
+      IREF (50 uA) --> VB1, MB diode    Ls (Q 10)
+                                         |
+                                        VSS
 ```
 
 Lg, Ls and Ld are lumped inductors with Q = 10 at 2.44 GHz (cells/inductor_q10.sp)
@@ -62,25 +63,29 @@ supply current is IREF plus leakage (50 uA at tt).
 ## 3. Results
 
 Every figure below is on the schematic (transistors with estimated wire loads, no
-layout yet). The first table is from `signoff run signoff/lna.toml`, whose table is kept in
-runs/signoff_lna_schematic.md. The worst column is the worst of the five locked corners.
+layout yet). The table is from `signoff run signoff/lna.toml`, whose own table is kept in
+runs/signoff_lna_schematic.md, and the tt column from the same run's bench logs. The worst
+column is the worst of the five locked corners.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21, codes 0, 16, 31 | >= 10 dB | 13.29 dB | 11.38 dB | ss_hot |
-| NF, codes 0, 16, 31 | <= 4.5 dB | 2.52 dB | 3.08 dB | ss_hot |
-| S11, codes 0, 16, 31 | <= -8 dB | -20.16 dB | -14.62 dB | ff_hot |
-| mu, 0.1 to 10 GHz | > 1 | 1.041 | 1.033 | ss_hot |
-| Trimmed IIP3 | >= -3 dBm | +7.89 dBm | | tt only |
-| Boost over code 0 | >= 6 dB | 7.45 dB | | tt only |
-| Receive power, code 31 | <= 10 mW | 8.11 mW | | tt only |
-| Transient gain, code 31 | >= 10 dB | 14.79 dB | 13.15 dB | ss_hot |
-| Wake-up, code 16 | <= 2 us | 1.12 us | 1.31 us | ss_hot |
+| S21, codes 0, 16, 31 | >= 10 dB | 13.34 dB | 11.45 dB | ss_hot |
+| NF, codes 0, 16, 31 | <= 4.5 dB | 2.53 dB | 3.07 dB | ss_hot |
+| S11, codes 0, 16, 31 | <= -8 dB | -19.87 dB | -14.49 dB | ff_hot |
+| mu, 0.1 to 10 GHz | > 1 | 1.042 | 1.033 | ss_hot |
+| Trimmed IIP3 | >= -3 dBm | +10.14 dBm | | tt only |
+| Boost over code 0 | >= 6 dB | 9.45 dB | | tt only |
+| Receive power, code 31 | <= 10 mW | 8.18 mW | | tt only |
+| Transient gain, code 31 | >= 10 dB | 14.83 dB | 13.20 dB | ss_hot |
+| Wake-up, code 16 | <= 2 us | 1.14 us | 1.32 us | ss_hot |
 
-The trim search at tt found code 17. `make sweep` ran all 32 codes on transistors at tt
-(runs/sweep_tt.csv, doc/img/iip3_code.png): the maximum is inside the range, at code 17.
-`make hold CODE=17` held that code at -40 and 85 C (runs/hold_tt.log), where the IIP3 is
-+6.87 and +7.92 dBm against +0.65 and +0.27 dBm at code 0.
+The trim search at tt found code 11, where the IIP3 is +10.14 dBm against +0.69 dBm at
+code 0. `make sweep` ran all 32 codes on transistors at tt (runs/sweep_tt.csv,
+doc/img/iip3_code.png). The maximum is inside the range, and each IM3 side gains more
+than 9 dB over code 0. `make hold CODE=11` held that code at -40 and 85 C
+(runs/hold_tt.log), where the IIP3 is +7.58 and +9.45 dBm against +0.82 and +0.53 dBm at
+code 0. The same sweep at the slow and fast process corners (27 C, 1.2 V) puts the best
+code at 16 and 7; doc/design_review.rst gives those figures and what they leave open.
 
 The rows that wait for the Verilog-A model and the control logic are listed, with their
 reasons, in signoff/pending.
