@@ -32,7 +32,8 @@ DECK = """* abb_linear_lna trim bench: two tones at code {code}
 
 Vdd     vdd  0    {{vdd}}
 Iref    vdd  iref 50u
-Ven     ens  0    {{vdd}}
+.param enable=1
+Ven     ens  0    {{vdd*enable}}
 Ren     ens  en   1k
 {code_pins}
 Vlo     src  0    dc 0 sin(0 {amplitude} {f_lo})
@@ -42,6 +43,16 @@ Rload   rfout 0   50
 Xdut    rfin rfout vdd 0 iref en code4 code3 code2 code1 code0 lna
 
 .control
+alterparam enable=0
+reset
+op
+let idd_off = -i(vdd)
+let v_iref_off = v(iref)
+let v_g1_off = v(xdut.g1)
+let v_g3_off = v(xdut.g3)
+print idd_off v_iref_off v_g1_off v_g3_off
+alterparam enable=1
+reset
 op
 let idd_on = -i(vdd)
 let v_iref_on = v(iref)

@@ -24,7 +24,7 @@ XMB     iref iref vss  vss  sg13_lv_nmos w=0.4u l=0.2u  ng=1     ; 1:120 of M1 f
 *===============================================================================
 * VCAS is a replica of VGS2 stacked on MC1, which holds X near 0.5 V.
 XMN2    pc   iref vss  vss  sg13_lv_nmos w=0.5u l=0.2u  ng=1     ; about 60 uA, 1.25 times MB
-XMP1    pc   pc   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMP1    pc   pc   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2     ; low VDSAT, so VCAS can near VDD
 XMP2    vcas pc   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2
 XMC2    vcas vcas nc   vss  sg13_lv_nmos w=6.4u l=0.13u ng=1     ; near M2 density
 XMC1    nc   nc   vss  vss  sg13_lv_nmos w=3u   l=0.2u  ng=1     ; VGS near 0.5 V sets X
@@ -38,12 +38,12 @@ Xdac    vb3  iref en code4 code3 code2 code1 code0 vdd vss trim_dac
 *===============================================================================
 * Power-down
 *===============================================================================
-XMenp   enb  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMenp   enb  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1     ; EN inverter
 XMenn   enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMoff1  iref enb  vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=1     ; IREF keeps its path here
-XMoff3  vb3  enb  vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-XMoffc  vcas enb  vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-XMoffp  pc   en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMoff1  iref enb  vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=1     ; IREF keeps its path here, 17 mV
+XMoff3  vb3  enb  vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1     ; only leakage to sink
+XMoffc  vcas enb  vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1     ; pulls VCAS to VSS
+XMoffp  pc   en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1     ; holds MP1 and MP2 off
 
 *===============================================================================
 * Estimated wire loads, removed once the core is drawn

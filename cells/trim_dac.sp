@@ -7,11 +7,11 @@
 .subckt trim_dac iout vb1 en code4 code3 code2 code1 code0 vdd vss
 
 * reference, about 60 uA into 25 units
-XMref   pg   vb1  vss  vss  sg13_lv_nmos w=0.5u l=0.2u ng=1      ; 1.25 times MB
+XMref   pg   vb1  vss  vss  sg13_lv_nmos w=0.5u l=0.2u ng=1     ; 1.25 times MB
 XMpr    pg   pg   vdd  vdd  sg13_lv_pmos w=25u  l=1u   ng=25     ; 25 units
 XMpen   pg   en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1     ; rail to VDD in power-down
 
-* unit sources, long L for matching
+* unit sources, long L for matching and output resistance
 XMu0    n0   pg   vdd  vdd  sg13_lv_pmos w=1u   l=1u   ng=1
 XMu1    n1   pg   vdd  vdd  sg13_lv_pmos w=2u   l=1u   ng=2
 XMu2    n2   pg   vdd  vdd  sg13_lv_pmos w=4u   l=1u   ng=4
@@ -19,14 +19,14 @@ XMu3    n3   pg   vdd  vdd  sg13_lv_pmos w=8u   l=1u   ng=8
 XMu4    n4   pg   vdd  vdd  sg13_lv_pmos w=16u  l=1u   ng=16
 
 * series switches, on while the bit is high
-XMs0    iout cb0  n0   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMs0    iout cb0  n0   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1     ; widths follow the bit current
 XMs1    iout cb1  n1   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 XMs2    iout cb2  n2   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
 XMs3    iout cb3  n3   vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
 XMs4    iout cb4  n4   vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
 
 * bit inverters
-XMip0   cb0  code0 vdd vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMip0   cb0  code0 vdd vdd  sg13_lv_pmos w=1u   l=0.13u ng=1     ; minimum inverters, static pins
 XMin0   cb0  code0 vss vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMip1   cb1  code1 vdd vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 XMin1   cb1  code1 vss vss  sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -56,7 +56,7 @@ threshold of a 0.5 um wide device differs from that of the 2 um fingers of M1. M
 
 The plan put M3 at an inversion coefficient of 0.1 or less with 0.8 mA, which needs about
 2 mm of width at L = 0.13 um and 1.9 pF of gate capacitance behind Cc. The transistor runs
-put the IM3 null at about 0.25 mA in a 96 um M3, near an inversion coefficient of 0.7, with
+put the IM3 null at 0.2 to 0.3 mA in a 96 um M3, near an inversion coefficient of 0.5, with
 a 1 pF Cc. The DAC was sized from that run: a 2.4 uA step put the null at code 17 at tt,
 with twice the null current at code 31.
 

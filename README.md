@@ -39,6 +39,11 @@ The block diagram below shows the signal path and the bias paths.
                                         VSS
 ```
 
+The first sizes came from gm/ID tables that `make gmid` writes from ngspice sweeps
+(lna/gmid.py, plot in doc/img/gmid.png). M1 runs at 125 uA/um, past its g3 zero at
+0.60 V for L = 0.2 um, and M3 at a gm/ID of 20 /V at the tt best code. The final sizes
+came from transistor two-tone runs (runs/exploration.md, doc/design_notes.rst).
+
 Lg, Ls and Ld are lumped inductors with Q = 10 at 2.44 GHz (cells/inductor_q10.sp)
 outside the drawn core. The core (cells/lna_core.sp) holds M1, M2, M3, the diode MD, the
 mirror MB, the cascode bias and the DAC (cells/trim_dac.sp). The top (cells/lna.sp) adds
@@ -118,5 +123,5 @@ The folders are listed below.
 | lna/ | Python measurement code: raw reader, tones and IIP3, NF, mu, settling, worst case, gm/ID tables |
 | tests/ | pytest for lna/, with own inputs in tests/cases/ |
 | signoff/ | locked limits, the configuration and the pending list |
-| runs/ | records of the longer runs |
-| doc/ | design review, design notes and plots |
+| runs/ | records of the longer runs: CSV and logs written by benches/trim.py through `make sweep` and `make hold` |
+| doc/ | design review, design notes, and plots written by lna/gmid.py and benches/sweep_plot.py |
