@@ -43,22 +43,16 @@ Rload   rfout 0   50
 Xdut    rfin rfout vdd 0 iref en code4 code3 code2 code1 code0 lna
 
 .control
-alterparam enable=0
-reset
-op
-let idd_off = -i(vdd)
-let v_iref_off = v(iref)
-let v_g1_off = v(xdut.g1)
-let v_g3_off = v(xdut.g3)
-print idd_off v_iref_off v_g1_off v_g3_off
-alterparam enable=1
-reset
-op
-let idd_on = -i(vdd)
-let v_iref_on = v(iref)
-let v_g1_on = v(xdut.g1)
-let v_g3_on = v(xdut.g3)
-print idd_on v_iref_on v_g1_on v_g3_on
+foreach state 0 1
+  alterparam enable=$state
+  reset
+  op
+  let idd = -i(vdd)
+  let v_iref = v(iref)
+  let v_g1 = v(xdut.g1)
+  let v_g3 = v(xdut.g3)
+  print idd v_iref v_g1 v_g3
+end
 option method=gear reltol=1e-5
 save v(rfout)
 tran {sample} {stop} {start} {max_step}
