@@ -114,7 +114,7 @@ def search():
     best = max(results, key=results.get)
     run_codes([code for code in range(best - 3, best + 4) if 0 <= code <= 31], results)
     best = max(results, key=results.get)
-    if len(results) > 16:
+    if len(results) > 15:
         raise RuntimeError(f"the search took {len(results)} runs")
     return best, results
 
