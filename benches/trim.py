@@ -32,10 +32,10 @@ DECK = """* abb_linear_lna trim bench: two tones at code {code}
 
 Vdd     vdd  0    {{vdd}}
 Iref    vdd  iref 50u
-.param enable=1
+.param enable=1 {bits}
 Ven     ens  0    {{vdd*enable}}
 Ren     ens  en   1k
-{code_pins}
+.include {root}/benches/code_pins.sp
 Vlo     src  0    dc 0 sin(0 {amplitude} {f_lo})
 Vhi     src2 src  dc 0 sin(0 {amplitude} {f_hi})
 Rsource src2 rfin 50
@@ -53,6 +53,10 @@ foreach state 0 1
   let v_g3 = v(xdut.g3)
   print idd v_iref v_g1 v_g3
 end
+let i_m1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
+let i_m3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[ids]
+let gm_id_m3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[gm] / i_m3
+print i_m1 i_m3 gm_id_m3
 option method=gear reltol=1e-5
 save v(rfout)
 tran {sample} {stop} {start} {max_step}
@@ -63,13 +67,8 @@ write tones v(rfout)
 """
 
 
-def code_pins(code):
-    lines = []
-    for bit in range(5):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"Vb{bit}     c{bit}s  0    {level}")
-        lines.append(f"Rb{bit}     c{bit}s  code{bit} 1k")
-    return "\n".join(lines)
+def code_bits(code):
+    return " ".join(f"b{bit}={code >> bit & 1}" for bit in range(5))
 
 
 def simulate(code, max_step=MAX_STEP, label=""):
@@ -78,7 +77,7 @@ def simulate(code, max_step=MAX_STEP, label=""):
     folder.mkdir(parents=True, exist_ok=True)
     deck = DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                       code_pins=code_pins(code),
+                       bits=code_bits(code),
                        amplitude=twotone.source_amplitude(POWER_DBM),
                        f_lo=F_LO, f_hi=F_HI, sample=LENGTH / SAMPLES,
                        stop=START + LENGTH, start=START, max_step=max_step)
@@ -86,11 +85,9 @@ def simulate(code, max_step=MAX_STEP, label=""):
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = benchlog.check(folder / "run.log")
-    errors = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
-              or "Timestep too small" in line]
-    if done.returncode or errors:
-        raise RuntimeError(f"code {code}: ngspice failed ({errors[:1] or done.returncode}); see {folder}/run.log")
+    if done.returncode:
+        raise RuntimeError(f"code {code}: ngspice exited with {done.returncode}; see {folder}/run.log")
+    benchlog.check(folder / "run.log")
 
     plot = raw.find_plot(raw.read_raw(folder / "tones"), "Transient Analysis (linearized)")
     time, output = spectrum.window(plot.vector("time").real, plot.vector("v(rfout)").real,

@@ -3,9 +3,9 @@ abb_linear_lna design notes
 ============================
 
 Each note below is a design failure met while sizing the circuit, with its cause and its
-fix. The exploration runs named here used ideal bias sources around the same devices and
-are recorded in runs/exploration.md; the figures of the final circuit come from the runs
-named in README.md.
+fix. Figures before a fix come from runs/exploration.md, section by section as each note
+says. Figures after a fix come from ``signoff run signoff/lna.toml`` (its table is in
+runs/signoff_lna_schematic.md) or from the make targets named.
 
 1. First cut gave a 2 dB boost
 ==============================
@@ -17,13 +17,14 @@ same M1 and M3 gave 13 dB, so the residue came from X. M1 worked with 0.3 V acro
 close to its saturation edge, and the X swing through a narrow M2 mixed with the gate
 signal in M1's drain-voltage terms. The fix was M1 at L = 0.2 um, which has weaker
 drain-voltage terms, and a 768 um cascode M2, so that X barely moves, with X raised to
-about 0.5 V.
+about 0.5 V (runs/exploration.md, sections 1 and 2).
 
 2. Cascode gate impedance at the tone spacing
 =============================================
 
 With the replica bias and 2 pF on VCAS the boost fell from 6.6 dB (ideal VCAS) to 3 dB. A
-1 nF ideal capacitor on VCAS gave the 6.6 dB back, and 48 pF gave 6.2 dB, so the cause is
+1 nF ideal capacitor on VCAS gave the 6.6 dB back, and 48 pF gave 6.2 dB
+(runs/exploration.md, section 3), so the cause is
 the VCAS impedance at the 40 MHz tone spacing. The second-order current at the beat moves X,
 couples through the large Cgs of M2 into VCAS, and mixes back into IM3. VCAS now has
 48 pF of cap_cmim. Note that the boost shrinks for tones closer than 40 MHz, where 48 pF is
@@ -34,12 +35,14 @@ no longer a short.
 
 The first matched circuit had 15 dB of gain, and the drain swing of M2 limited the trimmed
 IIP3. The shunt capacitor of the output tap went from 0.6 to 0.26 pF, which lowers the
-resistance seen at D. The gain is 13.3 dB at tt after the change.
+resistance seen at D (runs/exploration.md, section 3). S21 is 13.3 dB at tt after the
+change, from the ac bench.
 
 4. mu at the edge of 1 at 0.1 GHz
 =================================
 
-The ac bench read mu = 1.0002 at 0.1 GHz, where C1 isolates the output and the output port
+The ac bench read mu = 1.0002 at 0.1 GHz (runs/exploration.md, section 4), where C1
+isolates the output and the output port
 is almost lossless. That meets the limit only by rounding. A 1 kohm rsil from RFOUT to VSS
 gives the output some loss at low frequency and RFOUT a DC path. mu is now 1.033 or more
 at every corner, and the resistor costs about 0.3 dB of gain.
@@ -47,16 +50,19 @@ at every corner, and the resistor costs about 0.3 dB of gain.
 5. Mirror ratio of the M1 bias
 ==============================
 
-MB at 0.5 um gave 4.7 mA in M1 instead of the 6 mA of a 1:120 width ratio, because the
-threshold of a 0.5 um wide device differs from that of the 2 um fingers of M1. MB is
-0.4 um wide, which gives 5.9 mA at tt.
+MB at 0.5 um gave 4.7 mA in M1 instead of the 6 mA of a 1:120 width ratio
+(runs/exploration.md, section 4), because the threshold of a 0.5 um wide device differs
+from that of the 2 um fingers of M1. MB is 0.4 um wide, which gives 5.96 mA at tt in the
+trim bench's operating point.
 
 6. M3 bias point against the plan
 =================================
 
 The plan put M3 at an inversion coefficient of 0.1 or less with 0.8 mA, which needs about
 2 mm of width at L = 0.13 um and 1.9 pF of gate capacitance behind Cc. The transistor runs
-put the IM3 null at 0.2 to 0.3 mA in a 96 um M3, near an inversion coefficient of 0.5, with
+put the IM3 null at 0.2 to 0.3 mA in a 96 um M3 (runs/exploration.md, section 2; the trim
+bench's operating point at code 11 reads 0.20 mA and a gm/ID of 19.9 /V, an inversion
+coefficient near 0.5), with
 a 1 pF Cc. The DAC was sized from that run: a 2.4 uA step put the null at code 17 at tt,
 with twice the null current at code 31.
 
@@ -64,15 +70,17 @@ with twice the null current at code 31.
 ===============================
 
 The sweep at tt gained 7.45 dB on the lower IM3 side (2 f1 - f2) and 8.13 dB on the upper
-one, so the sides were unequal, which points at a node that moves at the tone spacing. A
-5 pF cap_cmim on VB3, the gate bias of M3 behind R3, raised both sides above 8.9 dB, and a
-narrower MC1 (3 um) lifted X by 20 mV for 0.3 dB more. The best code moved from 17 to
-about 11.
+one (runs/exploration.md, section 4), so the sides were unequal, which points at a node
+that moves at the tone spacing. A 5 pF cap_cmim on VB3, the gate bias of M3 behind R3,
+raised both sides above 8.9 dB, and a narrower MC1 (3 um) lifted X by 20 mV for 0.3 dB
+more (section 5). ``make sweep`` now puts the best code at 11, with 9.46 and 10.18 dB on
+the two sides (runs/sweep_tt.csv).
 
 8. Trim search chasing numerical noise
 ======================================
 
 Once the null deepened, the IM3 at the best code lay near -70 dBc, and at reltol = 1e-4
 the same code read 10.1 dBm at the normal step and 9.2 dBm at half of it, so the half-step
-check of the trim bench stopped the run. The trim decks now run at reltol = 1e-5, where the
-step change moves the figure by 0.01 dB, at about 1.4 times the CPU time.
+check of the trim bench stopped the run (runs/exploration.md, section 6). The trim decks
+now run at reltol = 1e-5, where the step change moves the figure by 0.01 dB in
+``signoff run``, at about 1.4 times the CPU time.

@@ -151,7 +151,8 @@ schematic.
    * - DR5
      - Met. The wake-up is 1.32 us at ss_hot, the worst corner.
    * - DR6
-     - Met. In power-down the supply draws 50 uA, which is IREF.
+     - Met. In power-down every deck reads 50 uA of supply current (idd_off), which is
+       IREF.
    * - DR7
      - Open. The margins are printed by the ac bench; the row comes with the drawn core.
    * - DR8

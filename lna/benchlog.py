@@ -5,6 +5,7 @@
 from pathlib import Path
 
 FALLBACK = "Transient op"
+FAILURES = ("error", "fatal")
 
 
 class BenchError(RuntimeError):
@@ -12,7 +13,7 @@ class BenchError(RuntimeError):
 
 
 def check(path):
-    """Raise when the log is missing or an operating point needed the transient fallback."""
+    """Raise when the log is missing, holds an error, or an operating point needed the transient fallback."""
     path = Path(path)
     try:
         text = path.read_text(errors="replace")
@@ -20,6 +21,10 @@ def check(path):
         raise BenchError(f"{path}: {error.strerror}") from error
     if "Doing analysis" not in text:
         raise BenchError(f"{path}: ngspice ran no analysis")
+    failures = [line.strip() for line in text.splitlines()
+                if line.strip().lower().startswith(FAILURES) or "Timestep too small" in line]
+    if failures:
+        raise BenchError(f"{path}: {failures[0]}")
     if FALLBACK in text:
         raise BenchError(f"{path}: an operating point converged only by the transient fallback")
     return text

@@ -78,3 +78,22 @@ def test_missing_log_raises(tmp_path):
         check(tmp_path / "bench.log")
     with pytest.raises(BenchError):
         check(tmp_path)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector v(out)",
+    "  ERROR: measure tone failed",
+    "Fatal error in ngspice",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.1e-08, timestep = 1.25e-22",
+])
+def test_error_line_raises(tmp_path, line):
+    path = tmp_path / "bench.log"
+    path.write_text("Circuit: lna\n" + ANALYSIS + line + "\n")
+    with pytest.raises(BenchError, match=re.escape(line.strip()[:20])):
+        check(path)
+
+
+def test_warning_passes(tmp_path):
+    path = tmp_path / "bench.log"
+    path.write_text("Circuit: lna\n" + ANALYSIS + "Warning: redefinition of .subckt lna_core, ignored\n")
+    assert check(path) == path.read_text()

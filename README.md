@@ -40,9 +40,10 @@ The block diagram below shows the signal path and the bias paths.
 ```
 
 The first sizes came from gm/ID tables that `make gmid` writes from ngspice sweeps
-(lna/gmid.py, plot in doc/img/gmid.png). M1 runs at 125 uA/um, past its g3 zero at
-0.60 V for L = 0.2 um, and M3 at a gm/ID of 20 /V at the tt best code. The final sizes
-came from transistor two-tone runs (runs/exploration.md, doc/design_notes.rst).
+(lna/gmid.py, plot in doc/img/gmid.png), which put the g3 zero of a 0.2 um device at
+VGS = 0.60 V. In the trim bench's operating point at tt, code 11, M1 carries 5.96 mA
+(124 uA/um, VGS = 0.84 V, past that zero) and M3 0.20 mA at a gm/ID of 19.9 /V. The final
+sizes came from transistor two-tone runs (runs/exploration.md, doc/design_notes.rst).
 
 Lg, Ls and Ld are lumped inductors with Q = 10 at 2.44 GHz (cells/inductor_q10.sp)
 outside the drawn core. The core (cells/lna_core.sp) holds M1, M2, M3, the diode MD, the
@@ -63,7 +64,7 @@ The ports of the subcircuit `lna` are listed below.
 | CODE4 ... CODE0 | input | M3 bias trim, binary, CODE4 is the MSB; code 0 turns M3 off |
 
 In power-down, VB1, VB3 and VCAS are pulled to VSS and the DAC reference is cut, so the
-supply current is IREF plus leakage (50 uA at tt).
+supply current is IREF plus leakage (50 uA at tt, idd_off of every bench).
 
 ## 3. Results
 

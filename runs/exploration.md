@@ -48,3 +48,42 @@ and 26.
 | replica, 1 nF ideal | 0.6 pF | +0.3 dBm | +6.8 dBm | 6.5 dB |
 | replica, 48 pF cap_cmim | 0.6 pF | +0.2 dBm | +6.4 dBm | 6.2 dB |
 | replica, 48 pF cap_cmim | 0.43 pF | +0.4 dBm | +7.7 dBm | 7.3 dB |
+
+## 4. Single checks while the cells settled
+
+These were single runs of the cells or benches before the change that each names. Their
+logs were not kept; the benches that replace them run in CI.
+
+| Check | Run | Figure |
+|---|---|---|
+| mu without the RFOUT resistor | `signoff sim signoff/lna.toml ac --corner tt` | 1.0002 at 0.1 GHz, with S22 of 0.99976 |
+| M1 current with MB at 0.5 um | operating point of the cells, tt | 4.67 mA |
+| M1 current with MB at 0.4 um | operating point of the cells, tt | 5.94 mA |
+| IM3 sides before the VB3 capacitor | `make sweep` at tt, best code 17 | lower side +7.45 dB, upper side +8.13 dB over code 0 |
+
+## 5. VB3 capacitor and X level
+
+The cells with the variants below, on scratch decks with ideal code sources; gain of each
+IM3 side over code 0 at its best code among 0, 10, 12, 14, 16 and 19.
+
+| Variant | Lower side | Upper side | Best code of the lower IIP3 |
+|---|---|---|---|
+| as before | 7.53 dB | 8.23 dB | 17 |
+| VB3 2 pF | 8.89 dB | 9.66 dB | 12 |
+| VB3 5 pF | 8.97 dB | 9.76 dB | 12 |
+| VB3 11 pF | 9.02 dB | 9.82 dB | 12 |
+| VB3 5 pF, MC1 3 um | 9.22 dB | 9.98 dB | 10 |
+
+## 6. Trim step check at reltol 1e-4
+
+The trim bench of `signoff run` stopped with code 10 at +10.12 dBm at the normal step and
++9.23 dBm at half of it. The same code on a scratch deck, with the settings below:
+
+| Largest step | reltol 1e-4 | reltol 1e-5 |
+|---|---|---|
+| 2 ps | +9.60 dBm | +9.69 dBm |
+| 1 ps | +9.64 dBm | +9.69 dBm |
+| 0.5 ps | +9.70 dBm | +9.68 dBm |
+| 0.25 ps | | +9.70 dBm |
+
+At reltol 1e-5 the trim bench's own step check now agrees within 0.01 dB.
