@@ -26,6 +26,16 @@ Vport2  rfout1 0 dc 0 portnum 2 z0 50
 Xsp     rfin1 rfout1 vdd 0 iref1 en code4 code3 code2 code1 code0 lna
 
 *===============================================================================
+* M1 stage alone, ports at G1 and D through DC blocks
+*===============================================================================
+Vport3  p3   0    dc 0 portnum 3 z0 50
+Vport4  p4   0    dc 0 portnum 4 z0 50
+Cblk3   p3   g1st 10n
+Cblk4   p4   dst  10n
+Iref3   vdd  iref3 50u
+Xst     dst g1st vdd 0 iref3 en code4 code3 code2 code1 code0 lna_stage
+
+*===============================================================================
 * Noise copy, source and load resistors by name
 *===============================================================================
 Vsrc    src  0    dc 0 ac 1
@@ -40,10 +50,10 @@ Xnf     rfin2 rfout2 vdd 0 iref2 en code4 code3 code2 code1 code0 lna
 alterparam enable=0
 reset
 op
-let idd_off = -i(vdd)
+let idd_off = -i(vdd)/3
 let v_iref_off = v(iref1)
 let v_g1_off = v(xsp.g1)
-let v_g3_off = v(xsp.g3)
+let v_g3_off = v(xsp.xstage.g3)
 print idd_off v_iref_off v_g1_off v_g3_off
 alterparam enable=1
 reset
@@ -68,18 +78,17 @@ foreach code 0 16 31
   end
   reset
   op
-  let idd_on = -i(vdd)/2
+  let idd_on = -i(vdd)/3
   let v_iref_on = v(iref1)
   let v_g1_on = v(xsp.g1)
-  let v_g3_on = v(xsp.g3)
-  let v_x_on = v(xsp.xcore.x)
-  let vds_margin_m1 = @n.xsp.xcore.xm1.nsg13_lv_nmos[vds] - @n.xsp.xcore.xm1.nsg13_lv_nmos[vdss]
-  let vds_margin_m2 = @n.xsp.xcore.xm2.nsg13_lv_nmos[vds] - @n.xsp.xcore.xm2.nsg13_lv_nmos[vdss]
-  print idd_on v_iref_on v_g1_on v_g3_on v_x_on vds_margin_m1 vds_margin_m2
+  let v_g3_on = v(xsp.xstage.g3)
+  let v_x_on = v(xsp.xstage.xcore.x)
+  print idd_on v_iref_on v_g1_on v_g3_on v_x_on
   sp lin 41 2.402e9 2.480e9
   write band_$code s_1_1 s_2_1 s_1_2 s_2_2
   sp dec 40 0.1e9 10e9
   write wide_$code s_1_1 s_2_1 s_1_2 s_2_2
+  write stage_$code s_3_3 s_4_3 s_3_4 s_4_4
   noise v(rfout2) vsrc lin 41 2.402e9 2.480e9 1
   setplot previous
   write noise_$code frequency onoise_spectrum onoise_rsource onoise_rload

@@ -18,10 +18,12 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     benchlog.check(folder / "run.log")
 
-    s21_low, s11_high, nf_high, mu_low, edge_low, edge_high = {}, {}, {}, {}, {}, {}
+    s21_low, s11_high, s22_high, s12_high, nf_high = {}, {}, {}, {}, {}
+    mu_amplifier, mu_stage, edge_low, edge_high = {}, {}, {}, {}
     for code in CODES:
         band = rf.sparameters(raw.read_raw(folder / f"band_{code}"))
         wide = rf.sparameters(raw.read_raw(folder / f"wide_{code}"))
+        stage = rf.sparameters(raw.read_raw(folder / f"stage_{code}"), ports=(3, 4))
         _, nf_db = noise.nf_from_raw(folder / f"noise_{code}", temp_c)
 
         s21_db = rf.db(band["s21"])
@@ -29,19 +31,28 @@ def main():
             key = (code, frequency)
             s21_low[key] = s21_db[index]
             s11_high[key] = rf.db(band["s11"])[index]
+            s22_high[key] = rf.db(band["s22"])[index]
+            s12_high[key] = rf.db(band["s12"])[index]
             nf_high[key] = nf_db[index]
         edge_low[code] = s21_db[0]
         edge_high[code] = s21_db[-1]
         for frequency, value in zip(wide["frequency"], rf.mu(wide)):
-            mu_low[(code, frequency)] = value
+            mu_amplifier[(code, frequency)] = value
+        for frequency, value in zip(stage["frequency"], rf.mu(stage)):
+            mu_stage[(code, frequency)] = value
 
     figures = {
         "s21_min_db": worst.worst(s21_low, "min"),
         "s11_max_db": worst.worst(s11_high, "max"),
         "nf_max_db": worst.worst(nf_high, "max"),
-        "mu_min": worst.worst(mu_low, "min"),
+        "mu_amplifier_min": worst.worst(mu_amplifier, "min"),
+        "mu_stage_min": worst.worst(mu_stage, "min"),
+        "mu_min": worst.worst({**{("amplifier",) + key: value for key, value in mu_amplifier.items()},
+                               **{("stage",) + key: value for key, value in mu_stage.items()}}, "min"),
         "s21_2402_db": worst.worst(edge_low, "min"),
         "s21_2480_db": worst.worst(edge_high, "min"),
+        "s22_max_db": worst.worst(s22_high, "max"),
+        "s12_max_db": worst.worst(s12_high, "max"),
     }
     for name, (key, value) in figures.items():
         print(f"{name} = {value:.4f}")

@@ -35,7 +35,7 @@ op
 let idd_off = -i(vdd)
 let v_iref_off = v(iref)
 let v_g1_off = v(xdut.g1)
-let v_g3_off = v(xdut.g3)
+let v_g3_off = v(xdut.xstage.g3)
 print idd_off v_iref_off v_g1_off v_g3_off
 alterparam enable=1
 reset
@@ -43,7 +43,7 @@ op
 let idd_on = -i(vdd)
 let v_iref_on = v(iref)
 let v_g1_on = v(xdut.g1)
-let v_g3_on = v(xdut.g3)
+let v_g3_on = v(xdut.xstage.g3)
 print idd_on v_iref_on v_g1_on v_g3_on
 
 * 20 ns to settle, then 25 ns on the 40 MHz grid

@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from lna import raw, spectrum, twotone, benchlog  # noqa: E402
+from lna import raw, spectrum, twotone, benchlog, devices  # noqa: E402
 
 F_LO, F_HI = 2.44e9, 2.48e9
 POWER_DBM = -25.0
@@ -50,13 +50,10 @@ foreach state 0 1
   let idd = -i(vdd)
   let v_iref = v(iref)
   let v_g1 = v(xdut.g1)
-  let v_g3 = v(xdut.g3)
+  let v_g3 = v(xdut.xstage.g3)
   print idd v_iref v_g1 v_g3
 end
-let i_m1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
-let i_m3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[ids]
-let gm_id_m3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[gm] / i_m3
-print i_m1 i_m3 gm_id_m3
+{probes}
 option method=gear reltol=1e-5
 save v(rfout)
 tran {sample} {stop} {start} {max_step}
@@ -65,6 +62,20 @@ write tones v(rfout)
 .endc
 .end
 """
+
+
+def probes():
+    """Drain current of M1 and M3 and gm/ID of M3, summed over their pieces."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = []
+    for role, gate in (("m1", "g1"), ("m3", "g3")):
+        names = devices.find_in_file(netlist, "lna_core", "sg13_lv_nmos", "x", gate, "s")
+        paths = [f"@n.xdut.xstage.xcore.{name.lower()}.nsg13_lv_nmos" for name in names]
+        lines.append(f"let i_{role} = " + " + ".join(f"{path}[ids]" for path in paths))
+        lines.append(f"let gm_{role} = " + " + ".join(f"{path}[gm]" for path in paths))
+    lines.append("let gm_id_m3 = gm_m3 / i_m3")
+    lines.append("print i_m1 i_m3 gm_id_m3")
+    return "\n".join(lines)
 
 
 def code_bits(code):
@@ -77,7 +88,7 @@ def simulate(code, max_step=MAX_STEP, label=""):
     folder.mkdir(parents=True, exist_ok=True)
     deck = DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                       bits=code_bits(code),
+                       bits=code_bits(code), probes=probes(),
                        amplitude=twotone.source_amplitude(POWER_DBM),
                        f_lo=F_LO, f_hi=F_HI, sample=LENGTH / SAMPLES,
                        stop=START + LENGTH, start=START, max_step=max_step)

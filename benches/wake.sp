@@ -34,7 +34,7 @@ op
 let idd_off = -i(vdd)
 let v_iref_off = v(iref)
 let v_g1_off = v(xdut.g1)
-let v_g3_off = v(xdut.g3)
+let v_g3_off = v(xdut.xstage.g3)
 print idd_off v_iref_off v_g1_off v_g3_off
 
 * final values, enabled
@@ -44,16 +44,16 @@ op
 let idd_on = -i(vdd)
 let v_iref_on = v(iref)
 let v_g1_on = v(xdut.g1)
-let v_g3_on = v(xdut.g3)
+let v_g3_on = v(xdut.xstage.g3)
 print idd_on v_iref_on v_g1_on v_g3_on
-write wake_final i(vdd) v(xdut.g3)
+write wake_final i(vdd) v(xdut.xstage.g3)
 
 * EN rises at 100 ns
 alterparam before=0
 reset
 option method=gear reltol=1e-4
-save i(vdd) v(xdut.g3)
+save i(vdd) v(xdut.xstage.g3)
 tran 1n 6.1u 0 2n
-write wake_run i(vdd) v(xdut.g3)
+write wake_run i(vdd) v(xdut.xstage.g3)
 .endc
 .end

@@ -21,10 +21,10 @@ def main():
     time = run.vector("time").real
 
     current_final = -final.vector("i(vdd)").real[0]
-    gate_final = final.vector("v(xdut.g3)").real[0]
+    gate_final = final.vector("v(xdut.xstage.g3)").real[0]
     supply = settle.settling_time(time, -run.vector("i(vdd)").real, current_final,
                                   abs(current_final) * CURRENT_SHARE, EDGE)
-    gate = settle.settling_time(time, run.vector("v(xdut.g3)").real, gate_final,
+    gate = settle.settling_time(time, run.vector("v(xdut.xstage.g3)").real, gate_final,
                                 GATE_VOLTS, EDGE)
 
     print(f"wake_supply_us = {supply * 1e6:.4f}")

@@ -25,6 +25,14 @@ XMs2    iout cb2  n2   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
 XMs3    iout cb3  n3   vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
 XMs4    iout cb4  n4   vdd  sg13_lv_pmos w=8u   l=0.13u ng=4
 
+* code-0 hold: five series devices pull iout to VSS while every bit is low,
+* so M3's gate never floats on the switches' leakage
+XMz4    iout cb4  z3   vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMz3    z3   cb3  z2   vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMz2    z2   cb2  z1   vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMz1    z1   cb1  z0   vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMz0    z0   cb0  vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+
 * bit inverters
 XMip0   cb0  code0 vdd vdd  sg13_lv_pmos w=1u   l=0.13u ng=1     ; minimum inverters, static pins
 XMin0   cb0  code0 vss vss  sg13_lv_nmos w=0.5u l=0.13u ng=1

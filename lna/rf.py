@@ -7,17 +7,18 @@ import numpy as np
 from .raw import RawError
 
 
-def sparameters(plots):
-    """Frequency and S-parameters from the one plot of an ngspice sp run."""
+def sparameters(plots, ports=(1, 2)):
+    """Frequency and two-port S-parameters from the one plot of an ngspice sp
+    run, for the pair of port numbers given (input first)."""
     if len(plots) != 1:
         raise RawError(f"expected one sp plot, found {len(plots)}")
     plot = plots[0]
     if not plot.complex:
         raise RawError(f"plot {plot.name!r} is not complex, so it is no sp run")
     found = {"frequency": plot.vector("frequency").real}
-    for row in (1, 2):
-        for column in (1, 2):
-            found[f"s{row}{column}"] = plot.vector(f"s_{row}_{column}")
+    for row, port_row in enumerate(ports, 1):
+        for column, port_column in enumerate(ports, 1):
+            found[f"s{row}{column}"] = plot.vector(f"s_{port_row}_{port_column}")
     return found
 
 

@@ -157,3 +157,36 @@ def test_missing_vector_raises(folder):
 def test_no_plot_raises():
     with pytest.raises(RawError, match="found 0"):
         sparameters([])
+
+
+# ------------------------------------------------------------------------------
+# Port pairs of a four-port sp run
+# ------------------------------------------------------------------------------
+
+def four_port_plot():
+    from lna.raw import Plot
+    vectors = {"frequency": np.array([1e9, 2e9], dtype=complex)}
+    for row in range(1, 5):
+        for column in range(1, 5):
+            vectors[f"s_{row}_{column}"] = np.array([row + 0.1 * column, -row], dtype=complex)
+    return Plot("four ports", "", "AC Analysis", True, vectors)
+
+
+def test_port_pair_picks_its_own_vectors():
+    s = sparameters([four_port_plot()], ports=(3, 4))
+    assert s["s11"][0] == pytest.approx(3.3)
+    assert s["s21"][0] == pytest.approx(4.3)
+    assert s["s12"][0] == pytest.approx(3.4)
+    assert s["s22"][0] == pytest.approx(4.4)
+
+
+def test_port_pair_order_is_input_first():
+    forward = sparameters([four_port_plot()], ports=(3, 4))
+    reverse = sparameters([four_port_plot()], ports=(4, 3))
+    assert reverse["s11"][0] == forward["s22"][0]
+    assert reverse["s21"][0] == forward["s12"][0]
+
+
+def test_missing_port_raises():
+    with pytest.raises(RawError):
+        sparameters([four_port_plot()], ports=(3, 5))

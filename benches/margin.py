@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------------------
+# margin.py    VDS over VDSAT of M1 and M2 at three codes
+# ------------------------------------------------------------------------------
+"""Command bench: includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, finds M1 and
+M2 in the core by their nets (extraction renames them) and prints the least
+margin of each over codes 0, 16 and 31."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from lna import benchlog, devices  # noqa: E402
+
+CODES = (0, 16, 31)
+CORE = "xdut.xstage.xcore"
+TERMINALS = {"m1": ("x", "g1", "s"), "m2": ("d", "vcas", "x")}
+
+DECK = """* abb_linear_lna margin bench: VDS over VDSAT of M1 and M2
+.include {header}
+.include {netlist}
+.include {root}/cells/inductor_q10.sp
+.include {root}/cells/lna.sp
+
+Vdd     vdd  0    {{vdd}}
+Iref    vdd  iref 50u
+.param enable=1 b4=0 b3=0 b2=0 b1=0 b0=0
+Ven     ens  0    {{vdd*enable}}
+Ren     ens  en   1k
+.include {root}/benches/code_pins.sp
+Rsource rfin 0    50
+Rload   rfout 0   50
+Xdut    rfin rfout vdd 0 iref en code4 code3 code2 code1 code0 lna
+
+.control
+{steps}
+.endc
+.end
+"""
+
+
+def step(code, names):
+    lines = [f"alterparam b{bit}={code >> bit & 1}" for bit in range(5)]
+    lines += ["reset", "op"]
+    for role, instances in names.items():
+        for index, name in enumerate(instances):
+            device = f"@n.{CORE}.{name.lower()}.nsg13_lv_nmos"
+            lines.append(f"let {role}_{index}_c{code} = {device}[vds] - {device}[vdss]")
+            lines.append(f"print {role}_{index}_c{code}")
+    return "\n".join(lines)
+
+
+def main():
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    names = {role: devices.find_in_file(netlist, "lna_core", "sg13_lv_nmos", *nets)
+             for role, nets in TERMINALS.items()}
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
+                       steps="\n\n".join(step(code, names) for code in CODES))
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if done.returncode:
+        raise RuntimeError(f"ngspice exited with {done.returncode}; see {folder}/run.log")
+    text = benchlog.check(folder / "run.log")
+
+    values = {}
+    for role, instances in names.items():
+        for index in range(len(instances)):
+            for code in CODES:
+                found = re.findall(rf"^{role}_{index}_c{code}\s*=\s*(\S+)", text, re.M)
+                if len(found) != 1:
+                    raise RuntimeError(f"{role} piece {index}, code {code}: no margin in the log")
+                values[(role, index, code)] = float(found[0])
+
+    for role in TERMINALS:
+        least = min(value for key, value in values.items() if key[0] == role)
+        for code in CODES:
+            worst = min(value for key, value in values.items() if key[0] == role and key[2] == code)
+            print(f"  {role} code {code:2d}: {worst:.4f} V")
+        print(f"margin_{role}_v = {least:.4f}")
+    print(f"margin_min_v = {min(values.values()):.4f}")
+
+
+if __name__ == "__main__":
+    main()
