@@ -13,6 +13,20 @@ from lna import raw, worst, noise, rf, benchlog  # noqa: E402
 CODES = (0, 16, 31)
 
 
+def where(key):
+    """Readable form of a worst-case key: copy, code and frequency."""
+    key = key if isinstance(key, tuple) else (key,)
+    words = []
+    for part in key:
+        if isinstance(part, str):
+            words.append(part)
+        elif float(part) >= 1e6:
+            words.append(f"{float(part) / 1e9:.3f} GHz")
+        else:
+            words.append(f"code {int(part)}")
+    return ", ".join(words)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -56,7 +70,7 @@ def main():
     }
     for name, (key, value) in figures.items():
         print(f"{name} = {value:.4f}")
-        print(f"  at {key}")
+        print(f"  at {where(key)}")
 
 
 if __name__ == "__main__":

@@ -62,12 +62,15 @@ def main():
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
                        steps="\n\n".join(step(code, names) for code in CODES))
     (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    # ngspice's notes on stderr break into printed lines, so the streams are
+    # read apart and the values taken from stdout alone
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise RuntimeError(f"ngspice exited with {done.returncode}; see {folder}/run.log")
-    text = benchlog.check(folder / "run.log")
+    benchlog.check(folder / "run.log")
+    text = done.stdout
 
     values = {}
     for role, instances in names.items():

@@ -9,7 +9,9 @@
 .subckt lna_stage d g1 vdd vss iref en code4 code3 code2 code1 code0
 XCex    g1    s           cap_cmim     w=11u l=11u      ; 0.19 pF, sets the input Q
 XLs     s     vss         inductor_q10 l=0.545n         ; gm Ls / C = 50 ohm
-XLd     vdd   d           inductor_q10 l=2.6n
+XLd     vdd   d           inductor_q10 l=2.2n
+XRsn    d     dsn   vss   rsil         w=1u l=14u      ; 100 ohm snubber
+XCsn    dsn   vss         cap_cmim     w=9.9u l=9.9u   ; 0.15 pF, damps D above the band
 XRB1    g1    vb1   vss   rsil         w=0.5u l=360u    ; 4.9 kohm gate feed
 
 * M3 coupling

@@ -54,12 +54,4 @@ XMoff3  vb3  enb  vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1     ; only leakage 
 XMoffc  vcas enb  vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1     ; pulls VCAS to VSS
 XMoffp  pc   en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1     ; holds MP1 and MP2 off
 
-*===============================================================================
-* Estimated wire loads, removed once the core is drawn
-*===============================================================================
-XCwd    d    vss  cparasitic c=20f
-XCwx    x    vss  cparasitic c=30f
-XCwg1   g1   vss  cparasitic c=15f
-XCwg3   g3   vss  cparasitic c=10f
-XCws    s    vss  cparasitic c=20f
 .ends lna_core

@@ -84,3 +84,55 @@ the same code read 10.1 dBm at the normal step and 9.2 dBm at half of it, so the
 check of the trim bench stopped the run (runs/exploration.md, section 6). The trim decks
 now run at reltol = 1e-5, where the step change moves the figure by 0.01 dB in
 ``signoff run``, at about 1.4 times the CPU time.
+
+9. No room for M1 under VCAS at 1.08 V
+======================================
+
+The first circuit left M1 0.041 V over its saturation voltage at ss_hot, and the fix that
+the review proposed, a higher X taken from M2's room, could not work there. VCAS cannot
+rise above VDD, and with M2's gate at VDD the source of a 768 um M2 still sits only at
+1.08 V less 0.55 V, so M1 would keep about 0.12 V. Both devices had to change
+(runs/exploration.md, section 7). M2 went to 1536 um, which lowers its VGS by 48 mV, and
+M1 went to L = 0.15 um, which cuts its VDSAT by 40 mV at ss_hot.
+
+A wider M1 was tried first. At 72 um and L = 0.2 um the margin was met, but M1 at
+83 uA/um has too little g3 of its own, and the boost at tt fell to 4.7 dB with the best
+code at 4. L = 0.15 um keeps M1 at 125 uA/um with its strong negative g3.
+
+MC1 is now a 1 um device near M1's density, so X follows M1's VDSAT over temperature, and
+MP1 and MP2 are 24 um, so that VCAS can ride 30 to 40 mV under VDD when the replica asks
+for more than the supply gives. The margin bench reads at least 0.18 V for M1 and 0.37 V
+for M2 at every corner.
+
+10. Output tank and input match after the cascode doubled
+=========================================================
+
+The 1536 um M2 doubles the drain capacitance on D, and with Ld at 4.05 nH the gain peak
+fell below the band (S21 10.97 dB at 2.48 GHz, falling across the band). Ld is now
+2.6 nH and Lg 10.9 nH, which put S21 at 13.8 dB and S11 at -20.2 dB at tt (ac bench).
+
+11. Best code near the bottom of the range
+==========================================
+
+With M1 at L = 0.15 um the IM3 null at tt moved to code 4, too near code 2 for the slow
+and fast corners and mismatch to stay inside the range. MD went from 48 um to a 1:2
+ratio of M3, so each code gives half the M3 current, and the best code at tt is now 10
+(trim bench, +10.58 dBm, 9.18 dB over code 0).
+
+12. Reference pin too high for a PMOS source at 1.08 V
+======================================================
+
+IREF was MB's diode, at 0.93 V at ss_hot, which leaves 0.15 V for the source that feeds
+it. A kit PMOS mirror lost 10 to 11% of its current there (runs/exploration.md,
+section 8). IREF now lands on a long, low-density diode (MR) near 0.4 to 0.46 V, and a
+copy of it feeds MB through a PMOS mirror. That mirror has the same 0.15 V problem inside
+the core, so MP3 and MP4 are 80 um at L = 2 um, deep in weak inversion. The EN switch of
+the copy sits in its drain, because in the source its 15 mV cost a tenth of the current.
+
+13. Code 0 left M3's gate floating
+==================================
+
+With every bit low, VB3 was held only by the switches' leakage, and the trim deck's
+operating point at ss_cold, code 0, did not converge. Five series NMOS devices, gated by
+the inverted bits, now pull VB3 to VSS while every bit is low. The stack is off at every
+other code.

@@ -87,3 +87,54 @@ The trim bench of `signoff run` stopped with code 10 at +10.12 dBm at the normal
 | 0.25 ps | | +9.70 dBm |
 
 At reltol 1e-5 the trim bench's own step check now agrees within 0.01 dB.
+
+## 7. Headroom of M1 and M2 at 1.08 V
+
+Scratch decks with the cells of this repository, operating points at codes 0, 16 and 31,
+and the same two-tone deck as benches/trim.py at tt (codes as listed, -25 dBm per tone).
+The decks were not kept; the cells and the margin bench replace them. The margins are
+VDS - VDSAT from the PSP model's vdss, the least over the three codes.
+
+Device checks at 6 mA, one device alone (VDSAT of M1 at VDS 0.6 V; VGS of M2 with its
+source at 0.55 V):
+
+| Device | tt VDSAT or VGS | ss, 85 C |
+|---|---|---|
+| M1 48 um, L 0.2 um | 0.356 V | 0.392 V |
+| M1 72 um, L 0.2 um | 0.303 V | 0.333 V |
+| M1 48 um, L 0.15 um | 0.333 V | 0.351 V |
+| M1 48 um, L 0.13 um | 0.327 V | 0.335 V |
+| M2 768 um, VGS | 0.545 V | 0.567 V |
+| M2 1536 um, VGS | 0.499 V | 0.519 V |
+
+Variants of the core, margins of M1 and M2 at ss_hot and at the fast, 85 C, 1.08 V
+crossing, and the two-tone at tt:
+
+| Variant | M1 ss_hot | M2 ss_hot | M1 ff, 85 C, 1.08 V | IIP3 code 0 | Best IIP3 (code) |
+|---|---|---|---|---|---|
+| first circuit (M1 48/0.2, M2 768) | 0.041 V | 0.437 V | 0.048 V | +0.69 dBm | +10.14 dBm (11) |
+| M1 72/0.2, M2 1536, MC1 1 um | 0.169 V | 0.381 V | 0.195 V | +1.80 dBm | +6.48 dBm (4) |
+| M1 72/0.2, M2 768 | | | | +1.47 dBm | +5.31 dBm (6) |
+| M1 60/0.2, M2 1536 | 0.147 V | 0.390 V | 0.183 V | +1.54 dBm | +8.28 dBm (4) |
+| M1 54/0.15, M2 1536 | 0.168 V | 0.389 V | 0.200 V | +1.14 dBm | +7.50 dBm (3) |
+| M1 48/0.13, M2 1536 | 0.171 V | 0.387 V | 0.200 V | +0.96 dBm | +7.67 dBm (3) |
+| M1 48/0.15, M2 1536 | 0.154 V | 0.387 V | 0.190 V | +1.07 dBm | +8.79 dBm (4) |
+| as above, MP1 and MP2 24 um, MD 24 um | 0.167 V | 0.375 V | 0.216 V | +1.21 dBm | +10.69 dBm (4) |
+| as above, MD 48 um | | | | +1.21 dBm | +10.70 dBm (8) |
+
+With MP1 widened alone (MP2 left at 8 um, a 3:1 mirror) X fell by 0.1 V and the best
+IIP3 at tt fell to +5.1 dBm, which shows how much the trim depends on M1's headroom.
+
+## 8. Reference pin fed from a PMOS mirror
+
+The amplifier with IREF fed by an ideal 50 uA source and by a kit PMOS mirror (20 um,
+L = 1 um, from VDD), M1's drain current at code 16:
+
+| Core | Pin, tt | Pin, ss_hot | M1 change, ss_hot | M1 change, ss_cold |
+|---|---|---|---|---|
+| first circuit (IREF on MB) | 0.858 V | 0.930 V | -11.4% | -10.2% |
+| IREF on a long diode, PMOS copy 20 um L 1 um into MB, EN switch in the copy's source | 0.405 V | 0.437 V | +0.04% | -0.13% |
+
+The second row fixed the pin, but M1 carried only 4.9 mA at ss_hot against 6.2 mA
+before. Moving the EN switch from the source to the drain of the NMOS copy and widening
+the PMOS copy to 80 um at L = 2 um brought it to 5.7 to 6.1 mA (ac bench, idd_on).
