@@ -5,19 +5,30 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
-BENCHES := ac rx wake trim
+BENCHES := ac rx wake margin iref trim
+KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -zz -t
+LAYOUT  := layout/lna_core.py layout/trim_dac.py layout/draw.py
 
-.PHONY: all gmid sim test check sweep hold clean
+.PHONY: all gmid gds pictures sim test check mc crossings corners trim-corners sweep hold mc-trim mc-hold envelope spacing clean
 
 #===============================================================================
 # Build
 #===============================================================================
-all: gmid
+all: gmid gds
 
 gmid: build/gmid/sg13_lv_nmos_l130n_tt_27c.csv
 
 build/gmid/sg13_lv_nmos_l130n_tt_27c.csv: lna/gmid.py
 	$(PYTHON) -m lna.gmid --out build/gmid --plot doc/img/gmid.png
+
+gds: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: $(LAYOUT)
+	$(KLAYOUT) -r layout/lna_core.py
+
+# the committed picture of the layout
+pictures: build/gds/lna_core.gds
+	$(KLAYOUT) -r layout/lna_core.py -rd png=doc/img/layout.png
 
 #===============================================================================
 # Typical benches
@@ -34,6 +45,7 @@ test:
 	$(PYTHON) -m pytest tests -q
 
 check: all test
+	$(PYTHON) layout/rules.py build/gds/lna_core.gds
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -44,13 +56,86 @@ check: all test
 #===============================================================================
 # Design records, outside CI
 #===============================================================================
+# signoff sim exits 1 while any trim row goes unmeasured, as every code list
+# leaves them, so a record fails on a failed run of the bench, or on a summary
+# that never reached its last line, instead.
+TRIM     = $(SIGNOFF) sim signoff/lna.toml trim --schematic -j 1
+CORNERS  = tt,ss_hot,ss_cold,ff_hot,ff_cold
+PROCESS ?= tt
+SAMPLES ?= 3
+
+# trim point and own points of each process
+POINT_tt = --corner tt
+POINT_ss = --corner ss_hot --at temp=27 --at vdd=1.2
+POINT_ff = --corner ff_hot --at temp=27 --at vdd=1.2
+HOLD_tt  = --corner tt --at temp=-40,27,85
+HOLD_ss  = --corner ss_hot,ss_cold
+HOLD_ff  = --corner ff_hot,ff_cold
+
+# $(call record,NAME,OPTIONS): summary, then each run's own output
+define record
+$(TRIM) $(2) --out build/signoff/$(1) | tee runs/$(1).log
+for log in build/signoff/$(1)/spec/trim/*/command.log; do \
+  echo "== $$(basename $$(dirname $$log))"; cat $$log; \
+done >> runs/$(1).log
+grep -q "^Not a sign-off" runs/$(1).log
+! grep -E "exited with|runs failed|SIGNOFF ERROR" runs/$(1).log
+endef
+
+corners:
+	TRIM_CODE=0,31 $(call record,codes_corners,--corner $(CORNERS))
+
+trim-corners:
+	$(call record,trim_tt,$(POINT_tt))
+	$(call record,trim_ss_27c,$(POINT_ss))
+	$(call record,trim_ff_27c,$(POINT_ff))
+
 sweep:
-	TRIM_SWEEP=$(CURDIR)/runs/sweep_tt.csv $(SIGNOFF) sim signoff/lna.toml trim --corner tt --out build/signoff/sweep | tee runs/sweep_tt.log
-	$(PYTHON) benches/sweep_plot.py runs/sweep_tt.csv doc/img/iip3_code.png
+	TRIM_SWEEP=$(CURDIR)/runs/sweep_tt.csv $(call record,sweep_tt,$(POINT_tt))
+	TRIM_SWEEP=$(CURDIR)/runs/sweep_ss_27c.csv $(call record,sweep_ss_27c,$(POINT_ss))
+	TRIM_SWEEP=$(CURDIR)/runs/sweep_ff_27c.csv $(call record,sweep_ff_27c,$(POINT_ff))
+	$(PYTHON) benches/sweep_plot.py code doc/img/iip3_code.png \
+	  tt=runs/sweep_tt.csv ss=runs/sweep_ss_27c.csv ff=runs/sweep_ff_27c.csv
 
 hold:
-	@test -n "$(CODE)" || { echo "make hold CODE=N: the code found at 27 C"; exit 1; }
-	TRIM_CODE=0,$(CODE) $(SIGNOFF) sim signoff/lna.toml trim --corner tt --at temp=-40,27,85 --out build/signoff/hold | tee runs/hold_tt.log
+	@test -n "$(CODE)" || { echo "make hold CODE=N [PROCESS=tt|ss|ff]: the code found at 27 C"; exit 1; }
+	TRIM_CODE=0,$(CODE) $(call record,hold_$(PROCESS),$(HOLD_$(PROCESS)))
+
+mc-trim:
+	$(call record,mc_trim_$(PROCESS),$(POINT_$(PROCESS)) --samples $(SAMPLES))
+
+mc-hold:
+	@test -n "$(CODES)" || { echo "make mc-hold CODES=1:N,2:N,3:N [PROCESS=tt|ss|ff]: each sample's code"; exit 1; }
+	TRIM_CODE=0,$(CODES) $(call record,mc_hold_$(PROCESS),$(HOLD_$(PROCESS)) --samples $(SAMPLES))
+
+envelope:
+	@test -n "$(CODE_SS)" -a -n "$(CODE_FF)" || { echo "make envelope CODE_SS=N CODE_FF=N: the held codes"; exit 1; }
+	TRIM_ENVELOPE=1 TRIM_CODE=$(CODE_SS) $(call record,envelope_ss_hot,--corner ss_hot)
+	TRIM_ENVELOPE=1 TRIM_CODE=$(CODE_FF) $(call record,envelope_ff_hot_1v08,--corner ff_hot --at vdd=1.08)
+
+spacing:
+	@test -n "$(CODE)" || { echo "make spacing CODE=N: the code found at tt"; exit 1; }
+	TRIM_SPACING_HZ=40e6 TRIM_CODE=0,$(CODE) $(call record,spacing_40mhz,--corner tt)
+	TRIM_SPACING_HZ=10e6 TRIM_CODE=0,$(CODE) $(call record,spacing_10mhz,--corner tt)
+	TRIM_SPACING_HZ=4e6 TRIM_CODE=0,$(CODE) $(call record,spacing_4mhz,--corner tt)
+	$(PYTHON) benches/sweep_plot.py spacing doc/img/iip3_spacing.png \
+	  runs/spacing_40mhz.log runs/spacing_10mhz.log runs/spacing_4mhz.log
+
+# ac and rx with 30 mismatch samples at tt
+mc:
+	$(SIGNOFF) sim signoff/lna.toml ac --schematic --corner tt --samples 30 -j 2 --out build/signoff/mc_ac
+	$(SIGNOFF) sim signoff/lna.toml rx --schematic --corner tt --samples 30 -j 2 --out build/signoff/mc_rx
+	$(PYTHON) benches/mc.py build/signoff/mc_ac build/signoff/mc_rx | tee runs/mc_tt.log
+
+# signoff sim judges the tt-only power row at the fast points too, so the rx runs
+# there exit 1 without a failed simulation; read runs/crossings.md
+crossings:
+	@test -n "$(CROSSINGS)" || { echo "make crossings CROSSINGS=FILE: the configuration in runs/crossings.md"; exit 1; }
+	for bench in ac rx wake margin; do \
+	  $(SIGNOFF) sim signoff/lna.toml $$bench --schematic --corner ff_hot --at vdd=1.08 -j 1 --out build/signoff/crossings/$${bench}_ff_hot_1v08; \
+	  $(SIGNOFF) sim signoff/lna.toml $$bench --schematic --corner ss_cold --at vdd=1.32 -j 1 --out build/signoff/crossings/$${bench}_ss_cold_1v32; \
+	  $(SIGNOFF) sim $(CROSSINGS) $$bench --schematic --corner sf_hot,sf_cold,fs_hot,fs_cold -j 2 --out build/signoff/crossings/$${bench}_passives; \
+	done
 
 clean:
 	rm -rf build

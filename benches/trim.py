@@ -4,9 +4,14 @@
 """Runs under signoff as a command bench: it includes $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST in its own decks. TRIM_SWEEP=FILE runs all 32 codes instead
 of the search and writes them to FILE as CSV, and TRIM_CODE=N,M runs the codes
-listed, for the make targets."""
+listed, for the make targets. A TRIM_CODE entry SEED:N runs only in the mismatch
+sample of that seed. TRIM_SPACING_HZ=F moves the upper tone to 2.44 GHz + F,
+with a window of 1/F after the bias settling. TRIM_ENVELOPE=1 adds the least
+VDS of M1 and M2 over the window beside their VDSAT at the bias point."""
 
+import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,6 +28,22 @@ START, LENGTH, SAMPLES = 20e-9, 25e-9, 2000
 MAX_STEP = 2e-12
 WORKERS = 4
 STEP_AGREEMENT_DB = 0.2
+
+# VCAS has about 80 ns on its 48 pF at tt (1.65 kohm, corner at 1.9 MHz), so a
+# spaced run waits six of those, rounded up to whole windows.
+SETTLING = 500e-9
+SPACING = float(os.environ.get("TRIM_SPACING_HZ") or 0)
+if SPACING:
+    STEP = LENGTH / SAMPLES
+    F_HI = F_LO + SPACING
+    LENGTH = 1 / SPACING
+    START = LENGTH * math.ceil(SETTLING / LENGTH - 1e-9)
+    SAMPLES = round(LENGTH / STEP)
+
+ENVELOPE = os.environ.get("TRIM_ENVELOPE") == "1"
+CORE = "xdut.xstage.xcore"
+TERMINALS = {"m1": ("x", "g1", "s"), "m2": ("d", "vcas", "x")}
+NETS = {"x": f"v({CORE}.x)", "s": "v(xdut.xstage.s)", "d": "v(xdut.d)"}
 
 DECK = """* abb_linear_lna trim bench: two tones at code {code}
 .include {header}
@@ -55,10 +76,10 @@ foreach state 0 1
 end
 {probes}
 option method=gear reltol=1e-5
-save v(rfout)
+save {saved}
 tran {sample} {stop} {start} {max_step}
-linearize v(rfout)
-write tones v(rfout)
+linearize {saved}
+write tones {saved}
 .endc
 .end
 """
@@ -75,7 +96,19 @@ def probes():
         lines.append(f"let gm_{role} = " + " + ".join(f"{path}[gm]" for path in paths))
     lines.append("let gm_id_m3 = gm_m3 / i_m3")
     lines.append("print i_m1 i_m3 gm_id_m3")
+    if ENVELOPE:
+        for role, nets in TERMINALS.items():
+            names = devices.find_in_file(netlist, "lna_core", "sg13_lv_nmos", *nets)
+            for index, name in enumerate(names):
+                path = f"@n.{CORE}.{name.lower()}.nsg13_lv_nmos"
+                lines.append(f"let vds_{role}_{index} = {path}[vds]")
+                lines.append(f"let vdsat_{role}_{index} = {path}[vdss]")
+                lines.append(f"print vds_{role}_{index} vdsat_{role}_{index}")
     return "\n".join(lines)
+
+
+def saved():
+    return " ".join(["v(rfout)"] + (list(NETS.values()) if ENVELOPE else []))
 
 
 def code_bits(code):
@@ -88,7 +121,7 @@ def simulate(code, max_step=MAX_STEP, label=""):
     folder.mkdir(parents=True, exist_ok=True)
     deck = DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                       bits=code_bits(code), probes=probes(),
+                       bits=code_bits(code), probes=probes(), saved=saved(),
                        amplitude=twotone.source_amplitude(POWER_DBM),
                        f_lo=F_LO, f_hi=F_HI, sample=LENGTH / SAMPLES,
                        stop=START + LENGTH, start=START, max_step=max_step)
@@ -104,6 +137,40 @@ def simulate(code, max_step=MAX_STEP, label=""):
     time, output = spectrum.window(plot.vector("time").real, plot.vector("v(rfout)").real,
                                    START, LENGTH)
     return twotone.iip3_from_record(time, output, F_LO, F_HI, POWER_DBM)
+
+
+def envelope(code):
+    """Least VDS of M1 and M2 over the window and their bias VDS and VDSAT, in V."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) / f"code{code:02d}"
+    text = (folder / "run.log").read_text(errors="replace")
+    plot = raw.find_plot(raw.read_raw(folder / "tones"), "Transient Analysis (linearized)")
+    time = plot.vector("time").real
+    nets = {name: spectrum.window(time, plot.vector(vector).real, START, LENGTH)[1]
+            for name, vector in NETS.items()}
+    swings = {"m1": nets["x"] - nets["s"], "m2": nets["d"] - nets["x"]}
+
+    figures = {}
+    for role in TERMINALS:
+        bias = {}
+        for name in ("vds", "vdsat"):
+            found = re.findall(rf"^{name}_{role}_\d+\s*=\s*(\S+)", text, re.M)
+            if not found:
+                raise RuntimeError(f"code {code}: no {name} of {role} in {folder}/run.log")
+            bias[name] = [float(value) for value in found]
+        least = float(swings[role].min())
+        figures[role] = (min(bias["vds"]), least, max(bias["vdsat"]))
+    return figures
+
+
+def listed_codes(text):
+    """Codes of TRIM_CODE that this run holds: plain ones, and SEED:N of its own seed."""
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    codes = []
+    for entry in text.split(","):
+        sample, _, code = entry.strip().rpartition(":")
+        if not sample or sample == seed:
+            codes.append(int(code))
+    return list(dict.fromkeys(codes))
 
 
 def run_codes(codes, results, sides=None):
@@ -128,11 +195,27 @@ def search():
 
 
 def main():
+    if SPACING:
+        if abs(F_LO * LENGTH - round(F_LO * LENGTH)) > 1e-6:
+            raise RuntimeError(f"{F_LO:g} Hz is off the grid of a {LENGTH:g} s window")
+        print(f"spacing_mhz = {SPACING / 1e6:g}")
+        print(f"window_ns = {LENGTH * 1e9:g}")
+        print(f"settling_ns = {START * 1e9:g}")
+
     if os.environ.get("TRIM_CODE"):
         results = {}
-        run_codes([int(code) for code in os.environ["TRIM_CODE"].split(",")], results)
+        run_codes(listed_codes(os.environ["TRIM_CODE"]), results)
         for code, value in sorted(results.items()):
             print(f"iip3_code{code:02d}_dbm = {value:.4f}")
+        if ENVELOPE:
+            for code in sorted(results):
+                for role, (bias, least, vdsat) in envelope(code).items():
+                    print(f"  code {code:2d} {role}: VDS {bias:.4f} V at bias, "
+                          f"{least:.4f} V least, VDSAT {vdsat:.4f} V")
+                    print(f"vds_{role}_code{code:02d}_v = {bias:.4f}")
+                    print(f"vds_min_{role}_code{code:02d}_v = {least:.4f}")
+                    print(f"vdsat_{role}_code{code:02d}_v = {vdsat:.4f}")
+                    print(f"margin_{role}_code{code:02d}_v = {least - vdsat:.4f}")
         return
 
     if os.environ.get("TRIM_SWEEP"):
@@ -146,6 +229,7 @@ def main():
         print(f"best_code = {best}")
         print(f"iip3_dbm = {results[best]:.4f}")
         print(f"iip3_code0_dbm = {results[0]:.4f}")
+        print(f"boost_db = {results[best] - results[0]:.4f}")
         return
 
     best, results = search()
