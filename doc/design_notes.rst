@@ -116,8 +116,11 @@ fell below the band (S21 10.97 dB at 2.48 GHz, falling across the band). Ld is n
 
 With M1 at L = 0.15 um the IM3 null at tt moved to code 4, too near code 2 for the slow
 and fast corners and mismatch to stay inside the range. MD went from 48 um to a 1:2
-ratio of M3, so each code gives half the M3 current, and the best code at tt is now 10
-(trim bench, +10.58 dBm, 9.18 dB over code 0).
+ratio of M3, so each code gives half the M3 current. The best code at tt was then 10 on
+the schematic with its estimated wire loads (trim bench, +10.58 dBm, 9.18 dB over code 0),
+and it is 16 on the extracted core (+15.01 dBm, 13.07 dB over code 0,
+runs/signoff_lna_extracted.md). The slow corner's code still sits at an end of the range,
+which the design review keeps open under DR3.
 
 12. Reference pin too high for a PMOS source at 1.08 V
 ======================================================
@@ -136,3 +139,18 @@ With every bit low, VB3 was held only by the switches' leakage, and the trim dec
 operating point at ss_cold, code 0, did not converge. Five series NMOS devices, gated by
 the inverted bits, now pull VB3 to VSS while every bit is low. The stack is off at every
 other code.
+
+14. Drawn cascode made M1's stage unstable
+==========================================
+
+The extracted core carries 180 fF from D to X, most of it between the side-by-side source
+and drain strips of M2's 192 fingers. With it, the drain of the M1 stage showed a
+reflection above 1 from 6 GHz up, and the stage's mu fell to 0.984 at 7.5 GHz (ac bench
+on the extracted core). X, loaded by M2's large gate capacitance, and D, coupled to it,
+form a capacitive divider around the common-gate M2, the feedback of a Colpitts
+oscillator. The same coupling added to the schematic gave mu 0.975, and a 1024 um M2 with
+its own smaller coupling gave 0.972, so the ratio of the two capacitances and not the
+width sets it. A 100 ohm rsil in series with 0.15 pF of cap_cmim from D to VSS now damps
+D above the band. It costs about 0.6 dB of S21, and Ld went from 2.6 to 2.2 nH to
+re-centre the tank. The stage's mu is at least 1.015 at every corner on the extracted
+core.

@@ -8,9 +8,11 @@ abb_linear_lna design review
 The plan was read by reviewers who had no part in it, each hunting one kind of failure:
 ordinary operation, limits and mode changes, and the budgets. They worked concrete cases
 by hand and reported only faults that they could show. A second reading of the plan added
-DR13 to DR15. The plan was fixed before the cells were written. The table in section 2
-keeps each finding with its fix and the test or run that covers it, and section 3 gives the
-state of each in the current design.
+DR13 to DR15. The plan was fixed before the cells were written. The first circuit was then
+read the same way, by one reading that covered all three kinds of failure, against its
+bench logs and extra runs of its benches, which added DR16 to DR21 before the core was
+drawn. The table in section 2 keeps each finding with its fix and the test or run that
+covers it, and section 3 gives the state of each in the current design.
 
 2. Findings
 ===========
@@ -122,11 +124,55 @@ The findings are listed below in the order in which they were raised.
        and Cgs still given for each code, compared with transistors near the null.
      - Row model_agreement, waiting for the cell; the rule is in signoff/pending.
 
+   * - DR16
+     - low
+     - The boost was thought to hold only near the 40 MHz tone spacing, because VCAS is
+       held by 48 pF. The runs of the first circuit at 4 and 10 MHz showed that it holds.
+     - None needed. The beat reaches VCAS through the gate capacitance of M2, whose
+       coupling falls with the beat frequency as fast as the capacitor's impedance rises.
+     - ``make spacing`` (40, 10 and 4 MHz, best code and code 0).
+   * - DR17
+     - medium
+     - M1 had 0.041 V of VDS over VDSAT at ss_hot, which the layout's IR drop and the
+       envelope would take.
+     - X from a replica near M1's density, M2 at 1536 um and M1 at L = 0.15 um, since VCAS
+       cannot rise above VDD (design note 9).
+     - Row headroom of signoff/lna_core.toml (at least 0.15 V, every corner, extracted);
+       margin bench at the crossings; ``make envelope``.
+   * - DR18
+     - medium
+     - IREF was MB's diode at 0.93 V at ss, which leaves its source 0.15 V at 1.08 V. A kit
+       PMOS mirror lost 10 to 11% of M1's current there.
+     - IREF on a long, low-density diode near 0.4 V; a PMOS copy feeds MB (design
+       note 12). Pin voltage and compliance in the README's ports table.
+     - iref bench and row iref_mirror (within 2%, every corner).
+   * - DR19
+     - medium
+     - The trimmed IIP3 is read at one input level, where it is partly a third- against
+       fifth-order balance.
+     - The figure stays at -25 dBm. The datasheet adds the small-signal intercept and the
+       IM3 against input power, and the model follows each device's swept current.
+     - ``make levels`` and row model_agreement, waiting for the model.
+   * - DR20
+     - medium
+     - The stability row measured the whole amplifier only, whose mu comes mostly from the
+       1 kohm on RFOUT.
+     - The ac bench computes mu for M1's stage alone as well (ports at G1 and D), and
+       mu_min is the lesser.
+     - Row stability (ac bench, every corner, extracted).
+   * - DR21
+     - high
+     - At code 0 nothing held VB3, so G3 floated on leakage and the trim deck did not
+       converge at ss_cold, code 0.
+     - A series stack of five NMOS devices on the inverted bits pulls VB3 to VSS while
+       every bit is low (design note 13).
+     - ``make corners``: the trim deck at codes 0 and 31 at all five corners.
+
 3. State
 ========
 
-The state of each finding in the current design is given below. Figures are on the
-schematic.
+The state of each finding in the current design is given below. Each figure names the
+run that made it and says whether it is on the schematic or on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -135,28 +181,38 @@ schematic.
    * - ID
      - State
    * - DR1
-     - Open. At tt the boost is 9.45 dB (trim bench in ``signoff run``). The run with a
-       linear M1 and M3 needs the transconductance cell.
+     - Open. The boost at tt is 13.07 dB on the extracted core (trim bench in
+       ``signoff run``, runs/signoff_lna_extracted.md) and 7.14 dB on the schematic
+       (runs/trim_tt.log). The run with a linear M1 and M3 needs the transconductance cell.
    * - DR2
-     - Met at tt. ``make sweep`` (runs/sweep_tt.csv) has its maximum at code 11, inside
-       the range. The lower IM3 side gains 9.46 dB and the upper 10.18 dB over code 0. The
-       trim bench reruns the best code at half the time step, within 0.01 dB.
+     - Met at tt. The search puts the best code at 16 on the extracted core and at 17 on the
+       schematic, inside the range, and reruns it at half the time step within 0.03 dB.
+       ``make sweep`` (runs/sweep_tt.csv, schematic) finds the same code.
    * - DR3
-     - Open. The best code is 16 at ss, 11 at tt and 7 at ff (section 4); mismatch is not
-       run yet.
+     - Open. The best code at the 27 C point is 16 at tt, 3 at ss and 9 at ff on the
+       extracted core (section 4). At ss the IIP3 against code has two maxima, a sharp
+       null at codes 2 to 4 and a slow rise towards code 31. On the extracted core the null
+       wins (+11.63 dBm at code 3, +7.34 dBm at code 31), on the schematic the rise does
+       (+10.31 dBm at code 31, +7.99 dBm at code 4). Either way the ss code sits at an end
+       of the range, outside the aim of 4 to 27, and so do the three mismatch samples at ss
+       on the schematic (codes 31, 31 and 30). The held IIP3 stays at +2.98 dBm or more at
+       every corner and sample, so no limit is missed today, but the model's best-code row
+       (2 to 29) will judge it.
    * - DR4
-     - Met at tt. Code 11 held at -40 and 85 C gives +7.58 and +9.45 dBm, against +0.82 and
-       +0.53 dBm at code 0 (runs/hold_tt.log), so no temperature-dependent DAC share is
-       needed at tt.
+     - Met at tt on the schematic. Code 17 held at -40 and 85 C gives +7.47 and +5.61 dBm,
+       against +1.02 and +1.11 dBm at code 0 (runs/hold_tt.log).
    * - DR5
-     - Met. The wake-up is 1.32 us at ss_hot, the worst corner.
+     - Met. The wake-up is 1.26 us at ss_hot, the worst corner, on the extracted core.
    * - DR6
-     - Met. In power-down every deck reads 50 uA of supply current (idd_off), which is
-       IREF.
+     - Met. In power-down every deck reads 50.0 to 50.2 uA of supply current (idd_off),
+       which is IREF.
    * - DR7
-     - Open. The margins are printed by the ac bench; the row comes with the drawn core.
+     - Met. The least margin of M2 over VDSAT is 0.378 V at the corners on the extracted
+       core (runs/corners_extracted.md) and 0.313 V at the fast, 85 C, 1.08 V crossing on
+       the schematic (runs/crossings.md). On the envelope it comes within 0.072 V of VDSAT
+       at that crossing (runs/envelope_ff_hot_1v08.log).
    * - DR8
-     - Met. S21 at 2.480 GHz is 11.45 dB at ss_hot.
+     - Met. S21 at 2.480 GHz is 11.34 dB at ss_hot on the extracted core.
    * - DR9
      - Not built yet.
    * - DR10
@@ -164,52 +220,98 @@ schematic.
    * - DR11
      - Not built yet.
    * - DR12
-     - Open. The process corners were run before any layout (section 4); the held IIP3 at
-       the corners' own temperatures is not run yet.
+     - Open with DR3. The best code and the held IIP3 were run on transistors at every
+       process corner before the core was frozen (runs/corners.md). The held IIP3 is at
+       least +2.98 dBm at every corner and mismatch sample on the schematic (ff_hot,
+       sample 2) and +2.84 dBm at the fast, 85 C, 1.08 V crossing, but the ss code lies at
+       the end of the range.
    * - DR13
-     - Fixed. The boost measured on transistors at tt is 9.45 dB.
+     - Fixed. The boost measured on the extracted transistors at tt is 13.07 dB.
    * - DR14
-     - Held for the plan; not needed at tt, where the held IIP3 stays above +7.5 dBm.
+     - Held for the plan; not needed, since the held IIP3 stays at +2.98 dBm or more.
    * - DR15
      - Not built yet; the rule is part of the model's pending row.
+   * - DR16
+     - Holds. At tt on the schematic, code 17 against code 0 gives +8.27 against
+       +1.07 dBm at 40 MHz spacing, +8.07 against +1.03 dBm at 10 MHz and +8.11 against
+       +1.03 dBm at 4 MHz (runs/spacing_*.log, doc/img/iip3_spacing.png).
+   * - DR17
+     - Fixed. Row headroom of signoff/lna_core.toml reads 0.182 V at ss_cold, the least on
+       the extracted core. At the crossings on the schematic M1 keeps 0.182 V (sf_cold)
+       and M2 0.313 V (fast, 85 C, 1.08 V). On the envelope the least margin of M1 is
+       0.138 V at ss_hot with code 31 and 0.159 V at the fast, 85 C, 1.08 V crossing with
+       code 9 (runs/envelope_*.log).
+   * - DR18
+     - Fixed. IREF sits at 0.35 to 0.46 V, and a kit PMOS mirror changes M1's current by
+       -0.32 to +0.80% against an ideal source at every corner (row iref_mirror, extracted;
+       runs/iref.md).
+   * - DR19
+     - Open; ``make levels`` and the model come with the model.
+   * - DR20
+     - Fixed. The least mu is 1.0147 (M1's stage, ff_cold, 10 GHz) on the extracted core,
+       after the snubber on D (design note 14).
+   * - DR21
+     - Fixed. The trim deck converges at codes 0 and 31 at all five corners
+       (runs/codes_corners.log, schematic).
 
 4. Process corners at the trim point
 ====================================
 
-The 32-code sweep was run on transistors at the slow and fast process corners at the
-production trim point, 27 C and 1.2 V, with the passives at their corners
-(runs/sweep_ss_27c.csv, runs/sweep_ff_27c.csv, beside runs/sweep_tt.csv). The results are
-given below.
+The trim search was run on transistors at each process corner's production trim point,
+27 C and 1.2 V, with the passives at their corners. The results are given below, on the
+extracted core (the trim bench through signoff sim on the configuration with the layout,
+runs/trim_*_extracted.log) and on the schematic (runs/trim_tt.log, runs/trim_ss_27c.log,
+runs/trim_ff_27c.log).
 
 .. list-table::
    :header-rows: 1
 
    * - Process
-     - Best code
-     - IIP3, best code
-     - IIP3, code 0
-     - Boost
+     - Best code, extracted
+     - IIP3 / code 0, extracted
+     - Best code, schematic
+     - IIP3 / code 0, schematic
    * - ss
-     - 16
-     - +7.33 dBm
-     - +1.52 dBm
-     - 5.81 dB
+     - 3
+     - +11.63 / +2.25 dBm
+     - 31
+     - +10.31 / +1.47 dBm
    * - tt
-     - 11
-     - +10.14 dBm
-     - +0.69 dBm
-     - 9.45 dB
+     - 16
+     - +15.01 / +1.93 dBm
+     - 17
+     - +8.21 / +1.06 dBm
    * - ff
-     - 7
-     - +5.16 dBm
-     - -0.30 dBm
-     - 5.46 dB
+     - 9
+     - +8.91 / +1.47 dBm
+     - 9
+     - +5.72 / +0.66 dBm
 
-The best code stays between 7 and 16, well inside 2 to 29. At ff the IIP3 changes by less
-than 0.2 dB from code 5 to 10, so the best code lies on a plateau and the cancellation no
-longer sets the figure there. The ac bench points at the likely cause: at tt the VDS
-margin of M1 over its saturation voltage is 0.14 V, but only 0.04 V at ss_hot and 0.10 V
-at ff_hot, while M2 keeps 0.44 to 0.62 V. DR3 and DR12 stay open until the cascode headroom is shared
-better between M1 and M2 and the held IIP3 has been run at each corner's own supply and
-temperature. No limit is missed by this at present, since the transistor rows of the trim
-are judged at tt alone and the model rows wait for the model.
+5. Mismatch
+===========
+
+Three fixed-seed samples of the search and the hold were run at each process corner on the
+schematic (``make mc-trim`` and ``make mc-hold``, runs/mc_trim_*.log, runs/mc_hold_*.log).
+The best code and the held IIP3 of each sample are given below, with the nominal part
+beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Best code, nominal and samples 1 to 3
+     - Least held IIP3 over the corner's own points
+   * - tt
+     - 17, 18, 28, 9
+     - +4.71 dBm (85 C, sample 2)
+   * - ss
+     - 31, 31, 31, 30
+     - +5.52 dBm (ss_hot, sample 2)
+   * - ff
+     - 9, 8, 8, 8
+     - +2.98 dBm (ff_hot, sample 2)
+
+At tt, sample 2's curve is flat from code 8 to 31 within 0.5 dB, which is why its code
+moves to 28. At ff the boost on the schematic is 4.6 to 5.4 dB, below the 6 dB that the
+specification asks at tt. On the extracted core the ff boost is 7.44 dB. The 30-sample
+runs of the ac and rx benches at tt are in runs/mc_tt.md.

@@ -138,3 +138,36 @@ L = 1 um, from VDD), M1's drain current at code 16:
 The second row fixed the pin, but M1 carried only 4.9 mA at ss_hot against 6.2 mA
 before. Moving the EN switch from the source to the drain of the NMOS copy and widening
 the PMOS copy to 80 um at L = 2 um brought it to 5.7 to 6.1 mA (ac bench, idd_on).
+
+## 9. Stability of M1's stage with the drawn cascode
+
+The ac bench (stage and amplifier mu, 0.1 to 10 GHz, least of codes 0, 16 and 31) on
+scratch copies of the configuration, at tt unless named, with Ld at 2.6 nH and no snubber
+except where listed. "Cdx" is a capacitor added from D to X in a copy of the schematic.
+
+| Case | Stage mu | Amplifier mu | S21 min |
+|---|---|---|---|
+| schematic, no wire loads | 1.0351 | 1.0319 | 13.96 dB |
+| extracted core (180 fF from D to X) | 0.9842 at 7.5 GHz | 1.0108 | 13.65 dB |
+| schematic, Cdx 180 fF | 0.975 | 1.0092 | 14.40 dB |
+| schematic, M2 1024 um, Cdx 120 fF | 0.9721 | 1.0136 | 12.82 dB |
+| schematic, M2 1024 um, Cdx 120 fF, ff_cold | 0.9669 | 1.0252 | 13.26 dB |
+| schematic, Cdx 180 fF, ideal 50 ohm + 0.1 pF from D | 0.998 | 1.0166 | 14.05 dB |
+| schematic, Cdx 180 fF, ideal 100 ohm + 0.1 pF | 1.009 | 1.021 | 13.95 dB |
+| schematic, Cdx 180 fF, ideal 100 ohm + 0.2 pF | 1.0424 | 1.0343 | 13.03 dB |
+| schematic, Cdx 180 fF, ideal 200 ohm + 0.2 pF | 1.0264 | 1.0284 | 12.77 dB |
+
+On the extracted core with the kit's rsil and cap_cmim as the snubber, S21 at the band
+edges (2.402 / 2.480 GHz) and the least mu:
+
+| Snubber, Ld | Corner | S21 edges | Stage mu | Amplifier mu |
+|---|---|---|---|---|
+| 100 ohm, 0.2 pF, 2.6 nH | tt | 12.60 / 11.92 dB | 1.0337 | 1.0302 |
+| 100 ohm, 0.2 pF, 2.6 nH | ss_hot | 10.75 / 10.06 dB | 1.0312 | 1.024 |
+| 100 ohm, 0.2 pF, 2.3 nH | ss_hot | 11.22 / 10.78 dB | | |
+| 150 ohm, 0.15 pF, 2.2 nH | ss_hot | 11.38 / 11.17 dB | 1.0198 | 1.0195 |
+| 100 ohm, 0.15 pF, 2.2 nH | tt | 13.30 / 13.21 dB | 1.0244 | 1.0264 |
+| 100 ohm, 0.15 pF, 2.2 nH | ss_hot | 11.58 / 11.34 dB | 1.0257 | 1.0218 |
+| 100 ohm, 0.15 pF, 2.2 nH | ff_cold | 14.32 / 14.45 dB | 1.0147 | 1.0321 |
+
+The last three rows are the design as built.
