@@ -118,6 +118,13 @@ The records of the longer runs are listed below, each with the run that made it.
 | tone spacing | two-tone at 40, 10 and 4 MHz spacing, best code and code 0 | runs/corners.md, doc/img/iip3_spacing.png |
 | envelope | least instantaneous VDS of M1 and M2 in the two-tone at ss_hot and at fast, 85 C, 1.08 V | runs/corners.md |
 
+The records above are on the schematic, except where a record names the extracted core.
+The held IIP3 stays at +2.84 dBm or more at every corner, crossing and mismatch sample.
+The best code of the slow process corner sits at an end of the range (3 on the extracted
+core, 30 or 31 on the schematic), outside the aim of 4 to 27, and the schematic's boost at
+the fast process corner is 4.6 to 5.4 dB. Neither misses a row today, since the trim rows
+on transistors stand at tt, and the design review keeps both open under DR3.
+
 The rows that wait for the Verilog-A model and the control logic are listed, with their
 reasons, in signoff/pending.
 
