@@ -7,7 +7,6 @@ margin of each over codes 0, 16 and 31."""
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,11 +24,8 @@ DECK = """* abb_linear_lna margin bench: VDS over VDSAT of M1 and M2
 .include {root}/cells/inductor_q10.sp
 .include {root}/cells/lna.sp
 
-Vdd     vdd  0    {{vdd}}
-Iref    vdd  iref 50u
 .param enable=1 b4=0 b3=0 b2=0 b1=0 b0=0
-Ven     ens  0    {{vdd*enable}}
-Ren     ens  en   1k
+.include {root}/benches/supply_pins.sp
 .include {root}/benches/code_pins.sp
 Rsource rfin 0    50
 Rload   rfout 0   50
@@ -61,16 +57,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
                        steps="\n\n".join(step(code, names) for code in CODES))
-    (folder / "run.sp").write_text(deck)
-    # ngspice's notes on stderr break into printed lines, so the streams are
-    # read apart and the values taken from stdout alone
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise RuntimeError(f"ngspice exited with {done.returncode}; see {folder}/run.log")
-    benchlog.check(folder / "run.log")
-    text = done.stdout
+    text = benchlog.run(folder, deck)
 
     values = {}
     for role, instances in names.items():

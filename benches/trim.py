@@ -12,7 +12,6 @@ VDS of M1 and M2 over the window beside their VDSAT at the bias point."""
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -51,11 +50,8 @@ DECK = """* abb_linear_lna trim bench: two tones at code {code}
 .include {root}/cells/inductor_q10.sp
 .include {root}/cells/lna.sp
 
-Vdd     vdd  0    {{vdd}}
-Iref    vdd  iref 50u
 .param enable=1 {bits}
-Ven     ens  0    {{vdd*enable}}
-Ren     ens  en   1k
+.include {root}/benches/supply_pins.sp
 .include {root}/benches/code_pins.sp
 Vlo     src  0    dc 0 sin(0 {amplitude} {f_lo})
 Vhi     src2 src  dc 0 sin(0 {amplitude} {f_hi})
@@ -125,13 +121,7 @@ def simulate(code, max_step=MAX_STEP, label=""):
                        amplitude=twotone.source_amplitude(POWER_DBM),
                        f_lo=F_LO, f_hi=F_HI, sample=LENGTH / SAMPLES,
                        stop=START + LENGTH, start=START, max_step=max_step)
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    if done.returncode:
-        raise RuntimeError(f"code {code}: ngspice exited with {done.returncode}; see {folder}/run.log")
-    benchlog.check(folder / "run.log")
+    (folder / "run.out").write_text(benchlog.run(folder, deck))
 
     plot = raw.find_plot(raw.read_raw(folder / "tones"), "Transient Analysis (linearized)")
     time, output = spectrum.window(plot.vector("time").real, plot.vector("v(rfout)").real,
@@ -142,7 +132,7 @@ def simulate(code, max_step=MAX_STEP, label=""):
 def envelope(code):
     """Least VDS of M1 and M2 over the window and their bias VDS and VDSAT, in V."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / f"code{code:02d}"
-    text = (folder / "run.log").read_text(errors="replace")
+    text = (folder / "run.out").read_text(errors="replace")
     plot = raw.find_plot(raw.read_raw(folder / "tones"), "Transient Analysis (linearized)")
     time = plot.vector("time").real
     nets = {name: spectrum.window(time, plot.vector(vector).real, START, LENGTH)[1]

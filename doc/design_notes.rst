@@ -109,7 +109,8 @@ for M2 at every corner.
 
 The 1536 um M2 doubles the drain capacitance on D, and with Ld at 4.05 nH the gain peak
 fell below the band (S21 10.97 dB at 2.48 GHz, falling across the band). Ld is now
-2.6 nH and Lg 10.9 nH, which put S21 at 13.8 dB and S11 at -20.2 dB at tt (ac bench).
+2.6 nH and Lg 10.9 nH, which then put S21 at 13.8 dB and S11 at -20.2 dB at tt (ac bench
+on the schematic with its estimated wire loads). Design note 14 moved Ld again.
 
 11. Best code near the bottom of the range
 ==========================================

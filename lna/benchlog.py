@@ -28,3 +28,22 @@ def check(path):
     if FALLBACK in text:
         raise BenchError(f"{path}: an operating point converged only by the transient fallback")
     return text
+
+
+def run(folder, deck):
+    """Write deck as run.sp in folder, run ngspice there and return its stdout.
+
+    ngspice's notes on stderr break into printed lines when both streams share a
+    file, so run.log holds stdout and then stderr, and values are read from the
+    returned stdout alone."""
+    import subprocess
+
+    folder = Path(folder)
+    (folder / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {folder}/run.log")
+    check(folder / "run.log")
+    return done.stdout

@@ -97,3 +97,33 @@ def test_warning_passes(tmp_path):
     path = tmp_path / "bench.log"
     path.write_text("Circuit: lna\n" + ANALYSIS + "Warning: redefinition of .subckt lna_core, ignored\n")
     assert check(path) == path.read_text()
+
+
+# ------------------------------------------------------------------------------
+# Runner
+# ------------------------------------------------------------------------------
+
+RESISTORS = """* divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 3k
+.control
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def test_run_returns_stdout_and_logs_both(tmp_path):
+    from lna.benchlog import run
+    text = run(tmp_path, RESISTORS)
+    assert re.search(r"^v\(b\) = 7\.5", text, re.M)
+    assert (tmp_path / "run.sp").read_text() == RESISTORS
+    assert text in (tmp_path / "run.log").read_text()
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    from lna.benchlog import run
+    with pytest.raises(BenchError):
+        run(tmp_path, RESISTORS.replace("r2 b 0 3k", "r2 b 0 nonsense"))
