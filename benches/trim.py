@@ -7,7 +7,14 @@ of the search and writes them to FILE as CSV, and TRIM_CODE=N,M runs the codes
 listed, for the make targets. A TRIM_CODE entry SEED:N runs only in the mismatch
 sample of that seed. TRIM_SPACING_HZ=F moves the upper tone to 2.44 GHz + F,
 with a window of 1/F after the bias settling. TRIM_ENVELOPE=1 adds the least
-VDS of M1 and M2 over the window beside their VDSAT at the bias point."""
+VDS of M1 and M2 over the window beside their VDSAT at the bias point.
+
+The decks read the netlist with each device's parallel fingers folded into one
+instance with m (lna/devices.py, merge_parallel): the extracted core has 441
+finger instances and 62 distinct ones, and the transient runs about six times
+faster on the folded form (one code at tt: 3 min 23 s unfolded, 32 s folded,
+one core each). The two forms gave the same IIP3 at tt, code 16
+(15.0051 dBm each, the full search's record in runs/trim_tt_extracted.log)."""
 
 import math
 import os
@@ -25,7 +32,7 @@ POWER_DBM = -25.0
 START, LENGTH, SAMPLES = 20e-9, 25e-9, 2000
 # reltol 1e-5: at 1e-4 the IM3 near the null moved by up to 1 dB with the step
 MAX_STEP = 2e-12
-WORKERS = 4
+WORKERS = min(4, os.cpu_count() or 1)
 STEP_AGREEMENT_DB = 0.2
 
 # VCAS has about 80 ns on its 48 pF at tt (1.65 kohm, corner at 1.9 MHz), so a
@@ -81,9 +88,19 @@ write tones {saved}
 """
 
 
+def folded_netlist():
+    """$SIGNOFF_NETLIST with its parallel fingers folded, written once per run folder."""
+    path = Path(os.environ["SIGNOFF_DIR"]) / "cells.folded.spice"
+    if not path.exists():
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+        path.write_text("* written by benches/trim.py: $SIGNOFF_NETLIST with parallel "
+                        "fingers folded (m)\n" + devices.merge_parallel(text))
+    return path
+
+
 def probes():
     """Drain current of M1 and M3 and gm/ID of M3, summed over their pieces."""
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    netlist = folded_netlist()
     lines = []
     for role, gate in (("m1", "g1"), ("m3", "g3")):
         names = devices.find_in_file(netlist, "lna_core", "sg13_lv_nmos", "x", gate, "s")
@@ -116,7 +133,7 @@ def simulate(code, max_step=MAX_STEP, label=""):
     folder = Path(os.environ["SIGNOFF_DIR"]) / f"code{code:02d}{label}"
     folder.mkdir(parents=True, exist_ok=True)
     deck = DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
-                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                       netlist=folded_netlist(), root=ROOT,
                        bits=code_bits(code), probes=probes(), saved=saved(),
                        amplitude=twotone.source_amplitude(POWER_DBM),
                        f_lo=F_LO, f_hi=F_HI, sample=LENGTH / SAMPLES,

@@ -155,3 +155,15 @@ width sets it. A 100 ohm rsil in series with 0.15 pF of cap_cmim from D to VSS n
 D above the band. It costs about 0.6 dB of S21, and Ld went from 2.6 to 2.2 nH to
 re-centre the tank. The stage's mu is at least 1.015 at every corner on the extracted
 core.
+
+15. Trim bench on the extracted core ran past its time-out
+==========================================================
+
+Magic writes each finger of a drawn device as its own instance, 441 in the core, and one
+trim code then took 3 min 23 s of transient at tt. The search's 16 codes and its
+half-step check took 29 minutes on one machine and ran past the bench's 30 minutes on
+a slower one, so the sign-off there measured no trimmed IIP3. The trim bench now folds
+identical parallel fingers (same nets, sizes and diffusion areas, drain and source taken
+either way round) into one instance with m before it simulates: 62 instances, 32 s a
+code, the whole search in under 3 minutes on several cores. The folded netlist gave the
+same IIP3 at each of the 15 searched codes at tt to the printed 0.001 dB.

@@ -12,17 +12,21 @@ class NetlistError(ValueError):
     pass
 
 
-def subckt_lines(text, name):
-    """Logical lines of one subcircuit, with '+' continuations joined."""
+def logical_lines(text):
+    """Lines of a netlist with '+' continuations joined to the line they continue."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    return joined
 
+
+def subckt_lines(text, name):
+    """Logical lines of one subcircuit, with '+' continuations joined."""
     body, inside = [], False
-    for line in joined:
+    for line in logical_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -62,3 +66,66 @@ def find_in_file(path, subckt, model, drain, gate, source):
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
     return find(path.read_text(errors="replace"), subckt, model, drain, gate, source)
+
+
+
+def _parallel_key(words):
+    """The key under which parallel copies of a MOS instance agree, whichever
+    way round their drain and source are written."""
+    nets = [word for word in words[1:] if "=" not in word]
+    params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    drain, gate, source, bulk, model = nets
+    swapped = {name: value for name, value in params.items()
+               if name.lower() not in ("ad", "as", "pd", "ps")}
+    for one, other in (("ad", "as"), ("pd", "ps")):
+        for name, value in params.items():
+            if name.lower() == one:
+                swapped[other] = value
+            elif name.lower() == other:
+                swapped[one] = value
+
+    def key(form):
+        nets, params = form
+        return (tuple(net.lower() for net in nets),
+                tuple(sorted((name.lower(), value.lower()) for name, value in params.items()
+                             if name.lower() != "m")))
+
+    forms = [((drain, gate, source, bulk, model), params),
+             ((source, gate, drain, bulk, model), swapped)]
+    return min(key(form) for form in forms)
+
+
+def merge_parallel(text):
+    """The netlist with identical parallel MOS instances folded into one with m.
+
+    Two instances of one subcircuit fold when their four nets, model and every
+    parameter but m agree, drain and source taken either way round (with ad/as
+    and pd/ps swapped alongside). Each finger of a drawn device is such an
+    instance; m multiplies the currents, charges and noise of one finger, so
+    the circuit is the same. The m of a folded instance is the sum of the m's
+    it replaces; the first instance's name and orientation stand. Lines that
+    are not MOS instances pass through unchanged."""
+    out, slots, groups = [], [], {}
+    for line in logical_lines(text):
+        words = line.split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            groups = {}
+        nets = [word for word in words[1:] if "=" not in word]
+        if (not words or words[0][0].lower() != "x" or len(nets) != 5
+                or nets[4].lower() not in MOS_MODELS):
+            out.append(line)
+            continue
+        key = _parallel_key(words)
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        count = float(next((value for name, value in params.items() if name.lower() == "m"), 1))
+        if key in groups:
+            groups[key][1] += count
+            continue
+        groups[key] = [len(out), count, words[0], (nets, params)]
+        slots.append(groups[key])
+        out.append(None)
+
+    for index, count, name, (nets, params) in slots:
+        params = [f"{key}={value}" for key, value in params.items() if key.lower() != "m"]
+        out[index] = " ".join([name, *nets, *params, f"m={count:g}"])
+    return "\n".join(out) + "\n"

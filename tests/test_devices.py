@@ -4,7 +4,7 @@
 
 import pytest
 
-from lna.devices import NetlistError, find, find_in_file
+from lna.devices import NetlistError, find, find_in_file, merge_parallel
 
 SCHEMATIC = """* core
 .subckt other a b
@@ -59,3 +59,49 @@ def test_missing_or_truncated_netlist(tmp_path):
     cut.write_text(SCHEMATIC.split(".ends lna_core")[0])
     with pytest.raises(NetlistError):
         find_in_file(cut, "lna_core", "sg13_lv_nmos", "x", "g1", "s")
+
+
+FINGERS = """* extracted fingers
+.subckt lna_core d g1 s vss
+X0 x g1 s vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.15u
+X1 s g1 x vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.15u
+X2 x g1 s vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.15u
+X3 s g1 x vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p
++ ps=4.68u w=2u l=0.15u
+X4 x g1 s vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.15u m=2
+X5 x g1 s vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u
+X6 x g1 s vss sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.15u
+X7 d g1 s vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.15u
+C0 x vss 10f
+.ends
+.subckt other x g1 s vss
+X0 x g1 s vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.15u
+.ends
+"""
+
+
+
+def test_fold_counts_fingers_either_way_round():
+    folded = merge_parallel(FINGERS)
+    body = folded.split(".subckt other")[0]
+    lines = [line for line in body.splitlines() if line.startswith("X")]
+    # X0, X1 and X4 (m=2) are one device of 4; X2 and X3 (the wide drain end,
+    # written once each way round) are one of 2; X5 to X7 differ in L, model, net
+    assert len(lines) == 5
+    assert lines[0].startswith("X0 ") and lines[0].endswith(" m=4")
+    assert lines[1].startswith("X2 ") and lines[1].endswith(" m=2")
+    assert "ad=0.68p" in lines[1] and "pd=4.68u" in lines[1]
+    assert all(line.endswith(" m=1") for line in lines[2:])
+    assert "C0 x vss 10f" in body
+
+
+def test_fold_keeps_subcircuits_apart():
+    folded = merge_parallel(FINGERS)
+    other = folded.split(".subckt other")[1]
+    assert [line for line in other.splitlines() if line.startswith("X")] == [
+        "X0 x g1 s vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.15u m=1"]
+
+
+def test_folded_netlist_still_found_by_nets():
+    folded = merge_parallel(FINGERS)
+    assert find(folded, "lna_core", "sg13_lv_nmos", "x", "g1", "s") == ["X0", "X2", "X5"]
