@@ -1,4 +1,4 @@
-Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md) on the working tree after commit 524624e, every row on the extracted core, copied here unchanged below this line. The `.ci/run` of commit fa4125c on a clean clone wrote the same table.
+Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md) on the working tree after commit 524624e, every row on the extracted core, copied here unchanged below this line. The `.ci/run` of commit fa4125c on a clean clone wrote the same table, and so did that of commit 773f700, whose trim bench runs on the netlist with parallel fingers folded (design notes, note 15).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
