@@ -89,12 +89,17 @@ write tones {saved}
 
 
 def folded_netlist():
-    """$SIGNOFF_NETLIST with its parallel fingers folded, written once per run folder."""
+    """$SIGNOFF_NETLIST with its parallel fingers folded, written once per run folder.
+
+    main() calls this before any worker starts; the file is written under a
+    temporary name and renamed, so no deck can include a part-written copy."""
     path = Path(os.environ["SIGNOFF_DIR"]) / "cells.folded.spice"
     if not path.exists():
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
-        path.write_text("* written by benches/trim.py: $SIGNOFF_NETLIST with parallel "
+        part = path.with_suffix(f".{os.getpid()}.part")
+        part.write_text("* written by benches/trim.py: $SIGNOFF_NETLIST with parallel "
                         "fingers folded (m)\n" + devices.merge_parallel(text))
+        os.replace(part, path)
     return path
 
 
@@ -202,6 +207,7 @@ def search():
 
 
 def main():
+    folded_netlist()
     if SPACING:
         if abs(F_LO * LENGTH - round(F_LO * LENGTH)) > 1e-6:
             raise RuntimeError(f"{F_LO:g} Hz is off the grid of a {LENGTH:g} s window")

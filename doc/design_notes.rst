@@ -167,3 +167,6 @@ identical parallel fingers (same nets, sizes and diffusion areas, drain and sour
 either way round) into one instance with m before it simulates: 62 instances, 32 s a
 code, the whole search in under 3 minutes on several cores. The folded netlist gave the
 same IIP3 at each of the 15 searched codes at tt to the printed 0.001 dB.
+The first version wrote the folded file from whichever worker came to it first; a second
+clean-clone CI run failed when another worker read it part-written. It is now written once,
+before the workers start, under a temporary name that is then renamed.
