@@ -102,7 +102,9 @@ def merge_parallel(text):
     parameter but m agree, drain and source taken either way round (with ad/as
     and pd/ps swapped alongside). Each finger of a drawn device is such an
     instance; m multiplies the currents, charges and noise of one finger, so
-    the circuit is the same. The m of a folded instance is the sum of the m's
+    the circuit is the same without mismatch; with the kit's mismatch library
+    a folded instance draws one variation for all its fingers (scaled by
+    1/sqrt(m)), not one per finger. The m of a folded instance is the sum of the m's
     it replaces; the first instance's name and orientation stand. Lines that
     are not MOS instances pass through unchanged."""
     out, slots, groups = [], [], {}
