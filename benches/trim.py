@@ -13,8 +13,8 @@ The decks read the netlist with each device's parallel fingers folded into one
 instance with m (lna/devices.py, merge_parallel): the extracted core has 441
 finger instances and 62 distinct ones, and the transient runs about six times
 faster on the folded form (one code at tt: 3 min 23 s unfolded, 32 s folded,
-one core each). The two forms gave the same IIP3 at tt, code 16
-(15.0051 dBm each, the full search's record in runs/trim_tt_extracted.log)."""
+one core each). The two forms gave the same figure at each of the 15 searched
+codes at tt (runs/trim_tt_extracted.log unfolded, runs/trim_tt_folded.log)."""
 
 import math
 import os
@@ -89,18 +89,15 @@ write tones {saved}
 
 
 def folded_netlist():
-    """$SIGNOFF_NETLIST with its parallel fingers folded, written once per run folder.
+    """Where $SIGNOFF_NETLIST with its parallel fingers folded lies; main() writes it."""
+    return Path(os.environ["SIGNOFF_DIR"]) / "cells.folded.spice"
 
-    main() calls this before any worker starts; the file is written under a
-    temporary name and renamed, so no deck can include a part-written copy."""
-    path = Path(os.environ["SIGNOFF_DIR"]) / "cells.folded.spice"
-    if not path.exists():
-        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
-        part = path.with_suffix(f".{os.getpid()}.part")
-        part.write_text("* written by benches/trim.py: $SIGNOFF_NETLIST with parallel "
-                        "fingers folded (m)\n" + devices.merge_parallel(text))
-        os.replace(part, path)
-    return path
+
+def write_folded_netlist():
+    """Written once, before any worker starts, so that no deck reads a part of it."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    folded_netlist().write_text("* written by benches/trim.py: $SIGNOFF_NETLIST with "
+                                "parallel fingers folded (m)\n" + devices.merge_parallel(text))
 
 
 def probes():
@@ -207,7 +204,7 @@ def search():
 
 
 def main():
-    folded_netlist()
+    write_folded_netlist()
     if SPACING:
         if abs(F_LO * LENGTH - round(F_LO * LENGTH)) > 1e-6:
             raise RuntimeError(f"{F_LO:g} Hz is off the grid of a {LENGTH:g} s window")

@@ -160,13 +160,17 @@ core.
 ==========================================================
 
 Magic writes each finger of a drawn device as its own instance, 441 in the core, and one
-trim code then took 3 min 23 s of transient at tt. The search's 16 codes and its
+trim code then took 3 min 23 s of transient at tt (``signoff sim signoff/lna.toml trim
+--corner tt`` with TRIM_CODE=16, timed). The search's 16 codes and its
 half-step check took 29 minutes on one machine and ran past the bench's 30 minutes on
 a slower one, so the sign-off there measured no trimmed IIP3. The trim bench now folds
 identical parallel fingers (same nets, sizes and diffusion areas, drain and source taken
 either way round) into one instance with m before it simulates: 62 instances, 32 s a
-code, the whole search in under 3 minutes on several cores. The folded netlist gave the
-same IIP3 at each of the 15 searched codes at tt to the printed 0.001 dB.
+code by the same timed run, and the whole search in 2 min 40 s on eight cores (the same
+command without TRIM_CODE). The folded netlist gave the same IIP3 at each of the 15
+searched codes at tt to the printed 0.001 dB (runs/trim_tt_folded.log beside
+runs/trim_tt_extracted.log).
+
 The first version wrote the folded file from whichever worker came to it first; a second
 clean-clone CI run failed when another worker read it part-written. It is now written once,
-before the workers start, under a temporary name that is then renamed.
+before the workers start.

@@ -68,12 +68,9 @@ def find_in_file(path, subckt, model, drain, gate, source):
     return find(path.read_text(errors="replace"), subckt, model, drain, gate, source)
 
 
-
-def _parallel_key(words):
+def _parallel_key(nets, params):
     """The key under which parallel copies of a MOS instance agree, whichever
     way round their drain and source are written."""
-    nets = [word for word in words[1:] if "=" not in word]
-    params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
     drain, gate, source, bulk, model = nets
     swapped = {name: value for name, value in params.items()
                if name.lower() not in ("ad", "as", "pd", "ps")}
@@ -104,9 +101,9 @@ def merge_parallel(text):
     instance; m multiplies the currents, charges and noise of one finger, so
     the circuit is the same without mismatch; with the kit's mismatch library
     a folded instance draws one variation for all its fingers (scaled by
-    1/sqrt(m)), not one per finger. The m of a folded instance is the sum of the m's
-    it replaces; the first instance's name and orientation stand. Lines that
-    are not MOS instances pass through unchanged."""
+    1/sqrt(m)), not one per finger. The m of a folded instance is the sum of
+    the m's it replaces; the first instance's name and orientation stand.
+    Lines that are not MOS instances pass through unchanged."""
     out, slots, groups = [], [], {}
     for line in logical_lines(text):
         words = line.split()
@@ -117,8 +114,8 @@ def merge_parallel(text):
                 or nets[4].lower() not in MOS_MODELS):
             out.append(line)
             continue
-        key = _parallel_key(words)
         params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        key = _parallel_key(nets, params)
         count = float(next((value for name, value in params.items() if name.lower() == "m"), 1))
         if key in groups:
             groups[key][1] += count
