@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT       = Path(__file__).resolve().parent.parent
 SCRIPT     = ROOT / "flow" / "run.sh"
 CORNERS    = ("slow", "fast")
+CHECKS     = ("setup", "hold", "recovery", "removal")
 DRC_REPORT = Path("reports/ihp-sg13g2/lna_ctrl/base/5_route_drc.rpt")
 NUMBER     = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
@@ -39,10 +40,13 @@ def number(value, what):
 
 
 def worst_slacks(text):
-    """Setup and hold slack (ns) from report_worst_slack -max and -min."""
-    setup = one_match(r"^worst slack max (\S+)\s*$", text, "setup slack")
-    hold = one_match(r"^worst slack min (\S+)\s*$", text, "hold slack")
-    return number(setup, "setup slack"), number(hold, "hold slack")
+    """Worst slack (ns) of each check, from the lines that run.sh writes with
+    find_timing_paths, keyed by check."""
+    slacks = {}
+    for check in CHECKS:
+        what = f"{check} slack"
+        slacks[check] = number(one_match(rf"^worst {check} slack (\S+)\s*$", text, what), what)
+    return slacks
 
 
 def route_violations(text):
@@ -93,17 +97,20 @@ def run_flow(build, log):
 
 
 def figures(build):
-    setup, hold = {}, {}
+    """Slack of each check by corner, routing DRC and antenna violations."""
+    slacks = {check: {} for check in CHECKS}
     for corner in CORNERS:
         text = read_report(build / "final" / f"timing_{corner}.rpt")
         try:
-            setup[corner], hold[corner] = worst_slacks(text)
+            found = worst_slacks(text)
         except FlowError as error:
             raise FlowError(f"{corner} corner: {error}") from error
+        for check in CHECKS:
+            slacks[check][corner] = found[check]
 
     drc = route_violations(read_report(build / DRC_REPORT))
     antennas = antenna_violations(read_report(build / "final" / "antenna.rpt"))
-    return setup, hold, drc, antennas
+    return slacks, drc, antennas
 
 
 def main():
@@ -112,16 +119,16 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     build = folder / "flow"
     run_flow(build, folder / "flow.log")
-    setup, hold, drc, antennas = figures(build)
+    slacks, drc, antennas = figures(build)
 
     for corner in CORNERS:
-        print(f"setup_slack_{corner}_ns = {setup[corner]:.3f}")
-        print(f"hold_slack_{corner}_ns = {hold[corner]:.3f}")
+        for check in CHECKS:
+            print(f"{check}_slack_{corner}_ns = {slacks[check][corner]:.3f}")
     print(f"route_drc = {drc}")
     print(f"antenna_nets = {antennas}")
     print(f"violations = {drc + antennas}")
-    print(f"setup_slack_ns = {worst(setup):.3f}")
-    print(f"hold_slack_ns = {worst(hold):.3f}")
+    for check in CHECKS:
+        print(f"{check}_slack_ns = {worst(slacks[check]):.3f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 set clk_period      31.25
 set io_fraction     0.30
-set reset_bound     10.0
 set driver_cell     sg13g2_buf_4
 set load_pf         0.010
 
@@ -24,10 +23,12 @@ set_input_delay  -clock clk -min 0.0       $data_inputs
 set_output_delay -clock clk -max $io_delay $data_outputs
 set_output_delay -clock clk -min 0.0       $data_outputs
 
-# rst_n is asynchronous to clk, so it has no hold check. Its release must reach
-# every register within 10 ns, about a third of the period.
-set_max_delay $reset_bound -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold                             -from [get_ports rst_n]
+# ---- Reset
+# rst_n may rise at any phase of clk and only reaches the synchroniser, whose
+# second stage absorbs a late release, so its own path is false. The
+# synchronised reset is timed for recovery and removal like data.
+set sta_recovery_removal_checks_enabled 1
+set_false_path -from [get_ports rst_n]
 
 # ---- Drive and load
 set_driving_cell -lib_cell $driver_cell -pin X [all_inputs]

@@ -49,6 +49,15 @@ report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
+
+# Worst slack of each check. A check without a path writes no line, so the
+# flow bench fails on it.
+foreach {check delay group} {setup max clk hold min clk recovery max asynchronous removal min asynchronous} {
+  set ends [find_timing_paths -path_delay \$delay -path_group \$group]
+  if {[llength \$ends] == 1} {
+    puts [format "worst %s slack %.3f" \$check [get_property [lindex \$ends 0] slack]]
+  }
+}
 TCL
   openroad -no_init -no_splash -exit "$final/timing_$corner.tcl" > "$final/timing_$corner.rpt"
 done
@@ -59,6 +68,6 @@ check_antennas -verbose" > "$final/antenna.tcl"
 openroad -no_init -no_splash -exit "$final/antenna.tcl" > "$final/antenna.rpt"
 
 # ---- Summary
-grep -H "worst slack" "$final"/timing_slow.rpt "$final"/timing_fast.rpt
+grep -H "^worst .* slack" "$final"/timing_slow.rpt "$final"/timing_fast.rpt
 echo "routing DRC: $(grep -c '^violation type' "$reports/5_route_drc.rpt" || true) in $reports/5_route_drc.rpt"
 grep -H "Found" "$final/antenna.rpt"

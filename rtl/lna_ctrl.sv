@@ -1,8 +1,8 @@
 //------------------------------------------------------------------------------
 // lna_ctrl.sv  Enable, trim code and ready for the LNA
 //------------------------------------------------------------------------------
-// rx_en and trim are synchronous to clk. READY_CYCLES at 32 MHz is 1.75 us, the
-// slowest extracted wake-up (1.26 us, ss_hot) with 0.49 us of margin.
+// rx_en and trim are synchronous to clk, rst_n is not. READY_CYCLES at 32 MHz is
+// 1.75 us, the slowest extracted wake-up (1.26 us, ss_hot) with 0.49 us of margin.
 module lna_ctrl #(
     parameter int READY_CYCLES = 56
 ) (
@@ -18,10 +18,24 @@ module lna_ctrl #(
     localparam int COUNT_BITS = $clog2(READY_CYCLES);
 
     logic [COUNT_BITS-1:0] count;
+    logic [1:0]            reset_sync;
+    logic                  reset_n;
+
+    // reset synchroniser
+    // rst_n asserts at once and releases on the second rising edge after it
+    // rises, so every register leaves reset on the same edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
 
     // enable and code
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             en   <= 1'b0;
             code <= 5'd0;
         end else if (rx_en && !en) begin
@@ -33,8 +47,8 @@ module lna_ctrl #(
     end
 
     // ready count
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             count <= '0;
             ready <= 1'b0;
         end else if (!en || !rx_en) begin

@@ -9,6 +9,10 @@ module lna_ctrl_tb;
     localparam real PERIOD_NS      = 31.25;
     localparam int  RANDOM_CYCLES  = 20000;
     localparam int  DIRECTED_LIMIT = 5000;
+    localparam int  RELEASES       = 400;
+    localparam int  RELEASE_LIMIT  = 3 * READY_CYCLES;
+    localparam int  PERIOD_PS      = 31250;
+    localparam int  EDGE_PS        = 50;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b0;
@@ -39,6 +43,7 @@ module lna_ctrl_tb;
     logic       model_en    = 1'b0;
     logic       model_ready = 1'b0;
     logic [4:0] model_code  = 5'd0;
+    logic [1:0] model_sync  = 2'b00;
     int         enabled     = 0;
     logic       dropped     = 1'b0;
 
@@ -56,11 +61,14 @@ module lna_ctrl_tb;
         if (!rst_n) begin
             if (model_en && !model_ready)
                 count_resets++;
+            model_sync  = 2'b00;
             model_en    = 1'b0;
             model_code  = 5'd0;
             model_ready = 1'b0;
             enabled     = 0;
             dropped     = 1'b0;
+        end else if (!model_sync[1]) begin
+            model_sync  = {model_sync[0], 1'b1};
         end else if (!rx_en) begin
             if (model_en && !model_ready)
                 short_enables++;
@@ -125,11 +133,35 @@ module lna_ctrl_tb;
 
     always @(negedge rst_n) #1 compare();
 
+    // The stored code is trim as the edge that raises en samples it, and code
+    // must hold it until en falls. Outputs are read a quarter cycle after the edge.
+    int         unstored_codes = 0;
+    logic       seen_en        = 1'b0;
+    logic [4:0] stored_code    = 5'd0;
+
+    always @(posedge clk) begin
+        logic [4:0] sampled;
+        sampled = trim;
+        #(PERIOD_NS / 4);
+        if (en === 1'b1 && seen_en !== 1'b1)
+            stored_code = sampled;
+        if (en === 1'b1)
+            checks++;
+        if (en === 1'b1 && code !== stored_code) begin
+            unstored_codes++;
+            $error("%.2f ns: en is high with code %b, stored code %b", $realtime, code,
+                   stored_code);
+        end
+        seen_en = en;
+    end
+
     // cycle limit
+    localparam int CYCLE_LIMIT = DIRECTED_LIMIT + RELEASES * RELEASE_LIMIT;
+
     always @(posedge clk) begin
         cycle++;
-        if (cycle > cycles + DIRECTED_LIMIT)
-            $fatal(1, "the bench ran past %0d cycles without finishing", cycles + DIRECTED_LIMIT);
+        if (cycle > cycles + CYCLE_LIMIT)
+            $fatal(1, "the bench ran past %0d cycles without finishing", cycles + CYCLE_LIMIT);
     end
 
     //--------------------------------------------------------------------------
@@ -215,6 +247,55 @@ module lna_ctrl_tb;
 
     endtask
 
+    // Reset is released at a seeded phase after a rising edge, half the time
+    // within EDGE_PS of an edge, with rx_en either high through the release or
+    // rising up to four cycles after it. Exact coincidence with an edge is left
+    // out, because the model cannot tell which edge sees the release.
+    int releases      = 0;
+    int releases_high = 0;
+    int releases_low  = 0;
+    int near_edges    = 0;
+
+    task automatic release_at_phase(input logic enable);
+        int         phase;
+        int         delay;
+        logic [4:0] value;
+        value = 5'($urandom);
+        delay = $urandom % 5;
+
+        drive(1'b0, value);
+        #(PERIOD_NS / 4) rst_n = 1'b0;
+        drive(enable, value, 2);
+
+        if ($urandom % 2) begin
+            phase = 1 + $urandom % EDGE_PS;
+            if ($urandom % 2)
+                phase = PERIOD_PS - phase;
+            near_edges++;
+        end else begin
+            phase = 1 + $urandom % (PERIOD_PS - 1);
+        end
+        @(posedge clk);
+        #(phase * 1ps) rst_n = 1'b1;
+        releases++;
+        if (enable)
+            releases_high++;
+        else
+            releases_low++;
+
+        if (!enable)
+            drive(1'b0, value, delay);
+        drive(1'b1, value);
+        repeat (READY_CYCLES + 4)
+            drive(1'b1, 5'($urandom));
+        drive(1'b0, 5'($urandom), 2);
+    endtask
+
+    task automatic release_run(input int count);
+        for (int index = 0; index < count; index++)
+            release_at_phase(index % 2 == 1);
+    endtask
+
     // random enables of mixed length, with trim noise and rare resets
     task automatic random_run(input int count);
         int start;
@@ -246,6 +327,7 @@ module lna_ctrl_tb;
 
         directed();
         random_run(cycles);
+        release_run(RELEASES);
         drive(1'b0, 5'd0, 2);
 
         $display("ready rises %0d, enables ended early %0d, ended the edge ready was due %0d",
@@ -254,6 +336,9 @@ module lna_ctrl_tb;
                  drops_at_ready, count_resets);
         $display("trim moves while enabled %0d, enables one cycle after another %0d",
                  held_codes, reloads);
+        $display("reset releases %0d (rx_en high %0d, low %0d, near an edge %0d)",
+                 releases, releases_high, releases_low, near_edges);
+        $display("en high without the stored code %0d", unstored_codes);
         covered("ready rises",                    ready_rises);
         covered("rx_en low before ready",          short_enables);
         covered("rx_en low the edge ready is due", drops_before);
@@ -261,7 +346,11 @@ module lna_ctrl_tb;
         covered("reset during a count",            count_resets);
         covered("trim moving while enabled",       held_codes);
         covered("enable one cycle after another",  reloads);
+        covered("reset released with rx_en high",  releases_high);
+        covered("reset released with rx_en low",   releases_low);
+        covered("reset released near an edge",     near_edges);
 
+        failures += unstored_codes;
         $display("checks = %0d failures = %0d", checks, failures);
         $finish;
     end

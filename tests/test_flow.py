@@ -25,7 +25,8 @@ def case(name):
 # ------------------------------------------------------------------------------
 
 def test_worst_slacks():
-    assert flow.worst_slacks(case("flow_timing.rpt")) == (9.582, 0.129)
+    assert flow.worst_slacks(case("flow_timing.rpt")) == {
+        "setup": 9.582, "hold": 0.129, "recovery": 29.834, "removal": 0.543}
 
 
 def test_route_violations():
@@ -49,14 +50,36 @@ def test_missing_hold_section():
         flow.worst_slacks(case("flow_timing_no_hold.rpt"))
 
 
+def test_missing_removal_line():
+    with pytest.raises(flow.FlowError, match="removal slack"):
+        flow.worst_slacks(case("flow_timing_no_removal.rpt"))
+
+
+def test_report_worst_slack_is_not_setup():
+    with pytest.raises(flow.FlowError, match="setup slack"):
+        flow.worst_slacks("worst slack max 20.340\nworst slack min 0.373\n")
+
+
 def test_garbled_slack():
     with pytest.raises(flow.FlowError, match="9.0.20"):
         flow.worst_slacks(case("flow_timing_garbled.rpt"))
 
 
+def test_garbled_recovery_slack():
+    with pytest.raises(flow.FlowError, match="recovery slack: cannot read '29,834'"):
+        flow.worst_slacks(case("flow_timing_garbled_recovery.rpt"))
+
+
+def test_repeated_removal_line():
+    text = case("flow_timing.rpt") + "worst removal slack 0.612\n"
+    with pytest.raises(flow.FlowError, match="removal slack: expected one line, found 2"):
+        flow.worst_slacks(text)
+
+
 def test_infinite_slack_is_not_a_number():
     with pytest.raises(flow.FlowError, match="INF"):
-        flow.worst_slacks("worst slack max INF\nworst slack min 0.2\n")
+        flow.worst_slacks("worst setup slack INF\nworst hold slack 0.2\n"
+                          "worst recovery slack 29.834\nworst removal slack 0.543\n")
 
 
 def test_route_report_without_entries():
@@ -86,6 +109,22 @@ def test_worst_of_both_orders(slow, fast):
 def test_missing_corner():
     with pytest.raises(flow.FlowError, match="fast"):
         flow.worst({"slow": 9.02})
+
+
+def test_figures_of_both_corners(tmp_path):
+    (tmp_path / "final").mkdir()
+    shutil.copy(CASES / "flow_timing.rpt", tmp_path / "final" / "timing_slow.rpt")
+    (tmp_path / "final" / "timing_fast.rpt").write_text(
+        "worst setup slack 21.112\nworst hold slack 0.124\n"
+        "worst recovery slack 30.105\nworst removal slack 0.311\n")
+    drc = tmp_path / flow.DRC_REPORT
+    drc.parent.mkdir(parents=True)
+    drc.write_text("")
+    shutil.copy(CASES / "flow_antenna.rpt", tmp_path / "final" / "antenna.rpt")
+    slacks, route, antennas = flow.figures(tmp_path)
+    assert slacks["recovery"] == {"slow": 29.834, "fast": 30.105}
+    assert flow.worst(slacks["removal"]) == 0.311
+    assert (route, antennas) == (0, 2)
 
 
 def test_missing_corner_report(tmp_path):
