@@ -27,11 +27,9 @@ def where(key):
     return ", ".join(words)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
-    benchlog.check(folder / "run.log")
-
+def measure(folder, temp_c, wide_from=0.0):
+    """Worst figures of the band, wide and stage copies at every code.
+    Amplifier mu counts from wide_from (Hz) up."""
     s21_low, s11_high, s22_high, s12_high, nf_high = {}, {}, {}, {}, {}
     mu_amplifier, mu_stage, edge_low, edge_high = {}, {}, {}, {}
     for code in CODES:
@@ -51,11 +49,12 @@ def main():
         edge_low[code] = s21_db[0]
         edge_high[code] = s21_db[-1]
         for frequency, value in zip(wide["frequency"], rf.mu(wide)):
-            mu_amplifier[(code, frequency)] = value
+            if frequency >= wide_from:
+                mu_amplifier[(code, frequency)] = value
         for frequency, value in zip(stage["frequency"], rf.mu(stage)):
             mu_stage[(code, frequency)] = value
 
-    figures = {
+    return {
         "s21_min_db": worst.worst(s21_low, "min"),
         "s11_max_db": worst.worst(s11_high, "max"),
         "nf_max_db": worst.worst(nf_high, "max"),
@@ -68,9 +67,19 @@ def main():
         "s22_max_db": worst.worst(s22_high, "max"),
         "s12_max_db": worst.worst(s12_high, "max"),
     }
+
+
+def report(figures):
     for name, (key, value) in figures.items():
         print(f"{name} = {value:.4f}")
         print(f"  at {where(key)}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    benchlog.check(folder / "run.log")
+    report(measure(folder, temp_c))
 
 
 if __name__ == "__main__":

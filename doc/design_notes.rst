@@ -225,3 +225,16 @@ two-tone at gear with a 2 ps step took 2 s where trap at 4 ps reads within 0.02 
 0.8 s (gear at 5 ps put the null 6.5 dB low, runs/model_exploration.md). The 32 codes at
 the trim point, with their sweeps, now take 46.7 s of CPU (runs/sweep_tt_extracted.log),
 and the hold point adds one code's sweeps and two-tone.
+
+20. The package made the amplifier oscillate
+--------------------------------------------
+
+On a 1 nH supply bond, a 0.3 nH shared ground bond and a 0.15 pF pad with the kit's 2 kV
+ESD diodes, every corner missed S21 (7.2 to 8.9 dB) and both stability factors (amplifier
+mu -0.71 to -0.61, M1's stage mu -0.13 to -0.05), runs/package_before.md. The 10 pF supply
+capacitor resonates with the supply bond near 1.6 GHz with no damping. A 96 pF cap_cmim pair
+(two 180 um squares, 0.065 mm2) in series with 2 ohm of rsil moves that resonance to 0.5 GHz
+with a Q near 1.5, and Lg less the bond keeps the match. At tt this gave S21 12.1 dB, S11
+-16.7 dB, NF 2.4 dB and amplifier mu 1.004, but M1's stage mu stays at 0.81
+(runs/package_try1.md). The stage's remaining cause, the shared ground bond under Ls, the
+snubber and Ccas, is not yet repaired.
