@@ -14,7 +14,8 @@ VDS of M1 and M2 over the window beside their VDSAT at the bias point.
 TRIM_POWERS=P,Q runs the TRIM_CODE codes at each per-tone input power and
 prints the output tone and IM3 powers; with TRIM_TONES=1 it runs one tone and
 prints the gain and the input 1 dB compression point. TRIM_SWEEP also runs the
-model's 32 codes and prints the CPU time of each sweep.
+model's 32 codes and prints the CPU time of each sweep. The search ends with the
+trimmed code at -40, -30 and -20 dBm per tone beside the -25 dBm of the trim.
 
 The decks read the netlist with each device's parallel fingers folded into one
 instance with m (lna/devices.py, merge_parallel): the extracted core has 441
@@ -45,6 +46,7 @@ STEP_AGREEMENT_DB = 0.2
 COARSE = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 MAX_SEARCH_RUNS = 18
 COMPARED = (1, 2, 3, 4)
+HELD_POWERS = (-40.0, -30.0, -20.0)
 
 # VCAS has about 80 ns on its 48 pF at tt (1.65 kohm, corner at 1.9 MHz), so a
 # spaced run waits six of those, rounded up to whole windows.
@@ -353,6 +355,16 @@ def main():
     print(f"boost_db = {results[best] - results[0]:.4f}")
     print(f"model_err_best_db = {errors[best]:.4f}")
     print(f"model_err_db = {max(abs(errors[code]) for code in compared):.4f}")
+
+    # trimmed code over input level
+    held = {POWER_DBM: results[best]}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = pool.map(lambda power: simulate(best, label=f"_{power:+g}dbm", power=power).worst,
+                        HELD_POWERS)
+        held.update(zip(HELD_POWERS, runs))
+    for power, value in sorted(held.items()):
+        print(f"iip3_at_m{abs(power):g}dbm_dbm = {value:.4f}")
+    print(f"iip3_levels_min_dbm = {min(held.values()):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,15 +1,23 @@
-* abb_linear_lna wake bench: lna_ctrl enables at trim 16, supply and M3 gate settling
+* abb_linear_lna wake bench: lna_ctrl enables at a trim code, supply and M3 gate settling
 *-------------------------------------------------------------------------------
-* wake.sp  Wake-up from rx_en through lna_ctrl at code 16
+* wake.sp  Wake-up from rx_en through lna_ctrl at one code
 *-------------------------------------------------------------------------------
 .include ../cells/inductor_q10.sp
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 
-.param vdd=1.2 cosim=0 rx_on=100n
-.param t4=1 t3=0 t2=0 t1=0 t0=0
-* held controller outputs of the operating points
-.param enable=0 b4=0 b3=0 b2=0 b1=0 b0=0
+.param vdd=1.2 cosim=0 rx_on=100n code=16
+
+* stored trim bits of the code
+.param t4={floor(code/16)}
+.param t3={floor(code/8)-2*floor(code/16)}
+.param t2={floor(code/4)-2*floor(code/8)}
+.param t1={floor(code/2)-2*floor(code/4)}
+.param t0={code-2*floor(code/2)}
+
+* held controller outputs of the operating points: zero while disabled
+.param enable=0
+.param b4={enable*t4} b3={enable*t3} b2={enable*t2} b1={enable*t1} b0={enable*t0}
 
 *===============================================================================
 * Supply, reference and controller
@@ -34,9 +42,8 @@ let v_g1_off = v(xdut.g1)
 let v_g3_off = v(xdut.xstage.g3)
 print idd_off v_iref_off v_g1_off v_g3_off
 
-* final values, EN and code 16 held
+* final values, EN and the code held
 alterparam enable=1
-alterparam b4=1
 reset
 op
 let idd_on = -i(vdd)
@@ -44,14 +51,15 @@ let v_iref_on = v(iref)
 let v_g1_on = v(xdut.g1)
 let v_g3_on = v(xdut.xstage.g3)
 print idd_on v_iref_on v_g1_on v_g3_on
-write wake_final i(vdd) v(xdut.xstage.g3)
+write wake_final i(vdd) v(xdut.xstage.g3) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 * controller from reset, rx_en rises at 100 ns
 alterparam cosim=1
 reset
 option method=gear reltol=1e-4
-save i(vdd) v(xdut.xstage.g3) v(vdd) v(rx_en) v(en) v(code4) v(ready)
+save i(vdd) v(xdut.xstage.g3) v(vdd) v(rx_en) v(en) v(ready) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 1n 6.1u 0 2n
-write wake_run i(vdd) v(xdut.xstage.g3) v(vdd) v(rx_en) v(en) v(code4) v(ready)
+write wake_run i(vdd) v(xdut.xstage.g3) v(vdd) v(rx_en) v(en) v(ready)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

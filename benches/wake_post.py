@@ -23,7 +23,12 @@ def main():
     # edges at half the supply
     request = crossing.crossing_time(time, run.vector("v(rx_en)").real, half)
     enable = crossing.crossing_time(time, run.vector("v(en)").real, half, after=request)
-    loaded = crossing.crossing_time(time, run.vector("v(code4)").real, half, after=request)
+    bits = [f"v(code{bit})" for bit in range(5)
+            if final.vector(f"v(code{bit})").real[0] > half]
+    if not bits:
+        raise SystemExit("wake: code 0 has no code edge to time")
+    loaded = max(crossing.crossing_time(time, run.vector(bit).real, half, after=request)
+                 for bit in bits)
     ready = crossing.crossing_time(time, run.vector("v(ready)").real, half, after=request)
 
     # settling from EN at the pin

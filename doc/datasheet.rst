@@ -92,8 +92,9 @@ VDD less 0.46 V, which is 0.62 V at 1.08 V. A PMOS mirror of the kit (20 um at L
 meets this with M1's current within 0.8% of an ideal source at every corner (row
 iref_mirror, section 6).
 
-The control block ``lna_ctrl`` (rtl/lna_ctrl.sv) has the ports listed below. Its inputs are
-synchronous to clk.
+The control block ``lna_ctrl`` (rtl/lna_ctrl.sv) has the ports listed below. rx_en and
+trim[4:0] are synchronous to clk. The hub launches them from the rising edge of clk, and
+lna_ctrl samples them on the next one. rst_n is asynchronous in both directions.
 
 .. list-table::
    :header-rows: 1
@@ -107,13 +108,14 @@ synchronous to clk.
      - 32 MHz hub clock
    * - rst_n
      - input
-     - asynchronous reset, active low; gives en = 0, code = 0 and ready = 0
+     - asynchronous reset, active low; gives en = 0, code = 0 and ready = 0 at once, and
+       is released through a two-stage synchroniser
    * - rx_en
      - input
-     - receive request from the hub
+     - receive request from the hub, synchronous to clk
    * - trim[4:0]
      - input
-     - the code stored at production trim
+     - the code stored at production trim, synchronous to clk
    * - en
      - output
      - to the LNA's EN
@@ -173,10 +175,47 @@ corner (the rx bench's power-down supply current, runs/corners_extracted.md), an
 node keeps a DC path. While every code bit is low, a series stack in the
 DAC holds VB3 at VSS, so M3 is off at code 0 in both states.
 
+The IP is also judged in a package, on the model listed below (packaged bench,
+benches/package.sp). The figures of the package rows in section 6 hold on this model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Pin
+     - Model
+   * - RFIN
+     - 50 ohm source, 1 nH bond, 0.15 pF of pad to the chip ground and the kit's 2 kV ESD
+       diodes (diodevdd_2kv, diodevss_2kv)
+   * - VDD
+     - ideal supply through 1 nH and 0.1 ohm
+   * - VSS
+     - one chip ground for the IP, 0.3 nH and 0.05 ohm to the board
+   * - RFOUT
+     - 50 ohm load on chip, referred to the chip ground
+
+The tank returns through VDD, so lna_stage carries its own supply decoupling: 96 pF of
+cap_cmim (two 180 um squares, 0.065 mm2) in series with 2 ohm of rsil, beside 10 pF. It
+puts the supply bond's resonance near 0.5 GHz with a Q near 1.5. The supply source needs no
+more than the 1 nH and 0.1 ohm above, and the chip ground no more than 0.3 nH and 0.05 ohm.
+
+Lg is a parameter of the top (``lg``, default 10.9 nH for a pad driven straight from
+50 ohm). For a bond of L_bond in series with RFIN, set Lg = 10.9 nH - L_bond (9.9 nH for
+1 nH). The pad's 0.15 pF and the ESD diodes are absorbed without a change, and Ls stays
+at 0.545 nH on the package model.
+
+The packaged bench sweeps the amplifier's mu to 40 GHz. Above about 10 GHz the lumped Lg,
+Ls and Ld have no self-resonance, so these figures judge the core and its wiring, not
+the coils.
+
 4. Control and wake-up
 ======================
 
-lna_ctrl samples rx_en on each rising clock edge. On the edge where it first sees rx_en
+A low rst_n clears en, code and ready at once. Its rising edge may come at any point of
+the clock cycle. A two-stage synchroniser takes lna_ctrl out of reset on the second rising
+clock edge after rst_n rises, or on the third when the release falls too close to the first,
+so the release can never leave en set without the stored code. After that, lna_ctrl samples
+rx_en on each rising clock edge. On the edge where it first sees rx_en
 high, it loads trim into code and sets en. It holds code while rx_en stays high, whatever
 trim does, and asserts ready exactly 56 clock cycles after en rises. On the first edge
 with rx_en low it clears en and ready and keeps code.
@@ -214,16 +253,33 @@ core, trim 16; runs/cosim_ss_cold.md).
      - 1.76 us
      - 0.88 us
 
+The wake-up at code 2, the lowest best code that any process corner's trim gives today, is
+0.87 to 1.26 us, again slowest at ss_hot (row wakeup_lowest_code, runs/wake_code2.md).
+
 The ready count of 56 cycles (1.75 us at 32 MHz) is the slowest wake-up, 1.26 us at
-ss_hot, with 0.49 us of margin. In the wake bench EN reaches the LNA pin 9.7 to 9.8 ns
+ss_hot at code 16 and at code 2, with 0.49 us of margin. In the wake bench EN reaches the LNA pin 9.7 to 9.8 ns
 after rx_en, at the next clock edge plus the flip-flop's and buffer's delays, and ready
 follows 1.76 us after rx_en.
 
-lna_ctrl synthesises to 47 cells, 13 of them flip-flops, and takes 1283 um2 of cells after
-the flow's buffers. Through the kit's stock OpenROAD flow on a 140.6 by 147.4 um block it
-routes with no DRC or antenna violation, with a worst setup slack of 9.01 ns and a worst
-hold slack of 0.13 ns at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
-with a 5% derate (flow bench, runs/flow_lna_ctrl.md).
+lna_ctrl synthesises to 50 cells, 15 of them flip-flops. Through the kit's stock OpenROAD
+flow it routes with no DRC or antenna violation at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5% derate. The worst slacks are listed below (flow
+bench, runs/flow_lna_ctrl.md). The recovery and removal checks time the synchronised reset
+at the registers that it clears.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Worst slack
+   * - Setup
+     - 20.34 ns
+   * - Hold
+     - 0.124 ns
+   * - Recovery
+     - 29.83 ns
+   * - Removal
+     - 0.184 ns
 
 5. Trim procedure
 =================
@@ -372,9 +428,12 @@ are listed below.
    * - NF, greatest in band
      - stretch <= 3.0 dB
      - 2.57 dB
-   * - Failed checks of lna_ctrl's testbench
+   * - Least IIP3 at code 6 over -40, -30, -25 and -20 dBm per tone, transistors
+     - >= -3 dBm (own row)
+     - +2.78 dBm at -20 dBm
+   * - Failed checks of lna_ctrl's testbench, with 400 seeded reset releases
      - 0
-     - 0 of 62,854
+     - 0 of 189,378
    * - Unknown outputs after reset
      - 0
      - 0
@@ -383,10 +442,69 @@ are listed below.
      - 0
    * - Worst setup slack, slow and fast, 5% derate
      - >= 0 ns
-     - 9.01 ns
+     - 20.34 ns
    * - Worst hold slack, slow and fast, 5% derate
      - >= 0 ns
-     - 0.13 ns
+     - 0.124 ns
+   * - Worst recovery and removal slack of the synchronised reset
+     - >= 0 ns (own rows)
+     - 29.83 ns, 0.184 ns
+
+The IIP3 at level comes from the trim bench at tt (runs/trim_tt_levels.md).
+
+The rows of the project's own on the package model of section 3 are listed below
+(packaged bench, extracted core, codes 0, 16 and 31, runs/package_after.md). M1's stage
+on the package does not reach mu = 1 and stands on the pending list (section 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 10 10 10
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - S21, least in band
+     - >= 10 dB
+     - 12.07 dB
+     - 10.01 dB
+     - 11.62 dB
+     - 11.92 dB
+     - 13.36 dB
+   * - NF, greatest in band
+     - <= 4.5 dB
+     - 2.38 dB
+     - 2.88 dB
+     - 2.09 dB
+     - 2.70 dB
+     - 2.04 dB
+   * - S11, greatest in band
+     - <= -8 dB
+     - -16.69 dB
+     - -14.90 dB
+     - -18.07 dB
+     - -12.65 dB
+     - -16.08 dB
+   * - mu of the amplifier, 0.1 to 40 GHz
+     - >= 1.0
+     - 1.0041
+     - 1.0033
+     - 1.0038
+     - 1.0043
+     - 1.0052
+   * - mu of M1's stage, ports on the board ground, 0.1 to 10 GHz
+     - >= 1.0
+     - 0.806
+     - 0.840
+     - 0.806
+     - 0.796
+     - 0.765
+
+The wake-up at code 2, the lowest best code of any process corner, is listed in section 4
+(own row, at most 2 us).
 
 S22 is -10.1 dB or lower and S12 -35.6 dB or lower across the band at every corner
 (runs/corners_extracted.md). In power-down the supply current is 50.0 to 50.2 uA, which is
@@ -584,10 +702,14 @@ point at code 6 is -9.30 dBm, with a small-signal gain of 13.44 dB.
 9. Limits not met
 =================
 
-Every row of the specification is met on the extracted core, and no row stands on the
-pending list. The design's own aim for the best code, 4 to 27 at every corner, is not met
+Every row of the specification is met on the extracted core. One row of the project's own
+stands on the pending list: M1's stage on the package model, with its ports on the board
+ground, reads mu 0.76 to 0.84 near 6 GHz at every corner (row package_mu_stage,
+runs/package_after.md). The whole amplifier on the same package stays at mu 1.003 or more
+to 40 GHz. The design's own aim for the best code, 4 to 27 at every corner, is not met
 at the slow process corner, whose code is 2 or 3 at the 27 C point (the model_code row's
-range is 2 to 29). The held IIP3 there is still +4.74 dBm or more.
+range is 2 to 29). The held IIP3 there is still +4.74 dBm or more. The re-centred DAC step
+is not in the drawn core yet.
 
 10. Curves
 ==========

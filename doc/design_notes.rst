@@ -227,7 +227,7 @@ the trim point, with their sweeps, now take 46.7 s of CPU (runs/sweep_tt_extract
 and the hold point adds one code's sweeps and two-tone.
 
 20. The package made the amplifier oscillate
---------------------------------------------
+============================================
 
 On a 1 nH supply bond, a 0.3 nH shared ground bond and a 0.15 pF pad with the kit's 2 kV
 ESD diodes, every corner missed S21 (7.2 to 8.9 dB) and both stability factors (amplifier
@@ -238,3 +238,17 @@ with a Q near 1.5, and Lg less the bond keeps the match. At tt this gave S21 12.
 -16.7 dB, NF 2.4 dB and amplifier mu 1.004, but M1's stage mu stays at 0.81
 (runs/package_try1.md). The stage's remaining cause, the shared ground bond under Ls, the
 snubber and Ccas, is not yet repaired.
+
+21. M1's stage stays unstable on the package
+============================================
+
+With its ports on the board ground, M1's stage reads mu 0.76 to 0.84 near 6 GHz at every
+corner after the supply repair of note 20 (runs/package_after.md). The chip ground's
+0.3 nH lies in series with every return of the stage, and M2's gate is held by Ccas to that
+ground, so the bond becomes a gate inductance of the cascode. Returning Ls through a bond of
+its own lifts the stage to 0.975 at tt, and moving the snubber and Ccas to that bond as well
+drops it to 0.702. An rsil between VCAS and Ccas damps M2's gate and gives 1.085 at about
+16 ohm, but takes 1.1 dB of S21, which the slow, hot corner does not have on the package
+(runs/package_stage_attempts.md). None of these is in the design. The row stands on the
+pending list until the gain is recovered, for example by retuning Lg and the output tap for
+the package, so that the gate resistor can be added.

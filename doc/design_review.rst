@@ -12,7 +12,11 @@ DR13 to DR15. The plan was fixed before the cells were written. The first circui
 read the same way, by one reading that covered all three kinds of failure, against its
 bench logs and extra runs of its benches, which added DR16 to DR21 before the core was
 drawn. The table in section 2 keeps each finding with its fix and the test or run that
-covers it, and section 3 gives the state of each in the current design.
+covers it, and section 3 gives the state of each in the current design. The signed-off
+design was read once more, with S-parameter runs of copies of the ac bench on a package
+model, which added DR22 to DR27, and the plan beyond the specification (the package, a
+centred trim and a low-power mode) added DR28 to DR31. DR28 and DR31 belong to the
+low-power mode and are carried in when it is designed.
 
 2. Findings
 ===========
@@ -169,6 +173,65 @@ The findings are listed below in the order in which they were raised.
        every bit is low (design note 13).
      - ``make corners``: the trim deck at codes 0 and 31 at all five corners.
 
+   * - DR22
+     - high
+     - On bond wires the tank Ld returns through VDD, whose only AC ground in the IP was
+       10 pF. With VDD through 1 nH and the chip ground through 0.3 nH, S21 fell below
+       10 dB and the amplifier's mu went negative near 1.4 GHz.
+     - Damped supply decoupling in lna_stage: 96 pF of cap_cmim in series with 2 ohm of
+       rsil beside the 10 pF (design note 20).
+     - Packaged ac bench (package), rows package_s21, package_nf, package_s11 and
+       package_mu_amplifier at every corner; runs/package_before.md and
+       runs/package_after.md.
+   * - DR23
+     - medium
+     - M1's stage falls to mu 1.004 at 40 GHz on the ideal bench and below 1 from 4 to
+       11 GHz in the package, because Ls, the snubber and Ccas share the chip ground.
+     - Open. Ls on a ground bond of its own and the snubber and Ccas returned with it
+       were tried, and a resistor at M2's gate reaches mu = 1 only at a cost in S21 that the slow corner lacks (design note 21).
+     - Row package_mu_stage (pending); the packaged bench prints the ideal stage's mu
+       from 10 to 40 GHz.
+   * - DR24
+     - medium
+     - The trimmed IIP3 is a null at one code and one input level.
+     - The trimmed code's IIP3 is held over input level by a row. The datasheet leads
+       with the small-signal intercept. The spacing record on the extracted core at the
+       trimmed code is not made yet.
+     - Row iip3_levels (trim bench, tt, transistors); ``make spacing`` (pending).
+   * - DR25
+     - medium
+     - Slow parts trim at codes 2 and 3, where one step moves M3's current by 33 to 100%.
+     - Re-centre the DAC step (MD 1:1 with M3 is the leading candidate). Not in the
+       drawn core yet.
+     - Trim at each process corner's 27 C point on the extracted core; the model bench
+       with ten samples at ss_hot and ff_hot (pending).
+   * - DR26
+     - low
+     - lna_ctrl released rst_n straight into its flip-flops, so a release near a clock
+       edge with rx_en high could leave en set with code 0.
+     - A two-stage reset synchroniser (asynchronous assert, synchronous release). The
+       flow checks recovery and removal of the synchronised reset.
+     - Testbench releases at 400 seeded phases (row logic_bench); rows flow_recovery and
+       flow_removal.
+   * - DR27
+     - low
+     - The wake row ran at code 16 while slow parts run at code 2 or 3, and the receive
+       power at code 31 at the fast corners was not stated.
+     - A wake row at code 2, the lowest best code of any process corner today.
+     - Row wakeup_lowest_code (wake bench, every corner); runs/wake_code2.md.
+   * - DR29
+     - medium
+     - The 1 nH bond and the 0.3 nH ground add 11% to Lg + Ls and 55% to the
+       degeneration.
+     - Lg is a parameter of the top (default 10.9 nH), set to 10.9 nH less the bond in
+       the packaged bench.
+     - Rows package_s21, package_nf and package_s11 at every corner.
+   * - DR30
+     - medium
+     - M1's stage in the package had not been judged with its ports on the board ground.
+     - A row on the packaged stage, ports on the board ground.
+     - Row package_mu_stage (pending).
+
 3. State
 ========
 
@@ -267,6 +330,33 @@ run that made it and says whether it is on the schematic or on the extracted cor
    * - DR21
      - Fixed. The trim deck converges at codes 0 and 31 at all five corners
        (runs/codes_corners.log, schematic).
+
+   * - DR22
+     - Fixed. With the damped decoupling the packaged bench meets S21, NF, S11 and the
+       amplifier's mu at every corner on the extracted core (runs/package_after.md). The
+       ideal bench is unchanged (runs/package_after.md).
+   * - DR23
+     - Open. M1's stage in the package reads mu below 1 (runs/package_after.md,
+       design note 21); row package_mu_stage stands on the pending list.
+   * - DR24
+     - Row iip3_levels reads +2.78 dBm at -20 dBm per tone, the least of the four levels
+       (code 6, tt, extracted, runs/trim_tt_levels.md). The spacing record at
+       the trimmed code is not made yet.
+   * - DR25
+     - Open. The DAC is not re-centred in the drawn core yet; the slow corner still trims
+       at code 3 on the extracted core (runs/trim_ss_27c_extracted.log).
+   * - DR26
+     - Fixed. 400 seeded releases, 200 with rx_en high, gave no en without the stored
+       code. Recovery and removal slack are 29.83 and 0.18 ns (runs/flow_lna_ctrl.md).
+   * - DR27
+     - Met at code 2. The wake-up is 1.26 us at ss_hot, the worst corner, and lna_ctrl's
+       ready comes 0.49 us later (runs/wake_code2.md). The receive power at every corner
+       is not yet in the datasheet.
+   * - DR29
+     - Fixed for the ideal package model. Lg = 9.9 nH against the 1 nH bond
+       (runs/package_after.md).
+   * - DR30
+     - Open, with DR23.
 
 4. Process corners at the trim point
 ====================================

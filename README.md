@@ -63,7 +63,7 @@ signoff/lna.toml runs on the extracted core.
 The control block lna_ctrl (rtl/lna_ctrl.sv, SystemVerilog) drives EN and CODE from the
 hub's 32 MHz clock. It loads the stored trim into CODE and raises EN when rx_en rises, and
 asserts ready 56 cycles (1.75 us) later, 0.49 us after the slowest extracted wake-up
-(runs/cosim_ss_cold.md). It
+(runs/cosim_ss_cold.md). Its reset is released through a two-stage synchroniser. It
 goes through the kit's stock OpenROAD flow (flow/) and runs in Icarus, on its own in a
 self-checking testbench (tb/) and inside the wake and rx benches under ngspice's d_cosim,
 where it drives the LNA pins through the kit's standard-cell buffers.
@@ -102,8 +102,10 @@ bench). While every code bit is low, a series stack in the DAC holds VB3 at VSS.
 
 ## 3. Results
 
-Every row of signoff/lna.toml is met on the extracted core, and every row of
-signoff/lna_core.toml too; the sign-off table is kept in runs/signoff_lna_extracted.md and
+Every row of the specification is met on the extracted core, and every row of
+signoff/lna_core.toml too. One row of the project's own, M1's stage on the package model
+(package_mu_stage), is not met and stands in signoff/pending with the parts of the package
+and trim work not built yet. The sign-off table of the specification's rows is kept in runs/signoff_lna_extracted.md and
 the figures, with the records of the longer runs, are in the datasheet (doc/datasheet.rst,
 sections 6 to 9). The main figures are listed below.
 
@@ -118,6 +120,17 @@ sections 6 to 9). The main figures are listed below.
 | NF across the band | <= 4.5 dB | 2.57 dB | 3.05 dB | ss_hot |
 | S11 across the band | <= -8 dB | -21.26 dB | -15.45 dB | ff_hot |
 | Wake-up from EN | <= 2 us | 1.03 us | 1.26 us | ss_hot |
+| Wake-up at code 2, own row | <= 2 us | 1.03 us | 1.26 us | ss_hot |
+| IIP3 of code 6 over -40 to -20 dBm per tone, own row | >= -3 dBm | +2.78 dBm | | tt only |
+| Packaged S21, own row | >= 10 dB | 12.07 dB | 10.01 dB | ss_hot |
+| Packaged NF, own row | <= 4.5 dB | 2.38 dB | 2.88 dB | ss_hot |
+| Packaged S11, own row | <= -8 dB | -16.69 dB | -12.65 dB | ff_hot |
+| Packaged amplifier mu to 40 GHz, own row | >= 1.0 | 1.0041 | 1.0033 | ss_hot |
+| Packaged M1 stage mu to 10 GHz, own row | >= 1.0 | 0.806 | 0.765 (not met) | ff_cold |
+
+The packaged figures hold on the package model of the datasheet (section 3): 1 nH bonds on
+RFIN and VDD, 0.15 pF of pad with the kit's 2 kV ESD diodes, and one chip ground 0.3 nH
+from the board (runs/package_after.md, runs/wake_code2.md, runs/trim_tt_levels.md).
 
 The trimmed IIP3 holds at the specification's -25 dBm per tone; at small signal the trim
 gains 6.0 dB (+7.81 against +1.77 dBm, runs/levels_tt.log).

@@ -1,0 +1,102 @@
+# M1's stage on the package: repair attempts
+
+Each attempt below is the packaged bench at tt on the extracted core, run by
+`signoff sim signoff/lna.toml package --corner tt -j 1` in a copy of the project with the
+change named, on top of the damped supply decoupling (96 pF and 2 ohm) and Lg = 9.9 nH of
+runs/package_after.md. Before each attempt M1's stage, ports on the board ground, reads mu
+0.806 at 5.96 GHz at tt. None of these changes is in the design.
+
+## 1. Ls on a ground bond of its own
+
+lna_stage gained a port for Ls's return, bonded to the board through its own 0.3 nH and
+0.05 ohm in the packaged stage copy.
+
+```
+package tt: s21_min_db=12.074, s11_max_db=-16.686, nf_max_db=2.3834, mu_amplifier_min=1.0041, mu_stage_min=0.9747, mu_min=0.9747, s21_2402_db=12.074, s21_2480_db=12.104, s22_max_db=-16.953, s12_max_db=-31.527, mu_stage_ideal_min=1.0033
+row package_s21, met: 12.0737 dB (at least 10) at tt
+row package_nf, met: 2.3834 dB (at most 4.5) at tt
+row package_s11, met: -16.6864 dB (at most -8) at tt
+row package_mu_amplifier, met: 1.0041 (at least 1) at tt
+row package_mu_stage, missed: 0.9747 (at least 1) at tt
+Not a sign-off. Configured netlists; runs in /tmp/lead/exp_out/spec
+```
+
+## 2. Ls, the snubber's capacitor and Ccas on that bond
+
+As attempt 1, with the snubber's 0.15 pF and the 48 pF of Ccas returned to Ls's bond
+instead of the chip ground (the sed that made this copy also moved the snubber resistor's
+substrate pin to that net).
+
+```
+package tt: s21_min_db=12.074, s11_max_db=-16.686, nf_max_db=2.3834, mu_amplifier_min=1.0041, mu_stage_min=0.7024, mu_min=0.7024, s21_2402_db=12.074, s21_2480_db=12.104, s22_max_db=-16.953, s12_max_db=-31.527, mu_stage_ideal_min=1.0033
+row package_s21, met: 12.0737 dB (at least 10) at tt
+row package_nf, met: 2.3834 dB (at most 4.5) at tt
+row package_s11, met: -16.6864 dB (at most -8) at tt
+row package_mu_amplifier, met: 1.0041 (at least 1) at tt
+row package_mu_stage, missed: 0.7024 (at least 1) at tt
+Not a sign-off. Configured netlists; runs in /tmp/lead/exp_out2/spec
+```
+
+## 3. A series rsil between VCAS and Ccas
+
+Ls and every return as in the design; Ccas reaches VCAS through an rsil, so M2's gate sees
+a damped capacitor. The resistances are estimated from the snubber's 100 ohm over 14
+squares: w = 4 um, l = 3 um about 5 ohm; w = 2 um, l = 4.5 um about 16 ohm; w = 1 um,
+l = 6 um about 43 ohm.
+
+### About 5 ohm
+
+```
+package tt: s21_min_db=11.702, s11_max_db=-14.9, nf_max_db=2.4026, mu_amplifier_min=1.0353, mu_stage_min=0.9367, mu_min=0.9367, s21_2402_db=11.766, s21_2480_db=11.702, s22_max_db=-20.27, s12_max_db=-29.187, mu_stage_ideal_min=1.0655
+row package_s21, met: 11.7022 dB (at least 10) at tt
+row package_nf, met: 2.4026 dB (at most 4.5) at tt
+row package_s11, met: -14.9005 dB (at most -8) at tt
+row package_mu_amplifier, met: 1.0353 (at least 1) at tt
+row package_mu_stage, missed: 0.9367 (at least 1) at tt
+Not a sign-off. Configured netlists; runs in out/spec
+```
+
+### About 16 ohm
+
+```
+package tt: s21_min_db=10.935, s11_max_db=-13.099, nf_max_db=2.4325, mu_amplifier_min=1.0264, mu_stage_min=1.085, mu_min=1.0264, s21_2402_db=11.13, s21_2480_db=10.935, s22_max_db=-19.723, s12_max_db=-26.174, mu_stage_ideal_min=1.0586
+row package_s21, met: 10.9347 dB (at least 10) at tt
+row package_nf, met: 2.4325 dB (at most 4.5) at tt
+row package_s11, met: -13.0991 dB (at most -8) at tt
+row package_mu_amplifier, met: 1.0264 (at least 1) at tt
+row package_mu_stage, met: 1.085 (at least 1) at tt
+Not a sign-off. Configured netlists; runs in out/spec
+```
+
+### About 43 ohm
+
+```
+package tt: s21_min_db=9.5435, s11_max_db=-11.574, nf_max_db=2.4719, mu_amplifier_min=1.0188, mu_stage_min=1.0221, mu_min=1.0188, s21_2402_db=9.8493, s21_2480_db=9.5435, s22_max_db=-14.944, s12_max_db=-23.169, mu_stage_ideal_min=1.0452
+row package_s21, missed: 9.5435 dB (at least 10) at tt
+row package_nf, met: 2.4719 dB (at most 4.5) at tt
+row package_s11, met: -11.5739 dB (at most -8) at tt
+row package_mu_amplifier, met: 1.0188 (at least 1) at tt
+row package_mu_stage, met: 1.0221 (at least 1) at tt
+Not a sign-off. Configured netlists; runs in out/spec
+```
+
+### About 11 ohm (w = 3 um, l = 4.5 um), at tt and ss_hot
+
+Run with `--corner tt,ss_hot -j 2`.
+
+```
+package tt: s21_min_db=11.342, s11_max_db=-13.902, nf_max_db=2.4174, mu_amplifier_min=1.0309, mu_stage_min=1.044, mu_min=1.0309, s21_2402_db=11.474, s21_2480_db=11.342, s22_max_db=-21.553, s12_max_db=-27.569, mu_stage_ideal_min=1.0637
+package ss_hot: s21_min_db=9.0414, s11_max_db=-12.231, nf_max_db=2.9531, mu_amplifier_min=1.0231, mu_stage_min=1.111, mu_min=1.0231, s21_2402_db=9.2871, s21_2480_db=9.0414, s22_max_db=-18.437, s12_max_db=-26.138, mu_stage_ideal_min=1.0546
+row package_s21, missed: 9.0414 dB (at least 10) at ss_hot; 2 values from 9.0414 to 11.342, 1 outside
+row package_nf, met: 2.9531 dB (at most 4.5) at ss_hot; 2 values from 2.4174 to 2.9531
+row package_s11, met: -12.2308 dB (at most -8) at ss_hot; 2 values from -13.902 to -12.231
+row package_mu_amplifier, met: 1.0231 (at least 1) at ss_hot; 2 values from 1.0231 to 1.0309
+row package_mu_stage, met: 1.044 (at least 1) at tt; 2 values from 1.044 to 1.111
+Not a sign-off. Configured netlists; runs in out/spec
+```
+
+The resistor at M2's gate lifts the stage's mu past 1 from about 16 ohm, but it costs S21:
+0.7 dB at 11 ohm, 1.1 dB at 16 ohm and 2.5 dB at 43 ohm at tt. At 11 ohm the slow, hot
+corner reads 9.04 dB, below the 10 dB of the packaged S21 row, where it has 0.01 dB to
+spare without the resistor. The repair therefore needs the gain back, for example Lg
+and the tap retuned for the package, before the resistor can go in.
