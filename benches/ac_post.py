@@ -27,9 +27,8 @@ def where(key):
     return ", ".join(words)
 
 
-def measure(folder, temp_c, wide_from=0.0):
-    """Worst figures of the band, wide and stage copies at every code.
-    Amplifier mu counts from wide_from (Hz) up."""
+def measure(folder, temp_c):
+    """Worst figures of the band, wide and stage copies at every code."""
     s21_low, s11_high, s22_high, s12_high, nf_high = {}, {}, {}, {}, {}
     mu_amplifier, mu_stage, edge_low, edge_high = {}, {}, {}, {}
     for code in CODES:
@@ -49,8 +48,7 @@ def measure(folder, temp_c, wide_from=0.0):
         edge_low[code] = s21_db[0]
         edge_high[code] = s21_db[-1]
         for frequency, value in zip(wide["frequency"], rf.mu(wide)):
-            if frequency >= wide_from:
-                mu_amplifier[(code, frequency)] = value
+            mu_amplifier[(code, frequency)] = value
         for frequency, value in zip(stage["frequency"], rf.mu(stage)):
             mu_stage[(code, frequency)] = value
 
