@@ -749,4 +749,4 @@ The main curves are shown below, each with the run that made it.
 
 .. figure:: img/layout.png
 
-   The drawn core, 137.5 by 49.3 um (layout/lna_core.py).
+   The drawn core, 109.0 by 49.3 um (layout/lna_core.py).
