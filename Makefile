@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
-BENCHES := ac package rx wake margin iref trim model logic flow
+BENCHES := ac package package_stage rx wake margin iref trim model logic flow
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -zz -t
 LAYOUT  := layout/lna_core.py layout/trim_dac.py layout/draw.py
 
@@ -137,8 +137,8 @@ spacing:
 	  runs/spacing_40mhz.log runs/spacing_10mhz.log runs/spacing_4mhz.log
 
 # extracted core from here on
-.PHONY: sweep-extracted mc-model curves
-levels model-corners mc-model sweep-extracted: VIEW =
+.PHONY: sweep-extracted mc-model curves trim-corners-extracted
+levels model-corners mc-model sweep-extracted trim-corners-extracted: VIEW =
 
 # per-tone input powers of the two-tone and the one-tone sweeps
 LEVEL_POWERS       = -40,-35,-30,-25,-20,-15,-10
@@ -153,6 +153,11 @@ levels:
 	  0,$(CODE) $(LEVEL_POWERS)
 	$(PYTHON) benches/sweep_plot.py compression doc/img/compression.png runs/compression_tt.log \
 	  $(CODE) $(COMPRESSION_POWERS)
+
+trim-corners-extracted:
+	$(call record,trim_tt_extracted,$(POINT_tt))
+	$(call record,trim_ss_27c_extracted,$(POINT_ss))
+	$(call record,trim_ff_27c_extracted,$(POINT_ff))
 
 # its own picture, because iip3_code.png holds the schematic's three processes
 sweep-extracted:

@@ -27,44 +27,57 @@ def where(key):
     return ", ".join(words)
 
 
-def measure(folder, temp_c):
-    """Worst figures of the band, wide and stage copies at every code."""
+def band(folder, temp_c):
+    """Worst in-band figures of the S-parameter and noise copies at every code."""
     s21_low, s11_high, s22_high, s12_high, nf_high = {}, {}, {}, {}, {}
-    mu_amplifier, mu_stage, edge_low, edge_high = {}, {}, {}, {}
+    edge_low, edge_high = {}, {}
     for code in CODES:
-        band = rf.sparameters(raw.read_raw(folder / f"band_{code}"))
-        wide = rf.sparameters(raw.read_raw(folder / f"wide_{code}"))
-        stage = rf.sparameters(raw.read_raw(folder / f"stage_{code}"), ports=(3, 4))
+        sparameters = rf.sparameters(raw.read_raw(folder / f"band_{code}"))
         _, nf_db = noise.nf_from_raw(folder / f"noise_{code}", temp_c)
 
-        s21_db = rf.db(band["s21"])
-        for index, frequency in enumerate(band["frequency"]):
+        s21_db = rf.db(sparameters["s21"])
+        for index, frequency in enumerate(sparameters["frequency"]):
             key = (code, frequency)
             s21_low[key] = s21_db[index]
-            s11_high[key] = rf.db(band["s11"])[index]
-            s22_high[key] = rf.db(band["s22"])[index]
-            s12_high[key] = rf.db(band["s12"])[index]
+            s11_high[key] = rf.db(sparameters["s11"])[index]
+            s22_high[key] = rf.db(sparameters["s22"])[index]
+            s12_high[key] = rf.db(sparameters["s12"])[index]
             nf_high[key] = nf_db[index]
         edge_low[code] = s21_db[0]
         edge_high[code] = s21_db[-1]
-        for frequency, value in zip(wide["frequency"], rf.mu(wide)):
-            mu_amplifier[(code, frequency)] = value
-        for frequency, value in zip(stage["frequency"], rf.mu(stage)):
-            mu_stage[(code, frequency)] = value
 
     return {
         "s21_min_db": worst.worst(s21_low, "min"),
         "s11_max_db": worst.worst(s11_high, "max"),
         "nf_max_db": worst.worst(nf_high, "max"),
-        "mu_amplifier_min": worst.worst(mu_amplifier, "min"),
-        "mu_stage_min": worst.worst(mu_stage, "min"),
-        "mu_min": worst.worst({**{("amplifier",) + key: value for key, value in mu_amplifier.items()},
-                               **{("stage",) + key: value for key, value in mu_stage.items()}}, "min"),
         "s21_2402_db": worst.worst(edge_low, "min"),
         "s21_2480_db": worst.worst(edge_high, "min"),
         "s22_max_db": worst.worst(s22_high, "max"),
         "s12_max_db": worst.worst(s12_high, "max"),
     }
+
+
+def mu_values(folder, stem, ports=(1, 2)):
+    """mu of one copy at every code and frequency, keyed (code, frequency)."""
+    values = {}
+    for code in CODES:
+        sparameters = rf.sparameters(raw.read_raw(folder / f"{stem}_{code}"), ports=ports)
+        for frequency, value in zip(sparameters["frequency"], rf.mu(sparameters)):
+            values[(code, frequency)] = value
+    return values
+
+
+def measure(folder, temp_c):
+    """Band figures, and mu of the amplifier and of M1's stage."""
+    figures = band(folder, temp_c)
+    mu_amplifier = mu_values(folder, "wide")
+    mu_stage = mu_values(folder, "stage", ports=(3, 4))
+    figures["mu_amplifier_min"] = worst.worst(mu_amplifier, "min")
+    figures["mu_stage_min"] = worst.worst(mu_stage, "min")
+    figures["mu_min"] = worst.worst(
+        {**{("amplifier",) + key: value for key, value in mu_amplifier.items()},
+         **{("stage",) + key: value for key, value in mu_stage.items()}}, "min")
+    return figures
 
 
 def report(figures):

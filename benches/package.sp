@@ -1,6 +1,6 @@
-* abb_linear_lna packaged ac bench: S-parameters, stability and noise on bond wires
+* abb_linear_lna packaged ac bench: S-parameters, stability, noise and supply on bond wires
 *-------------------------------------------------------------------------------
-* package.sp  S-parameters, mu and NF through the package
+* package.sp  S-parameters, mu, NF and supply impedance through the package
 *-------------------------------------------------------------------------------
 .include ../cells/inductor_q10.sp
 .include ../cells/lna_core.sp
@@ -12,9 +12,10 @@
 * Package
 *===============================================================================
 * Bond wires are ideal L and R. The kit's bondpad is empty, so the pad's
-* 0.15 pF is an explicit capacitor to the chip ground.
+* 0.15 pF is an explicit capacitor to the chip ground. The chip ground leaves
+* on two pads, VSS and VSS2, each 0.3 nH to the board.
 .param lbond_rf=1n cpad=0.15p
-.param lg_package={10.9n-lbond_rf}
+.param lg_package={11.1n-lbond_rf}
 .param lbond_vdd=1n rbond_vdd=0.1
 .param lbond_gnd=0.3n rbond_gnd=0.05
 
@@ -38,33 +39,11 @@ Lvdd1   vdd    vddb1  {lbond_vdd}
 Rvdd1   vddb1  vdd1   {rbond_vdd}
 Lgnd1   gnd1   gndb1  {lbond_gnd}
 Rgnd1   gndb1  0      {rbond_gnd}
+Lgnd1b  gnd1   gndc1  {lbond_gnd}
+Rgnd1b  gndc1  0      {rbond_gnd}
 Iref1   vdd1   iref1  50u
 Vport2  rfout1 gnd1   dc 0 portnum 2 z0 50
 Xsp     pad1 rfout1 vdd1 gnd1 iref1 en code4 code3 code2 code1 code0 lna lg={lg_package}
-
-*===============================================================================
-* Packaged M1 stage, ports at G1 and D on the board ground
-*===============================================================================
-Vport3  p3     0      dc 0 portnum 3 z0 50
-Vport4  p4     0      dc 0 portnum 4 z0 50
-Cblk3   p3     g1st   10n
-Cblk4   p4     dst    10n
-Lvdd3   vdd    vddb3  {lbond_vdd}
-Rvdd3   vddb3  vdd3   {rbond_vdd}
-Lgnd3   gnd3   gndb3  {lbond_gnd}
-Rgnd3   gndb3  0      {rbond_gnd}
-Iref3   vdd3   iref3  50u
-Xst     dst g1st vdd3 gnd3 iref3 en code4 code3 code2 code1 code0 lna_stage
-
-*===============================================================================
-* Ideal M1 stage, as in the ac bench
-*===============================================================================
-Vport5  p5     0      dc 0 portnum 5 z0 50
-Vport6  p6     0      dc 0 portnum 6 z0 50
-Cblk5   p5     g1id   10n
-Cblk6   p6     did    10n
-Iref5   vdd    iref5  50u
-Xid     did g1id vdd 0 iref5 en code4 code3 code2 code1 code0 lna_stage
 
 *===============================================================================
 * Packaged noise copy, source and load resistors by name
@@ -79,9 +58,31 @@ Lvdd2   vdd    vddb2  {lbond_vdd}
 Rvdd2   vddb2  vdd2   {rbond_vdd}
 Lgnd2   gnd2   gndb2  {lbond_gnd}
 Rgnd2   gndb2  0      {rbond_gnd}
+Lgnd2b  gnd2   gndc2  {lbond_gnd}
+Rgnd2b  gndc2  0      {rbond_gnd}
 Iref2   vdd2   iref2  50u
 Rload   rfout2 gnd2   50
 Xnf     pad2 rfout2 vdd2 gnd2 iref2 en code4 code3 code2 code1 code0 lna lg={lg_package}
+
+*===============================================================================
+* Supply impedance at the VDD pad, amplifier biased and terminated
+*===============================================================================
+Izs     gnd9   vdd9   dc 0 ac 1
+Izt     gnd9   xzs.xstage.vtank dc 0 ac 0
+Rsrc9   rfin9  0      50
+Lrf9    rfin9  pad9   {lbond_rf}
+Cpad9   pad9   gnd9   {cpad}
+Xesdp9  vdd9   pad9   gnd9 diodevdd_2kv
+Xesdn9  vdd9   pad9   gnd9 diodevss_2kv
+Lvdd9   vdd    vddb9  {lbond_vdd}
+Rvdd9   vddb9  vdd9   {rbond_vdd}
+Lgnd9   gnd9   gndb9  {lbond_gnd}
+Rgnd9   gndb9  0      {rbond_gnd}
+Lgnd9b  gnd9   gndc9  {lbond_gnd}
+Rgnd9b  gndc9  0      {rbond_gnd}
+Iref9   vdd9   iref9  50u
+Rload9  rfout9 gnd9   50
+Xzs     pad9 rfout9 vdd9 gnd9 iref9 en code4 code3 code2 code1 code0 lna lg={lg_package}
 
 .options sparse
 
@@ -110,13 +111,20 @@ foreach code 0 16 31
   write band_$code s_1_1 s_2_1 s_1_2 s_2_2
   sp dec 40 0.1e9 40e9
   write wide_$code s_1_1 s_2_1 s_1_2 s_2_2
-  write ideal_$code s_5_5 s_6_5 s_5_6 s_6_6
-  sp dec 40 0.1e9 10e9
-  write stage_$code s_3_3 s_4_3 s_3_4 s_4_4
   noise v(rfout2,gnd2) vsrc lin 41 2.402e9 2.480e9 1
   setplot previous
   write noise_$code frequency onoise_spectrum onoise_rsource onoise_rload
   setplot const
+  ac dec 40 0.1e9 10e9
+  let zsupply = v(vdd9) - v(gnd9)
+  write supply_$code zsupply
+  alter @izs[acmag] = 0
+  alter @izt[acmag] = 1
+  ac lin 3 2.402e9 2.480e9
+  let ztank = v(xzs.xstage.vtank) - v(gnd9)
+  write tank_$code ztank
+  alter @izs[acmag] = 1
+  alter @izt[acmag] = 0
 end
 .endc
 .end

@@ -37,3 +37,18 @@ def mu(s):
     if not np.all(np.isfinite(value)):
         raise ValueError("mu is not finite")
     return value
+
+
+def impedance(frequency, values, at):
+    """Peak of |Z| over a sweep, with its frequency, and |Z| at the frequency
+    `at` by linear interpolation; `at` must lie within the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(values))
+    if frequency.size < 2 or frequency.shape != magnitude.shape:
+        raise ValueError("an impedance sweep needs two or more points of equal length")
+    if not np.all(np.isfinite(magnitude)) or not np.all(np.diff(frequency) > 0):
+        raise ValueError("the sweep is not finite and rising in frequency")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{at / 1e9:.3f} GHz lies outside the sweep")
+    peak = int(np.argmax(magnitude))
+    return magnitude[peak], frequency[peak], float(np.interp(at, frequency, magnitude))
