@@ -15,7 +15,7 @@
 * 0.15 pF is an explicit capacitor to the chip ground. The chip ground leaves
 * on two pads, VSS and VSS2, each 0.3 nH to the board.
 .param lbond_rf=1n cpad=0.15p
-.param lg_package={11.1n-lbond_rf}
+.param lg_package={10.9n-lbond_rf}
 .param lbond_vdd=1n rbond_vdd=0.1
 .param lbond_gnd=0.3n rbond_gnd=0.05
 

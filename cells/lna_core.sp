@@ -11,7 +11,7 @@
 * M1 sits past its own g3 zero at about 125 uA/um, so its g3 is negative.
 * L = 0.15 um keeps VDSAT low enough for 0.15 V of margin at 1.08 V, 85 C.
 XM1     x    g1   s    vss  sg13_lv_nmos w=48u  l=0.15u ng=24    ; 6 mA, VDSAT 0.35 V at ss_hot
-XM2     d    vcas x    vss  sg13_lv_nmos w=1024u l=0.13u ng=128  ; less drain capacitance on D, so Ld can grow
+XM2     d    vcas x    vss  sg13_lv_nmos w=1536u l=0.13u ng=192  ; low VGS leaves X room under VCAS at 1.08 V
 XM3     x    g3   s    vss  sg13_lv_nmos w=96u  l=0.13u ng=24    ; 0.2 mA at the tt best code
 
 *===============================================================================
@@ -34,7 +34,7 @@ XMB     vb1  vb1  vss  vss  sg13_lv_nmos w=0.4u l=0.15u ng=1     ; 1:120 of M1
 XMN2    pc   vb1  vss  vss  sg13_lv_nmos w=0.5u l=0.2u  ng=1     ; about 60 uA
 XMP1    pc   pc   vdd  vdd  sg13_lv_pmos w=24u  l=0.5u  ng=6     ; low VDSAT, so VCAS can near VDD
 XMP2    vcas pc   vdd  vdd  sg13_lv_pmos w=24u  l=0.5u  ng=6
-XMC2    vcas vcas nc   vss  sg13_lv_nmos w=4.3u l=0.13u ng=1     ; about twice M2's density
+XMC2    vcas vcas nc   vss  sg13_lv_nmos w=6.4u l=0.13u ng=1     ; twice M2's density
 XMC1    nc   nc   vss  vss  sg13_lv_nmos w=1u   l=0.2u  ng=1     ; near M1's density, so X follows its VDSAT
 
 *===============================================================================

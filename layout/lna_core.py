@@ -22,13 +22,13 @@ LAYER_PROPERTIES = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.ly
 #           kind    w      l     ng    x       y
 DEVICES = {
     "M1":    ("nmos", 48,    0.15, 24,   85.3,   6.22),
-    "M2":    ("nmos", 1024,  0.13, 128,  33.0,   12.7),
+    "M2":    ("nmos", 1536,  0.13, 192,  33.0,   12.7),
     "MB":    ("nmos", 0.4,   0.15, 1,    100.3,  7.82),
     "MR":    ("nmos", 10,    1.0,  2,    36.0,   26.5),
     "MN1":   ("nmos", 10,    1.0,  2,    41.0,   26.5),
     "Men1":  ("nmos", 2,     0.13, 1,    47.0,   26.5),
     "MN2":   ("nmos", 0.5,   0.2,  1,    50.0,   26.5),
-    "MC2":   ("nmos", 4.3,   0.13, 1,    53.0,   26.5),
+    "MC2":   ("nmos", 6.4,   0.13, 1,    53.0,   26.5),
     "MC1":   ("nmos", 1,     0.2,  1,    56.0,   26.5),
     "Menn":  ("nmos", 0.5,   0.13, 1,    59.0,   26.5),
     "Moff1": ("nmos", 1,     0.13, 1,    62.0,   26.5),
@@ -59,13 +59,13 @@ S_BAR     = (3.0, 6.0)
 X_BAR     = (9.2, 12.2)
 D_BAR     = (21.7, 24.7)
 S_DROP    = (80.3, 83.3)
-D_DROP    = (103.5, 106.5)
+D_DROP    = (132.0, 135.0)
 G1_X      = 84.3
 VB3_X     = 28.0
 VCAS_X    = 29.5
 VSS_X     = 31.5
 VB1_X     = 102.3
-EDGE      = 109.0
+EDGE      = 137.5
 VIA_RUN   = 1.8
 LINE      = 0.5
 TRACK     = 0.2
@@ -397,7 +397,7 @@ def snapshot(gds, path):
     view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / LAYER_PROPERTIES))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(path), 1020, 460)
+    view.save_image(str(path), 1200, 460)
 
 
 if __name__ == "__main__":
