@@ -40,7 +40,7 @@ XMC1    nc   nc   vss  vss  sg13_lv_nmos w=1u   l=0.2u  ng=1     ; near M1's den
 *===============================================================================
 * M3 bias
 *===============================================================================
-XMD     vb3  vb3  vss  vss  sg13_lv_nmos w=96u  l=0.13u ng=24    ; 1:1 of M3 in common centroid, so M3 steps with the DAC
+XMD     vb3  vb3  vss  vss  sg13_lv_nmos w=80u  l=0.13u ng=20    ; 5:6 of M3 in common centroid, sets the DAC step
 Xdac    vb3  vb1  en code4 code3 code2 code1 code0 vdd vss trim_dac
 
 *===============================================================================

@@ -44,7 +44,7 @@ DEVICES = {
 }
 
 # M3 and MD in common centroid: m for an M3 unit, d for MD, x for a dummy
-PLAN      = "x mddm mddm mddm mddm mddm mddm x"
+PLAN      = "x mdmdmdmdmdm mdmdmdmdmdm x"
 UNIT      = (8, 0.13, 2)
 UNIT_X    = 33.0
 UNIT_Y    = 4.2

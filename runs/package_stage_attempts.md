@@ -100,3 +100,100 @@ The resistor at M2's gate lifts the stage's mu past 1 from about 16 ohm, but it 
 corner reads 9.04 dB, below the 10 dB of the packaged S21 row, where it has 0.01 dB to
 spare without the resistor. The repair therefore needs the gain back, for example Lg
 and the tap retuned for the package, before the resistor can go in.
+
+
+## After the return repair, on the design as signed off
+
+Each attempt below starts from the design of runs/package_return.md (Ld on the undamped
+96 pF, the damping rsil in the VDD feed, the chip ground on two pads of 0.3 nH, M2 1536 um,
+no gate resistor) and makes the one change named, in a copy of the project, on the
+extracted core. The command of each run is given with it. As designed, M1's stage with its
+ports on the board ground reads 0.8995 at tt, 0.9230 at ss_hot and 0.8679 at ff_cold, and
+packaged S21 at ss_hot is 11.342 dB. Only the figures that the attempt moves are kept
+below; the full summaries are in the bench logs of each run.
+
+### The chip ground on one pad (0.3 nH), as before the repair
+
+`signoff sim signoff/lna.toml package package_stage --corner tt,ss_hot,ff_cold -j 3`
+
+```
+package tt: s21_min_db=13.147, s11_max_db=-19.715, mu_amplifier_min=1.0041, z_supply_peak_ohm=6.1299
+package ss_hot: s21_min_db=11.292, s11_max_db=-18.282, mu_amplifier_min=1.0034, z_supply_peak_ohm=5.1461
+package ff_cold: s21_min_db=14.161, s11_max_db=-17.254, mu_amplifier_min=1.0053, z_supply_peak_ohm=8.3177
+package_stage tt: mu_stage_min=0.7955, mu_stage_chip_min=1.0247
+package_stage ss_hot: mu_stage_min=0.829, mu_stage_chip_min=1.0261
+package_stage ff_cold: mu_stage_min=0.7564, mu_stage_chip_min=1.0149
+```
+
+### Ccas on a ground pad and bond of its own (0.3 nH to the board), alone
+
+`signoff sim signoff/lna.toml package package_stage --corner tt,ss_hot,ff_cold -j 3`
+
+```
+package tt: s21_min_db=13.127, s11_max_db=-22.56, mu_amplifier_min=0.7397, z_supply_peak_ohm=5.6873
+package ss_hot: s21_min_db=11.284, s11_max_db=-18.777, mu_amplifier_min=0.8161, z_supply_peak_ohm=4.8472
+package ff_cold: s21_min_db=14.454, s11_max_db=-19.107, mu_amplifier_min=0.5631, z_supply_peak_ohm=7.7319
+package_stage tt: mu_stage_min=0.8565, mu_stage_chip_min=0.8809
+package_stage ss_hot: mu_stage_min=0.8305, mu_stage_chip_min=0.8542
+package_stage ff_cold: mu_stage_min=0.8621, mu_stage_chip_min=0.8856
+```
+
+### 23 ohm of rsil (w = 1 um, l = 2 um) between VCAS and Ccas
+
+`signoff sim signoff/lna.toml package package_stage --corner tt,ss_hot,ff_cold -j 3`
+
+```
+package tt: s21_min_db=11.702, s11_max_db=-14.004, mu_amplifier_min=1.0251, z_supply_peak_ohm=5.6838
+package ss_hot: s21_min_db=9.4971, s11_max_db=-12.559, mu_amplifier_min=1.0186, z_supply_peak_ohm=4.8423
+package ff_cold: s21_min_db=13.315, s11_max_db=-14.026, mu_amplifier_min=1.035, z_supply_peak_ohm=7.7329
+package_stage tt: mu_stage_min=1.1013, mu_stage_chip_min=1.1529
+package_stage ss_hot: mu_stage_min=1.1001, mu_stage_chip_min=1.1472
+package_stage ff_cold: mu_stage_min=1.1121, mu_stage_chip_min=1.1558
+```
+
+### 8 ohm of rsil (w = 2 um, l = 1 um) between VCAS and Ccas
+
+`signoff sim signoff/lna.toml package package_stage --corner tt,ss_hot,ff_cold -j 3`
+
+```
+package tt: s21_min_db=12.703, s11_max_db=-16.134, mu_amplifier_min=1.0351, z_supply_peak_ohm=5.6857
+package ss_hot: s21_min_db=10.722, s11_max_db=-15.012, mu_amplifier_min=1.0285, z_supply_peak_ohm=4.8431
+package ff_cold: s21_min_db=13.902, s11_max_db=-15.03, mu_amplifier_min=1.0407, z_supply_peak_ohm=7.7363
+package_stage tt: mu_stage_min=1.0349, mu_stage_chip_min=1.156
+package_stage ss_hot: mu_stage_min=1.0905, mu_stage_chip_min=1.158
+package_stage ff_cold: mu_stage_min=0.9722, mu_stage_chip_min=1.1164
+```
+
+### Ccas on its own pad and the 23 ohm rsil together
+
+`signoff sim signoff/lna.toml package package_stage --corner tt,ss_hot,ff_cold -j 3`
+
+```
+package tt: s21_min_db=10.996, s11_max_db=-17.26, mu_amplifier_min=1.013, z_supply_peak_ohm=5.6851
+package ss_hot: s21_min_db=8.8517, s11_max_db=-13.201, mu_amplifier_min=1.0103, z_supply_peak_ohm=4.8466
+package ff_cold: s21_min_db=12.684, s11_max_db=-19.516, mu_amplifier_min=1.0171, z_supply_peak_ohm=7.728
+package_stage tt: mu_stage_min=1.1105, mu_stage_chip_min=1.1541
+package_stage ss_hot: mu_stage_min=1.1106, mu_stage_chip_min=1.1515
+package_stage ff_cold: mu_stage_min=1.1185, mu_stage_chip_min=1.1569
+```
+
+### Ls on one of the two pads alone, every other return on the other
+
+`signoff sim signoff/lna.toml package package_stage --corner tt,ss_hot,ff_cold -j 3`
+
+```
+package tt: s21_min_db=12.253, s11_max_db=-15.696, mu_amplifier_min=1.0041, z_supply_peak_ohm=6.336
+package ss_hot: s21_min_db=10.641, s11_max_db=-19.221, mu_amplifier_min=1.0033, z_supply_peak_ohm=5.2318
+package ff_cold: s21_min_db=13.042, s11_max_db=-12.949, mu_amplifier_min=1.0052, z_supply_peak_ohm=8.8597
+package_stage tt: mu_stage_min=0.9632, mu_stage_chip_min=1.0244
+package_stage ss_hot: mu_stage_min=0.9982, mu_stage_chip_min=1.0257
+package_stage ff_cold: mu_stage_min=0.9184, mu_stage_chip_min=1.0147
+```
+
+### The 23 ohm gate rsil: transistor trim at tt
+
+`signoff sim signoff/lna.toml trim --corner tt -j 3`
+
+```
+trim tt: best_code=31, best_code=31, iip3_dbm=2.6587, iip3_code0_dbm=-0.4514, boost_db=3.1102
+```
