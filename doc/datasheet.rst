@@ -76,7 +76,7 @@ The analog IP is the subcircuit ``lna`` (cells/lna.sp). Its ports are listed bel
      - RF output into a 50 ohm load, DC-blocked by the capacitive tap
    * - VDD, VSS
      - supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V; VSS leaves the die on two pads (VSS and VSS2), bonded side by side
    * - IREF
      - input
      - reference current of 50 uA, sunk on chip in every state
@@ -189,15 +189,41 @@ benches/package.sp). The figures of the package rows in section 6 hold on this m
        diodes (diodevdd_2kv, diodevss_2kv)
    * - VDD
      - ideal supply through 1 nH and 0.1 ohm
-   * - VSS
-     - one chip ground for the IP, 0.3 nH and 0.05 ohm to the board
+   * - VSS, VSS2
+     - one chip ground for the IP on two pads, each 0.3 nH and 0.05 ohm to the board
+       (0.15 nH together, mutual inductance neglected)
    * - RFOUT
      - 50 ohm load on chip, referred to the chip ground
 
-The tank returns through VDD, so lna_stage carries its own supply decoupling: 96 pF of
-cap_cmim (two 180 um squares, 0.065 mm2) in series with 2 ohm of rsil, beside 10 pF. It
-puts the supply bond's resonance near 0.5 GHz with a Q near 1.5. The supply source needs no
-more than the 1 nH and 0.1 ohm above, and the chip ground no more than 0.3 nH and 0.05 ohm.
+The supply bonds cannot carry the tank's current at 2.44 GHz, so lna_stage carries its own
+decoupling. Ld returns to 96 pF of cap_cmim (two 180 um squares, 0.065 mm2) with no
+resistor in series, and the damping rsil (90 by 32 um) sits in the feed from the VDD pad,
+where only the supply current flows. It drops about 17 mV of Ld's current. A further 10 pF
+sits at the pad. The rsil's resistance at each corner is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Damping rsil
+     - 2.59 ohm
+     - 3.47 ohm
+     - 2.33 ohm
+     - 2.64 ohm
+     - 1.78 ohm
+
+With the 1 nH supply bond, the damped network puts the supply resonance near 0.5 GHz.
+The supply impedance at the VDD pad then peaks at 4.84 to 7.74 ohm between 0.45 and
+0.53 GHz and reads 1.86 to 3.11 ohm at 2.44 GHz, while Ld's return sees at most 0.71 ohm
+in the band (packaged bench, runs/package_return.md). The supply source needs no more than
+the 1 nH and 0.1 ohm above, and the chip ground no more than 0.15 nH and 0.05 ohm. The
+core itself measures 137.5 by 49.3 um (0.0068 mm2), so the decoupling takes about ten times
+its area.
 
 Lg is a parameter of the top (``lg``, default 10.9 nH for a pad driven straight from
 50 ohm). For a bond of L_bond in series with RFIN, set Lg = 10.9 nH - L_bond (9.9 nH for
@@ -749,4 +775,4 @@ The main curves are shown below, each with the run that made it.
 
 .. figure:: img/layout.png
 
-   The drawn core, 109.0 by 49.3 um (layout/lna_core.py).
+   The drawn core, 137.5 by 49.3 um (layout/lna_core.py).

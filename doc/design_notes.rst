@@ -252,3 +252,57 @@ drops it to 0.702. An rsil between VCAS and Ccas damps M2's gate and gives 1.085
 (runs/package_stage_attempts.md). None of these is in the design. The row stands on the
 pending list until the gain is recovered, for example by retuning Lg and the output tap for
 the package, so that the gate resistor can be added.
+
+22. The tank returned through the damping resistor
+==================================================
+
+The 2 ohm rsil of note 20 sat in series with the 96 pF, and Ld returned to VDD. The supply
+bonds cannot carry the tank's current at 2.44 GHz, so it flowed through the damped
+capacitor, and about 2.2 ohm lay in series with Ld. That lowered the tank's parallel
+resistance from about 337 to about 205 ohm, and packaged S21 at ss_hot read 10.01 dB
+(runs/package_after.md). Ld now returns to the 96 pF with no resistor, and the damping
+rsil sits in the feed from the VDD pad, where only supply current flows. At ss_hot,
+packaged S21 reads 11.29 dB with the chip ground on one pad and 11.34 dB on two
+(runs/package_stage_attempts.md, runs/package_return.md). The first rsil of this kind, 14 um
+wide, carried Ld's 6 mA above the rsil model's current density limit (0.1 mA/um), and
+ngspice warned on every run. It is now 90 um wide and 32 um long, 2.6 ohm at 27 C and
+1.78 to 3.47 ohm over the corners.
+
+23. The gain re-split cost the trimmed IIP3
+===========================================
+
+The review proposed a smaller cascode (1024 um) and a larger tank (3.0 nH with a 0.6 pF
+tap) to lift S21, because M2's capacitance sets Ld. On the extracted core this gave no
+gain at the slow, hot corner once the gate rsil of note 24 was added (ideal S21 11.06 dB
+against 11.18 dB), and the transistor trim at tt fell from +16.74 to +0.12 dBm with a boost
+of 1.5 dB (runs/resplit_candidates.md). Schematic trims with one change at a time show
+two causes. The larger tank lets D swing further, so M2 leaves saturation on the peaks
+at -20 dBm per tone (-7.1 dBm against +3.1 dBm). The smaller cascode raises the impedance
+at X, so M1's drain moves with the signal and its output conductance adds IM3 that M3
+cannot cancel, and the null moves above code 31. The split of the signed-off design is
+kept, and the package's gain comes from the repair of note 22.
+
+24. M1's stage still oscillates on the board ground
+===================================================
+
+With its ports on the board ground, M1's stage reads mu 0.87 to 0.92 near 6 GHz after the
+repair of note 22 and the second ground pad (runs/package_return.md). The ground bonds act
+as gate inductance of the common-gate M2. 23 ohm of rsil between VCAS and Ccas lifts the
+stage to 1.10 to 1.11 at tt, ss_hot and ff_cold, but costs 1.8 dB of packaged S21 at
+ss_hot (9.50 dB) and takes the boost at tt from 14.85 to 3.11 dB on the extracted core,
+for the reason given in note 23. 8 ohm leaves ff_cold at 0.97 and S21 at 10.72 dB. Ccas on
+a pad and bond of its own makes the amplifier itself unstable (mu 0.82 at ss_hot), and Ls
+on a pad of its own reaches 0.92 to 1.00 for 0.7 dB of S21 (runs/package_stage_attempts.md).
+The stage with its output on the chip ground, where the on-chip load returns, reads 1.015
+or more at every corner. The board-ground row stays on the pending list with its best
+figure.
+
+25. A 1:1 trim diode put the second maximum at the top code
+===========================================================
+
+With MD half of M3, the best codes at the 27 C points were 3, 6 and 9 (ss, tt, ff), and the
+slow corner sat at the bottom of the range. MD 1:1 with M3 doubled the M3 current step and
+gave 5, 13 and 19 on transistors, but the IIP3 against code at tt has a broad second
+maximum that the 1:2 diode placed at code 16. MD 1:1 moved it to code 32, so the curve
+still rose at code 31, and one mismatch sample of the model picked code 31 against the
+row's 29. MD is now 80 um, 5:6 of M3 in the same row of units.

@@ -16,7 +16,10 @@ covers it, and section 3 gives the state of each in the current design. The sign
 design was read once more, with S-parameter runs of copies of the ac bench on a package
 model, which added DR22 to DR27, and the plan beyond the specification (the package, a
 centred trim and a low-power mode) added DR28 to DR31. DR28 and DR31 belong to the
-low-power mode and are carried in when it is designed.
+low-power mode and are carried in when it is designed. The first packaged design was read
+with runs of copies of the packaged bench (the supply impedance, the stage's loop with each
+return moved in turn, and the cascode and tank resized at ss_hot, 1.08 V), which added
+DR32 to DR34.
 
 2. Findings
 ===========
@@ -201,8 +204,8 @@ The findings are listed below in the order in which they were raised.
    * - DR25
      - medium
      - Slow parts trim at codes 2 and 3, where one step moves M3's current by 33 to 100%.
-     - Re-centre the DAC step (MD 1:1 with M3 is the leading candidate). Not in the
-       drawn core yet.
+     - Re-centre the DAC step. MD 1:1 with M3 put the second maximum of the typical
+       curve at the top code, so MD is 5:6 of M3.
      - Trim at each process corner's 27 C point on the extracted core; the model bench
        with ten samples at ss_hot and ff_hot (pending).
    * - DR26
@@ -231,6 +234,38 @@ The findings are listed below in the order in which they were raised.
      - M1's stage in the package had not been judged with its ports on the board ground.
      - A row on the packaged stage, ports on the board ground.
      - Row package_mu_stage (pending).
+   * - DR32
+     - high
+     - The 2 ohm damping rsil sits in series with the 96 pF, and Ld returns through it,
+       because the supply bonds cannot carry the tank's current. About 2.2 ohm in series
+       with Ld takes its parallel resistance from about 337 to 205 ohm (packaged S21
+       10.01 dB at ss_hot). The rsil reads 1.87 to 3.45 ohm over the corners, not 2.
+     - Ld returns to an undamped 96 pF, and the damping rsil sits in the VDD feed, where
+       only supply current flows, with its resistance per corner in the comment and the
+       datasheet.
+     - The packaged bench prints the supply impedance at the VDD pad (peak and frequency,
+       value at 2.44 GHz) and the largest impedance at Ld's return in the band; rows
+       package_z_supply and package_s21 at every corner.
+   * - DR33
+     - high
+     - M1's stage on the board ground reads mu 0.806 at 6 GHz at tt. The loop is M2's
+       gate, Ccas and the shared ground bond, which acts as gate inductance of the
+       common-gate M2. Every earlier attempt ran at tt only, and one moved two returns at
+       once.
+     - Damp M2's gate or shrink M2 once the gain is recovered; try Ccas on a ground pad of
+       its own, alone and with the gate rsil; a second row with the output port on the chip
+       ground.
+     - Rows package_mu_stage and package_mu_stage_chip at every corner; each attempt at tt,
+       ss_hot and ff_cold with one change (runs/package_stage_attempts.md).
+   * - DR34
+     - high
+     - M2 at 1536 um puts about 1.5 pF on D, so Ld is 2.2 nH and the gain is set by M2's
+       capacitance. On the schematic, M2 768 um with Ld 4.0 nH gave 12.51 against 9.69 dB
+       packaged at ss_hot.
+     - Re-split the gain between M2, Ld and the tap, keeping M1's margin at ss_hot,
+       1.08 V.
+     - The split candidates at ss_hot, 1.08 V, with their transistor trims
+       (runs/resplit_candidates.md); the ideal and packaged ac rows; row headroom.
 
 3. State
 ========
@@ -336,15 +371,18 @@ run that made it and says whether it is on the schematic or on the extracted cor
        amplifier's mu at every corner on the extracted core (runs/package_after.md). The
        ideal bench is unchanged (runs/package_after.md).
    * - DR23
-     - Open. M1's stage in the package reads mu below 1 (runs/package_after.md,
-       design note 21); row package_mu_stage stands on the pending list.
+     - Open, with DR33. M1's stage on the board ground reads mu 0.87 to 0.92 after the
+       repairs of DR32 (runs/package_return.md); row package_mu_stage stands on the
+       pending list.
    * - DR24
      - Row iip3_levels reads +2.78 dBm at -20 dBm per tone, the least of the four levels
        (code 6, tt, extracted, runs/trim_tt_levels.md). The spacing record at
        the trimmed code is not made yet.
    * - DR25
-     - Open. The DAC is not re-centred in the drawn core yet; the slow corner still trims
-       at code 3 on the extracted core (runs/trim_ss_27c_extracted.log).
+     - Partly fixed. MD is 5:6 of M3 in the drawn core, which moves every best code up by
+       about two thirds (section 4). The slow corner's model codes are 3 and 4 and one
+       typical sample reads 29, outside the aim of 4 to 27, because the IIP3 against code
+       has a second maximum near the top code (design note 25).
    * - DR26
      - Fixed. 400 seeded releases, 200 with rx_en high, gave no en without the stored
        code. Recovery and removal slack are 29.83 and 0.18 ns (runs/flow_lna_ctrl.md).
@@ -357,6 +395,19 @@ run that made it and says whether it is on the schematic or on the extracted cor
        (runs/package_after.md).
    * - DR30
      - Open, with DR23.
+   * - DR32
+     - Fixed. Packaged S21 at ss_hot reads 11.34 dB against 10.01 dB, and the supply
+       impedance at the pad peaks at 4.84 to 7.74 ohm near 0.45 to 0.53 GHz, with Ld's return
+       at 0.71 ohm or less in the band (runs/package_return.md, design note 22).
+   * - DR33
+     - Open for the board-ground row, met for the chip-ground row (1.0149 at ff_cold).
+       The gate rsil meets the board-ground row (1.10 to 1.11) but takes the trim boost at
+       tt from 14.85 to 3.11 dB, so it is not in the design (runs/package_stage_attempts.md,
+       design note 24).
+   * - DR34
+     - Examined and not taken. The re-split gave no gain on the extracted core once its
+       stage was damped, and cost the trimmed IIP3 (runs/resplit_candidates.md, design
+       note 23). M1 keeps 0.183 V over VDSAT at ss_hot, 1.08 V (row headroom).
 
 4. Process corners at the trim point
 ====================================

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from lna.raw import RawError, read_raw
+from lna import rf
 from lna.rf import db, mu, sparameters
 
 
@@ -190,3 +191,40 @@ def test_port_pair_order_is_input_first():
 def test_missing_port_raises():
     with pytest.raises(RawError):
         sparameters([four_port_plot()], ports=(3, 5))
+
+
+# supply impedance
+def series_rlc(frequency, r=2.0, l=1e-9, c=100e-12):
+    """A bond L in parallel with a capacitor C damped by R in series."""
+    omega = 2 * np.pi * frequency
+    return 1 / (1 / (1j * omega * l) + 1 / (r + 1 / (1j * omega * c)))
+
+
+def test_impedance_peak_of_damped_resonance():
+    frequency = np.linspace(0.1e9, 2e9, 2000)
+    z = series_rlc(frequency)
+    peak, at, centre = rf.impedance(frequency, z, 1e9)
+    resonance = 1 / (2 * np.pi * np.sqrt(1e-9 * 100e-12))
+    assert at == pytest.approx(resonance, rel=0.05)
+    assert peak == pytest.approx(abs(series_rlc(at)), rel=1e-9)
+    assert peak > 2.0 and peak < 10.0
+    assert centre == pytest.approx(abs(series_rlc(1e9)), rel=1e-3)
+
+
+def test_impedance_picks_largest_in_either_order():
+    frequency = np.array([1e9, 2e9, 3e9])
+    assert rf.impedance(frequency, [1.0, 5.0, 3.0], 2e9)[:2] == (5.0, 2e9)
+    assert rf.impedance(frequency, [3.0, 1.0, 5.0], 2e9)[:2] == (5.0, 3e9)
+    assert rf.impedance(frequency, [5.0, 1.0, 3.0], 1.5e9)[2] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("frequency, values, at", [
+    ([1e9], [1.0], 1e9),
+    ([1e9, 2e9], [1.0, float("nan")], 1.5e9),
+    ([2e9, 1e9], [1.0, 2.0], 1.5e9),
+    ([1e9, 2e9], [1.0, 2.0, 3.0], 1.5e9),
+    ([1e9, 2e9], [1.0, 2.0], 3e9),
+])
+def test_impedance_refuses_garbled_sweeps(frequency, values, at):
+    with pytest.raises(ValueError):
+        rf.impedance(frequency, values, at)

@@ -42,8 +42,9 @@ The block diagram below shows the signal path and the bias paths.
 The first sizes came from gm/ID tables that `make gmid` writes from ngspice sweeps
 (lna/gmid.py, plot in doc/img/gmid.png). The final sizes came from transistor two-tone
 runs and the headroom at 1.08 V (runs/exploration.md, doc/design_notes.rst). M1 is 48 um at
-L = 0.15 um and carries about 6 mA. M2 is 1024 um wide, which leaves X room under VCAS at
-1.08 V and keeps the capacitance on D low enough for a larger Ld. MC1 of the cascode
+L = 0.15 um and carries about 6 mA. M2 is 1536 um wide, so that its low VGS leaves X room
+under VCAS at 1.08 V. A smaller M2 with a larger Ld gave more gain on the schematic but cost
+the trimmed IIP3 (doc/design_notes.rst, note 23). MC1 of the cascode
 replica sits near M1's density, so that X follows M1's saturation voltage. IREF lands on a
 long, low-density diode (MR), and a PMOS copy of it feeds the M1 mirror MB.
 
@@ -52,10 +53,13 @@ outside the drawn core. The core (cells/lna_core.sp) holds M1, M2, M3, the diode
 reference, the mirror MB, the cascode bias, the power-down switches and the DAC
 (cells/trim_dac.sp). The stage (cells/lna.sp, subcircuit lna_stage) adds Ls, Ld, the
 snubber, Cex, the coupling and bias resistors and the decoupling, and the top (lna) adds
-the input match and the output tap.
+the input match and the output tap. Ld returns to 96 pF of cap_cmim with no resistor in
+series, and a 2.6 ohm rsil in the feed from the VDD pad damps the supply bond's
+resonance, so the tank keeps its Q on bond wires.
 
 The core is drawn by layout/lna_core.py with the kit's PCells (doc/img/layout.png). It
-measures 109.0 by 49.3 um. M3 and MD form one common-centroid row of 4 um fingers, MB sits
+measures 137.5 by 49.3 um. M3 and MD (5:6 of M3) form one common-centroid row of 4 um
+fingers, MB sits
 beside M1, and the DAC's 31 unit sources and 25 reference units form one common-centroid
 array with a ring of dummies (layout/trim_dac.py). From the drawing on, every row of
 signoff/lna.toml runs on the extracted core.
