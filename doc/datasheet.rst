@@ -20,10 +20,10 @@ at 27 C, and held over temperature and supply.
 
 The IP has the functions listed below.
 
-- Low-noise gain of 13.2 dB with a noise figure of 2.6 dB at typical (section 6), with S11 under
+- Low-noise gain of 13.0 dB with a noise figure of 2.6 dB at typical (section 6), with S11 under
   -15 dB and S22 under -10 dB at every corner.
-- Trimmed input third-order intercept of +17.0 dBm at typical with -25 dBm per tone, 15.0 dB
-  above the untrimmed value (+7.8 dBm at small signal, section 8).
+- Trimmed input third-order intercept of +16.3 dBm at typical with -25 dBm per tone, 14.5 dB
+  above the untrimmed value (+7.6 dBm at -40 dBm per tone, runs/trim_tt_extracted.log).
 - Power-down from one pin, with the bias nodes pulled to VSS and a standby current of the
   reference current alone.
 - A control block, lna_ctrl, that loads the stored trim code on every receive request and
@@ -322,13 +322,17 @@ The code is trimmed once, at 27 C and 1.2 V, and held. The steps are listed belo
 5. Store that code in the hub's non-volatile memory; the hub presents it on trim before
    every receive request.
 
-The IIP3 against code has two maxima at typical, a null one code wide at code 6 and a broad
-one near code 16 (section 10), so a coarse search can step over the best code. The
-production search should therefore measure all 32 codes, or start from the model's
-prediction for the part's process and include its neighbours, as the trim bench does. On
-the extracted transistors at typical, the trim bench's search (coarse grid of 9 codes, the
-model's best code with its neighbours, then the neighbours of the best point; 15 runs)
-finds code 6 at +16.96 dBm.
+The diode MD is 5:6 of M3, so one DAC step moves M3's current by a sixth more than the
+step's own current. The IIP3 against code has two maxima at typical, a narrow null near
+code 11 and a broad maximum near the top of the range (section 10), so a coarse search
+can step over the best code. The production search should therefore measure all 32
+codes, or start from the model's prediction for the part's process and include its
+neighbours, as the trim bench does. On the extracted transistors at the 27 C, 1.2 V point
+the trim bench's search (coarse grid of 9 codes, the model's best code with its
+neighbours, then the neighbours of the best point; 15 or 16 runs) finds code 4 at
++14.46 dBm for the slow process, code 11 at +16.35 dBm for typical and code 16 at
++8.85 dBm for the fast process (runs/trim_ss_27c_extracted.log, runs/trim_tt_extracted.log,
+runs/trim_ff_27c_extracted.log).
 
 6. Results
 ==========
@@ -358,39 +362,39 @@ project's own).
      - ff_cold
    * - S21, least in band, codes 0, 16, 31
      - >= 10 dB
-     - 13.21
-     - 11.34
-     - 12.53
-     - 13.33
-     - 14.32
+     - 12.99
+     - 11.18
+     - 12.36
+     - 12.91
+     - 13.86
    * - NF, greatest in band, codes 0, 16, 31
      - <= 4.5 dB
-     - 2.57
-     - 3.05
+     - 2.58
+     - 3.06
      - 2.26
-     - 2.90
+     - 2.91
      - 2.23
    * - S11, greatest in band, codes 0, 16, 31
      - <= -8 dB
-     - -21.26
-     - -19.38
-     - -17.79
-     - -15.45
-     - -15.83
+     - -21.40
+     - -19.31
+     - -18.19
+     - -15.43
+     - -15.82
    * - mu, least from 0.1 to 10 GHz, amplifier and M1's stage
      - > 1
-     - 1.0244
-     - 1.0218
-     - 1.0217
-     - 1.0223
-     - 1.0147
+     - 1.0247
+     - 1.0220
+     - 1.0219
+     - 1.0227
+     - 1.0149
    * - Transient gain, -25 dBm at 2.44 GHz, code 31 (1)
      - >= 10 dB
-     - 13.82
-     - 12.03
-     - 13.11
-     - 14.10
-     - 14.96
+     - 13.40
+     - 11.67
+     - 12.76
+     - 13.55
+     - 14.41
    * - Wake-up from EN, code 16 (1)
      - <= 2 us
      - 1.03
@@ -407,25 +411,25 @@ project's own).
      - +0.80
    * - Least VDS - VDSAT of M1 and M2 (2)
      - >= 0.15 V
-     - 0.285
-     - 0.184
+     - 0.284
+     - 0.183
      - 0.182
-     - 0.319
+     - 0.318
      - 0.366
    * - Held IIP3, model, least of 3 samples
      - >= -7 dBm
-     - +16.11
-     - +4.74
-     - +5.50
-     - +5.66
-     - +5.95
+     - +15.40
+     - +4.52
+     - +5.24
+     - +5.17
+     - +6.53
    * - Best code at the 27 C point, model, samples 1 to 3
      - 2 to 29
-     - 14, 6, 7
-     - 2, 2, 3
-     - 2, 2, 3
-     - 8, 8, 10
-     - 8, 8, 10
+     - 29, 24, 8
+     - 4, 4, 3
+     - 4, 4, 3
+     - 16, 15, 13
+     - 16, 15, 13
 
 The rows that the specification sets at typical alone, and the rows of the control block,
 are listed below.
@@ -436,27 +440,27 @@ are listed below.
    * - Row
      - Limit
      - Figure
-   * - Trimmed IIP3, code 6, transistors
+   * - Trimmed IIP3, code 11, transistors
      - >= -3 dBm (stretch >= 0 dBm)
-     - +16.96 dBm
+     - +16.35 dBm
    * - IIP3 at code 0 (M3 off), transistors
      - 
-     - +1.93 dBm
+     - +1.89 dBm
    * - Boost over code 0, transistors
      - >= 6 dB
-     - 15.03 dB
+     - 14.46 dB
    * - Model against transistors, code 0 and best code +-1 to 4
      - <= 1.5 dB
-     - 0.34 dB
+     - 0.51 dB
    * - Receive power, code 31
      - <= 10 mW
-     - 8.48 mW
+     - 8.40 mW
    * - NF, greatest in band
      - stretch <= 3.0 dB
-     - 2.57 dB
-   * - Least IIP3 at code 6 over -40, -30, -25 and -20 dBm per tone, transistors
+     - 2.58 dB
+   * - Least IIP3 at code 11 over -40, -30, -25 and -20 dBm per tone, transistors
      - >= -3 dBm (own row)
-     - +2.78 dBm at -20 dBm
+     - +2.59 dBm at -20 dBm
    * - Failed checks of lna_ctrl's testbench, with 400 seeded reset releases
      - 0
      - 0 of 189,378
@@ -476,11 +480,12 @@ are listed below.
      - >= 0 ns (own rows)
      - 29.83 ns, 0.184 ns
 
-The IIP3 at level comes from the trim bench at tt (runs/trim_tt_levels.md).
+The IIP3 at level comes from the trim bench at tt (runs/trim_tt_extracted.log).
 
 The rows of the project's own on the package model of section 3 are listed below
-(packaged bench, extracted core, codes 0, 16 and 31, runs/package_after.md). M1's stage
-on the package does not reach mu = 1 and stands on the pending list (section 9).
+(packaged and packaged stage benches, extracted core, codes 0, 16 and 31,
+runs/package_return.md). M1's stage with its ports on the board ground does not reach
+mu = 1 and stands on the pending list (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -494,50 +499,65 @@ on the package does not reach mu = 1 and stands on the pending list (section 9).
      - ff_hot
      - ff_cold
    * - S21, least in band
-     - >= 10 dB
-     - 12.07 dB
-     - 10.01 dB
-     - 11.62 dB
-     - 11.92 dB
-     - 13.36 dB
+     - >= 11 dB
+     - 13.17 dB
+     - 11.35 dB
+     - 12.57 dB
+     - 13.10 dB
+     - 14.14 dB
    * - NF, greatest in band
      - <= 4.5 dB
-     - 2.38 dB
-     - 2.88 dB
-     - 2.09 dB
-     - 2.70 dB
-     - 2.04 dB
+     - 2.37 dB
+     - 2.84 dB
+     - 2.07 dB
+     - 2.68 dB
+     - 2.03 dB
    * - S11, greatest in band
      - <= -8 dB
-     - -16.69 dB
-     - -14.90 dB
-     - -18.07 dB
-     - -12.65 dB
-     - -16.08 dB
+     - -18.01 dB
+     - -17.60 dB
+     - -22.74 dB
+     - -13.67 dB
+     - -15.71 dB
+   * - Supply impedance at the VDD pad, peak to 10 GHz
+     - <= 10 ohm
+     - 5.69 ohm
+     - 4.84 ohm
+     - 5.57 ohm
+     - 6.12 ohm
+     - 7.74 ohm
    * - mu of the amplifier, 0.1 to 40 GHz
      - >= 1.0
      - 1.0041
-     - 1.0033
+     - 1.0034
      - 1.0038
      - 1.0043
-     - 1.0052
+     - 1.0053
    * - mu of M1's stage, ports on the board ground, 0.1 to 10 GHz
      - >= 1.0
-     - 0.806
-     - 0.840
-     - 0.806
-     - 0.796
-     - 0.765
+     - 0.8994
+     - 0.9230
+     - 0.8969
+     - 0.8919
+     - 0.8679
+   * - mu of M1's stage, output port on the chip ground, 0.1 to 10 GHz
+     - >= 1.0
+     - 1.0247
+     - 1.0261
+     - 1.0219
+     - 1.0227
+     - 1.0149
 
-The wake-up at code 2, the lowest best code of any process corner, is listed in section 4
-(own row, at most 2 us).
+The wake-up at code 2, below the lowest best code of any process corner, is listed in
+section 4 (own row, at most 2 us).
 
-S22 is -10.1 dB or lower and S12 -35.6 dB or lower across the band at every corner
-(runs/corners_extracted.md). In power-down the supply current is 50.0 to 50.2 uA, which is
+S22 is -10.0 dB or lower and S12 -35.8 dB or lower across the band at every corner
+(ac bench, runs/package_return.md). In power-down the supply current is 50.0 to 50.2 uA, which is
 IREF. The planted faults are caught: the source inductor a decade too large fails S11, the
 coupling capacitor a decade too small moves the model's best code to 31, the logic's ready
 raised a count early fails its testbench, and a slip in the DAC's common-centroid plan fails
-LVS.
+LVS, and the supply decoupling a decade too small lifts the supply impedance's peak above
+10 ohm.
 
 7. The transconductance model
 =============================
@@ -645,7 +665,10 @@ long.
 ==========
 
 The records below ran outside CI, once each; every one names its record in runs/ and
-says whether it ran on the schematic or the extracted core.
+says whether it ran on the schematic or the extracted core. Except for the trim at the
+27 C points (section 5), they were made on the design before the tank's return repair and
+the 5:6 diode (MD 1:2 of M3, Ld returning through the damped decoupling), and they are not
+renewed yet on the present core.
 
 Mismatch of the small-signal and receive figures was run with 30 fixed-seed samples at tt on
 the schematic (runs/mc_tt.md). The mean and sample standard deviation are listed below.
@@ -730,12 +753,14 @@ point at code 6 is -9.30 dBm, with a small-signal gain of 13.44 dB.
 
 Every row of the specification is met on the extracted core. One row of the project's own
 stands on the pending list: M1's stage on the package model, with its ports on the board
-ground, reads mu 0.76 to 0.84 near 6 GHz at every corner (row package_mu_stage,
-runs/package_after.md). The whole amplifier on the same package stays at mu 1.003 or more
-to 40 GHz. The design's own aim for the best code, 4 to 27 at every corner, is not met
-at the slow process corner, whose code is 2 or 3 at the 27 C point (the model_code row's
-range is 2 to 29). The held IIP3 there is still +4.74 dBm or more. The re-centred DAC step
-is not in the drawn core yet.
+ground, reads mu 0.87 to 0.92 near 6 GHz at every corner (row package_mu_stage,
+runs/package_return.md). A resistor at M2's gate meets the row but takes the trim boost
+from 14.85 to 3.11 dB and 1.8 dB of packaged S21 (runs/package_stage_attempts.md). The
+same stage with its output on the chip ground, where an on-chip load returns, reads mu
+1.015 or more (row package_mu_stage_chip), and the whole amplifier on the package stays at
+mu 1.003 or more to 40 GHz. The design's own aim for the best code, 4 to 27 at every
+corner, is met by the transistor trims (4, 11 and 16) but not by every model sample: the
+slow corner's model codes are 3 and 4, and one typical sample reads 29 (section 6).
 
 10. Curves
 ==========

@@ -379,10 +379,11 @@ run that made it and says whether it is on the schematic or on the extracted cor
        (code 6, tt, extracted, runs/trim_tt_levels.md). The spacing record at
        the trimmed code is not made yet.
    * - DR25
-     - Partly fixed. MD is 5:6 of M3 in the drawn core, which moves every best code up by
-       about two thirds (section 4). The slow corner's model codes are 3 and 4 and one
-       typical sample reads 29, outside the aim of 4 to 27, because the IIP3 against code
-       has a second maximum near the top code (design note 25).
+     - Partly fixed. MD is 5:6 of M3 in the drawn core, and the transistor trims at the
+       27 C points now give codes 4, 11 and 16 (ss, tt, ff, section 4). The slow corner's
+       model codes are 3 and 4 and one typical sample reads 29, outside the aim of 4 to 27,
+       because the IIP3 against code has a second maximum near the top code (design
+       note 25).
    * - DR26
      - Fixed. 400 seeded releases, 200 with rx_en high, gave no en without the stored
        code. Recovery and removal slack are 29.83 and 0.18 ns (runs/flow_lna_ctrl.md).
@@ -413,33 +414,38 @@ run that made it and says whether it is on the schematic or on the extracted cor
 ====================================
 
 The trim search was run on transistors at each process corner's production trim point,
-27 C and 1.2 V, with the passives at their corners. The results are given below, on the
-extracted core (the trim bench through signoff sim on the configuration with the layout,
-runs/trim_*_extracted.log, and at tt runs/trim_tt_model_guided.log with the search that
-starts from the model) and on the schematic (runs/trim_tt.log, runs/trim_ss_27c.log,
-runs/trim_ff_27c.log).
+27 C and 1.2 V, with the passives at their corners. The results are given below on the
+extracted core of the present design, with MD 5:6 of M3 (``make trim-corners-extracted``,
+runs/trim_tt_extracted.log, runs/trim_ss_27c_extracted.log, runs/trim_ff_27c_extracted.log),
+beside the earlier drawn core with MD 1:2 (runs/trim_tt_model_guided.log and the same
+logs before this change, in the project's history) and the schematic with MD 1:2
+(runs/trim_tt.log, runs/trim_ss_27c.log, runs/trim_ff_27c.log).
 
 .. list-table::
    :header-rows: 1
 
    * - Process
-     - Best code, extracted
-     - IIP3 / code 0, extracted
-     - Best code, schematic
-     - IIP3 / code 0, schematic
+     - Best code, extracted, MD 5:6
+     - IIP3 / code 0, extracted, MD 5:6
+     - Best code, extracted, MD 1:2
+     - Best code, schematic, MD 1:2
+     - IIP3 / code 0, schematic, MD 1:2
    * - ss
+     - 4
+     - +14.46 / +2.22 dBm
      - 3
-     - +11.63 / +2.25 dBm
      - 31
      - +10.31 / +1.47 dBm
    * - tt
+     - 11
+     - +16.35 / +1.89 dBm
      - 6
-     - +16.96 / +1.93 dBm
      - 17
      - +8.21 / +1.06 dBm
    * - ff
+     - 16
+     - +8.85 / +1.45 dBm
      - 9
-     - +8.91 / +1.47 dBm
      - 9
      - +5.72 / +0.66 dBm
 

@@ -18,7 +18,11 @@ by a two-tone search at 27 C and then held.
 The block diagram below shows the signal path and the bias paths.
 
 ```
-                                   VDD
+                                   VDD (10 pF)
+                                    |
+                               2.6 ohm rsil
+                                    |
+                                  VTANK (96 pF)
                                     |
                                 Ld (Q 10) -- 100 ohm + 0.15 pF snubber
                                     |
@@ -90,7 +94,7 @@ The ports of the subcircuit `lna` are listed below.
 |---|---|---|
 | RFIN | input | RF input from a 50 ohm source, DC-blocked by Cin |
 | RFOUT | output | RF output into a 50 ohm load, DC-blocked by the tap |
-| VDD, VSS | supply | 1.08 to 1.32 V |
+| VDD, VSS | supply | 1.08 to 1.32 V; VSS on two pads (VSS, VSS2) bonded side by side |
 | IREF | input | reference current of 50 uA, sunk on chip in every state |
 | EN | input | 1 = receive, 0 = power-down |
 | CODE4 ... CODE0 | input | M3 bias trim, binary, CODE4 is the MSB; code 0 turns M3 off |
@@ -108,40 +112,44 @@ bench). While every code bit is low, a series stack in the DAC holds VB3 at VSS.
 
 Every row of the specification is met on the extracted core, and every row of
 signoff/lna_core.toml too. One row of the project's own, M1's stage on the package model
-(package_mu_stage), is not met and stands in signoff/pending with the parts of the package
-and trim work not built yet. The sign-off table of the specification's rows is kept in runs/signoff_lna_extracted.md and
-the figures, with the records of the longer runs, are in the datasheet (doc/datasheet.rst,
-sections 6 to 9). The main figures are listed below.
+with its ports on the board ground (package_mu_stage), is not met and stands in
+signoff/pending with the parts of the package and trim work not built yet. The sign-off
+table of the rows is kept in runs/signoff_lna_extracted.md and the figures, with the
+records of the longer runs, are in the datasheet (doc/datasheet.rst, sections 6 to 9). The
+main figures are listed below.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Trimmed IIP3 (code 6), transistors | >= -3 dBm | +16.96 dBm | | tt only |
-| Boost over code 0, transistors | >= 6 dB | 15.03 dB | | tt only |
-| Model against transistors, code 0 and best +-1 to 4 | <= 1.5 dB | 0.34 dB | | tt only |
-| Held IIP3, model, 3 samples a corner | >= -7 dBm | +16.11 dBm | +4.74 dBm | ss_hot |
-| Best code, model | 2 to 29 | 6 to 14 | 2 | ss_hot, ss_cold |
-| S21 across the band | >= 10 dB | 13.21 dB | 11.34 dB | ss_hot |
-| NF across the band | <= 4.5 dB | 2.57 dB | 3.05 dB | ss_hot |
-| S11 across the band | <= -8 dB | -21.26 dB | -15.45 dB | ff_hot |
+| Trimmed IIP3 (code 11), transistors | >= -3 dBm | +16.35 dBm | | tt only |
+| Boost over code 0, transistors | >= 6 dB | 14.46 dB | | tt only |
+| Model against transistors, code 0 and best +-1 to 4 | <= 1.5 dB | 0.51 dB | | tt only |
+| Held IIP3, model, 3 samples a corner | >= -7 dBm | +15.40 dBm | +4.52 dBm | ss_hot |
+| Best code, model | 2 to 29 | 8 to 29 | 3 and 29 | ss_hot, ss_cold; tt |
+| S21 across the band | >= 10 dB | 12.99 dB | 11.18 dB | ss_hot |
+| NF across the band | <= 4.5 dB | 2.58 dB | 3.06 dB | ss_hot |
+| S11 across the band | <= -8 dB | -21.40 dB | -15.43 dB | ff_hot |
 | Wake-up from EN | <= 2 us | 1.03 us | 1.26 us | ss_hot |
 | Wake-up at code 2, own row | <= 2 us | 1.03 us | 1.26 us | ss_hot |
-| IIP3 of code 6 over -40 to -20 dBm per tone, own row | >= -3 dBm | +2.78 dBm | | tt only |
-| Packaged S21, own row | >= 10 dB | 12.07 dB | 10.01 dB | ss_hot |
-| Packaged NF, own row | <= 4.5 dB | 2.38 dB | 2.88 dB | ss_hot |
-| Packaged S11, own row | <= -8 dB | -16.69 dB | -12.65 dB | ff_hot |
-| Packaged amplifier mu to 40 GHz, own row | >= 1.0 | 1.0041 | 1.0033 | ss_hot |
-| Packaged M1 stage mu to 10 GHz, own row | >= 1.0 | 0.806 | 0.765 (not met) | ff_cold |
+| IIP3 of code 11 over -40 to -20 dBm per tone, own row | >= -3 dBm | +2.59 dBm | | tt only |
+| Packaged S21, own row | >= 11 dB | 13.17 dB | 11.35 dB | ss_hot |
+| Packaged NF, own row | <= 4.5 dB | 2.37 dB | 2.84 dB | ss_hot |
+| Packaged S11, own row | <= -8 dB | -18.01 dB | -13.67 dB | ff_hot |
+| Supply impedance peak at the VDD pad, own row | <= 10 ohm | 5.69 ohm | 7.74 ohm | ff_cold |
+| Packaged amplifier mu to 40 GHz, own row | >= 1.0 | 1.0041 | 1.0034 | ss_hot |
+| Packaged M1 stage mu to 10 GHz, board ground, own row | >= 1.0 | 0.899 | 0.868 (not met) | ff_cold |
+| Packaged M1 stage mu to 10 GHz, output on the chip ground, own row | >= 1.0 | 1.025 | 1.015 | ff_cold |
 
 The packaged figures hold on the package model of the datasheet (section 3): 1 nH bonds on
-RFIN and VDD, 0.15 pF of pad with the kit's 2 kV ESD diodes, and one chip ground 0.3 nH
-from the board (runs/package_after.md, runs/wake_code2.md, runs/trim_tt_levels.md).
+RFIN and VDD, 0.15 pF of pad with the kit's 2 kV ESD diodes, and the chip ground on two
+pads, each 0.3 nH from the board (runs/package_return.md).
 
-The trimmed IIP3 holds at the specification's -25 dBm per tone; at small signal the trim
-gains 6.0 dB (+7.81 against +1.77 dBm, runs/levels_tt.log).
+The trimmed IIP3 holds at the specification's -25 dBm per tone; at -40 dBm per tone the
+trimmed code reads +7.59 dBm (runs/trim_tt_extracted.log).
 
-The best code of the slow process corner sits at 2 or 3, at the bottom of the model_code
-row's range and below the design's aim of 4 to 27; the design review keeps this open under
-DR3.
+The transistor trims at the 27 C points give codes 4, 11 and 16 (ss, tt, ff), within the
+design's aim of 4 to 27. The model's codes over mismatch reach 3 at the slow corner and 29
+in one typical sample, where the IIP3 against code has a second maximum, so the design
+review keeps DR3 and DR25 open at their aim.
 
 ## 4. Use
 
