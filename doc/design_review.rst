@@ -280,23 +280,24 @@ run that made it and says whether it is on the schematic or on the extracted cor
    * - ID
      - State
    * - DR1
-     - Fixed. The boost at tt is 15.03 dB on the extracted core (trim bench, code 6,
-       runs/trim_tt_model_guided.log). With M1 and M3 made linear in the model, the IIP3
+     - Fixed. The boost at tt is 14.46 dB on the extracted core (trim bench, code 11,
+       runs/trim_tt_extracted.log). With M1 and M3 made linear in the model, the IIP3
        of M2, the load and the network alone is +8.78 dBm at code 0, 13.7 dB of IM3 below
        the code-0 total (runs/model_exploration.md, section 5).
    * - DR2
-     - Met at tt. The search puts the best code at 6 on the extracted core (+16.96 dBm)
-       and reruns it at half the time step within 0.11 dB (runs/trim_tt_model_guided.log).
-       The IIP3 against code has two maxima at tt, a one-code null at 6 and a broad one
-       at 16 (+15.01 dBm), which the first, coarse search took (design note 17).
+     - Met at tt. The search puts the best code at 11 on the extracted core (+16.35 dBm),
+       with codes 10 and 12 within 0.56 and 1.20 dB, and reruns it at half the time step
+       within 0.07 dB (runs/trim_tt_extracted.log). The IIP3 against code has two maxima
+       at tt, the null at 11 and a broad one near 24 to 28 (+14.84 dBm), which a coarse
+       search can take (design note 17).
    * - DR3
-     - Met at its row, open at its aim. Row model_code reads 2 to 14 over the five corners
-       and three samples each (``signoff run``, runs/signoff_lna_extracted.md). The slow
-       corner's code sits at 2 or 3, the bottom of the row's range and below the aim of 4
-       to 27. At ss the IIP3 against code has a sharp null at codes 2 to 4 and a slow rise
-       towards code 31; on the extracted core the null wins (+11.63 dBm at code 3, +7.34 dBm
-       at code 31, section 4), and the model agrees. The held IIP3 stays at +4.7 dBm or
-       more at every corner and sample (row model_iip3).
+     - Met at its row, open at its aim. With MD 5:6 of M3, row model_code reads 3 to 29
+       over the five corners and three samples each (``signoff run``,
+       runs/signoff_lna_extracted.md). The transistor trims give 4, 11 and 16 at the 27 C
+       points (section 4), but the slow corner's model codes are 3 and 4, and one typical
+       sample takes the broad maximum at code 29 over its null. At ss the null at code 4 is
+       still one code wide (+14.46 dBm against +9.86 and +11.92 dBm at codes 3 and 5). The
+       held IIP3 stays at +4.5 dBm or more at every corner and sample (row model_iip3).
    * - DR4
      - Met at tt on the schematic. Code 17 held at -40 and 85 C gives +7.47 and +5.61 dBm,
        against +1.02 and +1.11 dBm at code 0 (runs/hold_tt.log).
@@ -311,7 +312,8 @@ run that made it and says whether it is on the schematic or on the extracted cor
        the schematic (runs/crossings.md). On the envelope it comes within 0.072 V of VDSAT
        at that crossing (runs/envelope_ff_hot_1v08.log).
    * - DR8
-     - Met. S21 at 2.480 GHz is 11.34 dB at ss_hot on the extracted core.
+     - Met. S21 at 2.480 GHz is 11.18 dB at ss_hot on the extracted core
+       (runs/signoff_lna_extracted.md).
    * - DR9
      - Fixed. model/lna_gm.va has a branch on v(G1,S) and one on v(G3,S), each fitted from
        its own gate sweeps. Row model_agreement reads 0.34 dB (code 0 and codes 2 to 5 and

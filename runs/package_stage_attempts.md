@@ -109,7 +109,9 @@ Each attempt below starts from the design of runs/package_return.md (Ld on the u
 no gate resistor) and makes the one change named, in a copy of the project, on the
 extracted core. The command of each run is given with it. As designed, M1's stage with its
 ports on the board ground reads 0.8995 at tt, 0.9230 at ss_hot and 0.8679 at ff_cold, and
-packaged S21 at ss_hot is 11.342 dB. Only the figures that the attempt moves are kept
+packaged S21 at ss_hot is 11.342 dB. The drawn core then had MD 1:1 of M3, and its transistor
+trim at tt gave code 13, +16.74 dBm and a boost of 14.85 dB; MD changes no figure of the
+packaged benches. Only the figures that the attempt moves are kept
 below; the full summaries are in the bench logs of each run.
 
 ### The chip ground on one pad (0.3 nH), as before the repair
