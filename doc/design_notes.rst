@@ -305,4 +305,8 @@ slow corner sat at the bottom of the range. MD 1:1 with M3 doubled the M3 curren
 gave 5, 13 and 19 on transistors, but the IIP3 against code at tt has a broad second
 maximum that the 1:2 diode placed at code 16. MD 1:1 moved it to code 32, so the curve
 still rose at code 31, and one mismatch sample of the model picked code 31 against the
-row's 29. MD is now 80 um, 5:6 of M3 in the same row of units.
+row's 29. MD is now 80 um, 5:6 of M3 in the same row of units, and the transistor trims
+give 4, 11 and 16 (runs/trim_*_extracted.log). The typical null now spans codes 10 to 12
+within 1.2 dB, but the slow corner's null at code 4 is still one code wide, because a step
+there moves M3's current by a quarter. Resolving it needs a finer step at the bottom of the
+range, which the binary DAC does not have.

@@ -173,7 +173,8 @@ make check    # pytest, the own layout rule measure, signoff run on each configu
 The longer records run outside CI, each into runs/. On the schematic: `make corners`,
 `make trim-corners`, `make sweep`, `make hold CODE=N PROCESS=tt|ss|ff`, `make mc-trim`,
 `make mc-hold`, `make mc`, `make crossings`, `make envelope`, `make spacing CODE=N`. On the
-extracted core: `make sweep-extracted` (transistors and model at all 32 codes, with the
+extracted core: `make trim-corners-extracted` (the trim at each process corner's 27 C
+point), `make sweep-extracted` (transistors and model at all 32 codes, with the
 CPU time of each), `make levels CODE=N` (two-tone from -40 to -10 dBm per tone and the
 1 dB compression point), `make curves` (S-parameters and NF), `make model-corners` (model
 and transistors at ss_hot and ff_hot with the held code) and `make mc-model` (the model
