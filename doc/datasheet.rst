@@ -785,18 +785,19 @@ The main curves are shown below, each with the run that made it.
 .. figure:: img/iip3_levels.png
 
    Output tone and IM3 against input power per tone at codes 6 and 0, tt, extracted
-   transistors, with the small-signal intercepts (``make levels CODE=6``,
-   runs/levels_tt.log).
+   transistors of the core before the return repair and the 5:6 diode, with the
+   small-signal intercepts (``make levels CODE=6``, runs/levels_tt.log).
 
 .. figure:: img/compression.png
 
-   Gain of one tone against input power at code 6, tt, extracted transistors, with the
-   input 1 dB compression point (``make levels CODE=6``, runs/compression_tt.log).
+   Gain of one tone against input power at code 6, tt, extracted transistors of the core
+   before the return repair and the 5:6 diode, with the input 1 dB compression point
+   (``make levels CODE=6``, runs/compression_tt.log).
 
 .. figure:: img/iip3_spacing.png
 
-   IIP3 against tone spacing at code 17 and code 0, tt, schematic (``make spacing
-   CODE=17``, runs/spacing_*.log).
+   IIP3 against tone spacing at code 17 and code 0, tt, schematic with MD 1:2 of M3
+   (``make spacing CODE=17``, runs/spacing_*.log).
 
 .. figure:: img/layout.png
 
