@@ -658,8 +658,9 @@ to 24 (12 samples), the two maxima of section 5.
 
 The model is fast enough to sweep every code at every corner and sample. In one run at tt
 (``make sweep-extracted``, runs/sweep_tt_extracted.log), the model's 32 codes, with the core
-sweeps that fit it, took 46.7 s of CPU and the transistors' 32 codes 774.9 s, 16.6 times as
-long.
+sweeps that fit it, took 50.8 s of CPU and the transistors' 32 codes 878.8 s, 17.3 times as
+long. That run is on the present core (MD 5:6 of M3), where the two maxima at tt lie at
+codes 11 and 26 (section 10).
 
 8. Records
 ==========
