@@ -1,4 +1,4 @@
-Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md) in the working tree of this change before its CI run, every row on the extracted core, copied here unchanged below this line. The run ended SIGNOFF OPEN: every row passed except package_mu_stage, which stands on the pending list, and the four planted faults were caught. The rx and wake rows carry the kit's standard-cell buffers simulated from their SPICE netlists, so signoff labels them as on the schematic.
+Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md) in the .ci/run of commit c037215 on a clean clone, every row on the extracted core, copied here unchanged below this line. The run ended SIGNOFF OPEN: every row passed except package_mu_stage, which stands on the pending list, and the four planted faults were caught. The rx and wake rows carry the kit's standard-cell buffers simulated from their SPICE netlists, so signoff labels them as on the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,4 +33,4 @@ Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md
 | mu of M1's stage on bond wires, ports on the board ground, 0.1 to 10 GHz | at least 1 | 0.8679 |  | ff_cold | 0.8679 | 0.923 | missed |
 | mu of M1's stage on bond wires, input port on the board ground, output port on the chip ground, 0.1 to 10 GHz | at least 1 | 1.0149 |  | ff_cold | 1.0149 | 1.0261 | met |
 | least IIP3 at the trimmed code at -40, -30, -25 and -20 dBm per tone, transistors | at least -3 | 2.5905 | dBm | tt | 2.5905 | 2.5905 | met |
-| wake-up from rx_en at code 2, the lowest best code of any process corner's trim, supply current within 1% and M3's gate within 1 mV | at most 2 | 1.2609 | us | ss_hot code=2 | 0.8652 | 1.2609 | met on the schematic |
+| wake-up from rx_en at code 2, below the lowest best code of any process corner's trim, supply current within 1% and M3's gate within 1 mV | at most 2 | 1.2609 | us | ss_hot code=2 | 0.8652 | 1.2609 | met on the schematic |
