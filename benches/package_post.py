@@ -17,23 +17,21 @@ def supply(folder):
     """Peak of the supply impedance at the VDD pad, its frequency and its
     value at the band centre, and the largest impedance at Ld's return in the
     band, each worst over the codes."""
-    peak, peak_frequency, centre = {}, {}, {}
+    peak, centre, tank = {}, {}, {}
     for code in CODES:
         plot = raw.read_raw(folder / f"supply_{code}")[0]
         value, frequency, at_centre = rf.impedance(plot.vector("frequency").real,
                                                    plot.vector("zsupply"), CENTRE)
         peak[(code, frequency)] = value
-        peak_frequency[code] = frequency
         centre[code] = at_centre
-    tank = {}
-    for code in CODES:
+
         plot = raw.read_raw(folder / f"tank_{code}")[0]
         for frequency, value in zip(plot.vector("frequency").real, abs(plot.vector("ztank"))):
             tank[(code, frequency)] = value
     worst_peak = worst.worst(peak, "max")
     return {
         "z_supply_peak_ohm": worst_peak,
-        "z_supply_peak_ghz": (worst_peak[0][0], peak_frequency[worst_peak[0][0]] / 1e9),
+        "z_supply_peak_ghz": (worst_peak[0][0], worst_peak[0][1] / 1e9),
         "z_supply_2440_ohm": worst.worst(centre, "max"),
         "z_tank_max_ohm": worst.worst(tank, "max"),
     }

@@ -199,7 +199,7 @@ The supply bonds cannot carry the tank's current at 2.44 GHz, so lna_stage carri
 decoupling. Ld returns to 96 pF of cap_cmim (two 180 um squares, 0.065 mm2) with no
 resistor in series, and the damping rsil (90 by 32 um) sits in the feed from the VDD pad,
 where only the supply current flows. It drops about 17 mV of Ld's current. A further 10 pF
-sits at the pad. The rsil's resistance at each corner is listed below.
+sits at the pad. The rsil's resistance at each corner is listed below (runs/rsil_corners.md).
 
 .. list-table::
    :header-rows: 1
@@ -222,8 +222,8 @@ The supply impedance at the VDD pad then peaks at 4.84 to 7.74 ohm between 0.45 
 0.53 GHz and reads 1.86 to 3.11 ohm at 2.44 GHz, while Ld's return sees at most 0.71 ohm
 in the band (packaged bench, runs/package_return.md). The supply source needs no more than
 the 1 nH and 0.1 ohm above, and the chip ground no more than 0.15 nH and 0.05 ohm. The
-core itself measures 137.5 by 49.3 um (0.0068 mm2), so the decoupling takes about ten times
-its area.
+core itself measures 137.5 by 49.3 um (6780 um2, signoff's lna_core.area_um2 in
+``signoff run signoff/lna_core.toml``), so the decoupling takes about ten times its area.
 
 Lg is a parameter of the top (``lg``, default 10.9 nH for a pad driven straight from
 50 ohm). For a bond of L_bond in series with RFIN, set Lg = 10.9 nH - L_bond (9.9 nH for
@@ -279,8 +279,8 @@ core, trim 16; runs/cosim_ss_cold.md).
      - 1.76 us
      - 0.88 us
 
-The wake-up at code 2, the lowest best code that any process corner's trim gives today, is
-0.87 to 1.26 us, again slowest at ss_hot (row wakeup_lowest_code, runs/wake_code2.md).
+The wake-up at code 2, below the lowest best code that any process corner's trim gives, is
+0.87 to 1.26 us, again slowest at ss_hot (row wakeup_lowest_code, runs/signoff_lna_extracted.md).
 
 The ready count of 56 cycles (1.75 us at 32 MHz) is the slowest wake-up, 1.26 us at
 ss_hot at code 16 and at code 2, with 0.49 us of margin. In the wake bench EN reaches the LNA pin 9.7 to 9.8 ns

@@ -266,7 +266,7 @@ packaged S21 reads 11.29 dB with the chip ground on one pad and 11.34 dB on two
 (runs/package_stage_attempts.md, runs/package_return.md). The first rsil of this kind, 14 um
 wide, carried Ld's 6 mA above the rsil model's current density limit (0.1 mA/um), and
 ngspice warned on every run. It is now 90 um wide and 32 um long, 2.6 ohm at 27 C and
-1.78 to 3.47 ohm over the corners.
+1.78 to 3.47 ohm over the corners (runs/rsil_corners.md).
 
 23. The gain re-split cost the trimmed IIP3
 ===========================================

@@ -369,16 +369,16 @@ run that made it and says whether it is on the schematic or on the extracted cor
        (runs/codes_corners.log, schematic).
 
    * - DR22
-     - Fixed. With the damped decoupling the packaged bench meets S21, NF, S11 and the
-       amplifier's mu at every corner on the extracted core (runs/package_after.md). The
-       ideal bench is unchanged (runs/package_after.md).
+     - Fixed. With the decoupling of DR32 the packaged bench meets S21, NF, S11, the
+       supply impedance and the amplifier's mu at every corner on the extracted core
+       (runs/package_return.md).
    * - DR23
      - Open, with DR33. M1's stage on the board ground reads mu 0.87 to 0.92 after the
        repairs of DR32 (runs/package_return.md); row package_mu_stage stands on the
        pending list.
    * - DR24
-     - Row iip3_levels reads +2.78 dBm at -20 dBm per tone, the least of the four levels
-       (code 6, tt, extracted, runs/trim_tt_levels.md). The spacing record at
+     - Row iip3_levels reads +2.59 dBm at -20 dBm per tone, the least of the four levels
+       (code 11, tt, extracted, runs/trim_tt_extracted.log). The spacing record at
        the trimmed code is not made yet.
    * - DR25
      - Partly fixed. MD is 5:6 of M3 in the drawn core, and the transistor trims at the
@@ -391,11 +391,11 @@ run that made it and says whether it is on the schematic or on the extracted cor
        code. Recovery and removal slack are 29.83 and 0.18 ns (runs/flow_lna_ctrl.md).
    * - DR27
      - Met at code 2. The wake-up is 1.26 us at ss_hot, the worst corner, and lna_ctrl's
-       ready comes 0.49 us later (runs/wake_code2.md). The receive power at every corner
+       ready comes 0.50 us later (runs/signoff_lna_extracted.md). The receive power at every corner
        is not yet in the datasheet.
    * - DR29
      - Fixed for the ideal package model. Lg = 9.9 nH against the 1 nH bond
-       (runs/package_after.md).
+       (runs/package_return.md).
    * - DR30
      - Open, with DR23.
    * - DR32
