@@ -1,4 +1,4 @@
-Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md) in the .ci/run of commit c037215 on a clean clone, every row on the extracted core, copied here unchanged below this line. The run ended SIGNOFF OPEN: every row passed except package_mu_stage, which stands on the pending list, and the four planted faults were caught. The rx and wake rows carry the kit's standard-cell buffers simulated from their SPICE netlists, so signoff labels them as on the schematic.
+Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md) in the .ci/run of commit c037215 on a clean clone (the run of 3617e09 gave the same table), every row on the extracted core, copied here unchanged below this line. The run ended SIGNOFF OPEN: every row passed except package_mu_stage, which stands on the pending list, and the four planted faults were caught. The rx and wake rows carry the kit's standard-cell buffers simulated from their SPICE netlists, so signoff labels them as on the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
