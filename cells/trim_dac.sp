@@ -1,13 +1,13 @@
 *-------------------------------------------------------------------------------
 * trim_dac.sp  5-bit binary current DAC for the M3 bias
 *-------------------------------------------------------------------------------
-* Each bit steers 2^k PMOS units of about 2.4 uA into iout. Code 0 gives no
+* Each bit steers 2^k PMOS units of about 1.7 uA into iout. Code 0 gives no
 * current, so M3 is off.
 
 .subckt trim_dac iout vb1 en code4 code3 code2 code1 code0 vdd vss
 
-* reference, about 60 uA into 25 units
-XMref   pg   vb1  vss  vss  sg13_lv_nmos w=0.5u l=0.2u ng=1     ; 1.25 times MB
+* reference, about 43 uA into 25 units
+XMref   pg   vb1  vss  vss  sg13_lv_nmos w=0.33u l=0.2u ng=1    ; narrow, so slow parts get the finer step
 XMpr    pg   pg   vdd  vdd  sg13_lv_pmos w=25u  l=1u   ng=25     ; 25 units
 XMpen   pg   en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1     ; rail to VDD in power-down
 

@@ -29,6 +29,7 @@ ORDER = ("pg", "n0", "n1", "n2", "n3", "n4")
 UNIT      = 1.0
 L_MIN     = 0.13
 L_REF     = 0.2
+W_REF     = 0.33
 SWITCHES  = ((1, 1), (1, 1), (2, 1), (4, 2), (8, 4))
 INVERTER  = (1.0, 0.5)
 SMALL     = 0.5
@@ -173,7 +174,7 @@ def draw_reference(cell, ptap_top):
     drop(cell, *gate_contact(cell, enable, "bottom", x=SOURCE_X), "en")
 
     # shifted left so that both drains sit under one pg wire
-    reference = mos(cell, "nmos", -0.07, NMOS_Y - SMALL, SMALL, L_REF)
+    reference = mos(cell, "nmos", -0.07, NMOS_Y - W_REF, W_REF, L_REF)
     source = reference.sources[0]
     rect(cell, "Metal1", source[0], ptap_top, source[1], reference.bottom)
     drop(cell, *gate_contact(cell, reference, "top", x=1.2), "vb1")
