@@ -9,7 +9,7 @@ BENCHES := ac package package_stage rx wake margin iref trim model logic flow
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -zz -t
 LAYOUT  := layout/lna_core.py layout/trim_dac.py layout/draw.py
 
-.PHONY: all gmid gds osdi cosim pictures sim test check mc crossings corners trim-corners sweep hold mc-trim mc-hold envelope spacing levels sweep-extracted model-corners mc-model clean
+.PHONY: all gmid gds osdi cosim pictures sim test check mc crossings corners trim-corners sweep hold mc-trim mc-hold envelope spacing levels sweep-extracted model-corners mc-model model-samples clean
 
 #===============================================================================
 # Build
@@ -138,7 +138,7 @@ spacing:
 
 # extracted core from here on
 .PHONY: sweep-extracted mc-model curves trim-corners-extracted
-levels model-corners mc-model sweep-extracted trim-corners-extracted: VIEW =
+levels model-corners mc-model model-samples sweep-extracted trim-corners-extracted: VIEW =
 
 # per-tone input powers of the two-tone and the one-tone sweeps
 LEVEL_POWERS       = -40,-35,-30,-25,-20,-15,-10
@@ -182,6 +182,16 @@ model-corners:
 	  $(call record,held_ss_hot_extracted,--corner ss_hot)
 	TRIM_CODE=$$(sed -n 's/^best_code = //p' build/signoff/model_corners/spec/model/ff_hot/command.log) \
 	  $(call record,held_ff_hot_extracted,--corner ff_hot)
+
+# the model bench with ten mismatch samples at the slow and fast hot corners
+MODEL_SAMPLES = 10
+model-samples:
+	$(SIGNOFF) sim signoff/lna.toml model --corner ss_hot,ff_hot --samples $(MODEL_SAMPLES) -j $(JOBS) \
+	  --out build/signoff/model_samples | tee runs/model_samples.log
+	for log in build/signoff/model_samples/spec/model/*/command.log; do \
+	  echo "== $$(basename $$(dirname $$log)): $$(grep -E '^(best_code|iip3_dbm) = ' $$log | tr '\n' ' ')"; \
+	done >> runs/model_samples.log
+	! grep -E "exited with|runs failed|SIGNOFF ERROR" runs/model_samples.log
 
 # the model bench with 30 mismatch samples at tt
 mc-model:
