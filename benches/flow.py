@@ -2,6 +2,7 @@
 # flow.py    lna_ctrl through the stock flow, violations and slack
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import re
 import shutil
@@ -9,12 +10,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT       = Path(__file__).resolve().parent.parent
-SCRIPT     = ROOT / "flow" / "run.sh"
-CORNERS    = ("slow", "fast")
-CHECKS     = ("setup", "hold", "recovery", "removal")
-DRC_REPORT = Path("reports/ihp-sg13g2/lna_ctrl/base/5_route_drc.rpt")
-NUMBER     = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+ROOT          = Path(__file__).resolve().parent.parent
+SCRIPT        = ROOT / "flow" / "run.sh"
+CORNERS       = ("slow", "fast")
+CHECKS        = ("setup", "hold", "recovery", "removal")
+DRC_REPORT    = Path("reports/ihp-sg13g2/lna_ctrl/base/5_route_drc.rpt")
+ROUTE_METRICS = Path("logs/ihp-sg13g2/lna_ctrl/base/5_2_route.json")
+NUMBER        = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
 
 class FlowError(RuntimeError):
@@ -41,30 +43,53 @@ def number(value, what):
 
 def worst_slacks(text):
     """Worst slack (ns) of each check, from the lines that run.sh writes with
-    find_timing_paths, keyed by check."""
+    find_timing_paths, keyed by check. None where the timer found no path."""
     slacks = {}
     for check in CHECKS:
         what = f"{check} slack"
-        slacks[check] = number(one_match(rf"^worst {check} slack (\S+)\s*$", text, what), what)
+        slack = re.findall(rf"^worst {check} slack (\S+)\s*$", text, re.M)
+        no_path = re.findall(rf"^no {check} path\s*$", text, re.M)
+        if len(slack) + len(no_path) != 1:
+            raise FlowError(f"{what}: expected one line, found {len(slack) + len(no_path)}")
+        slacks[check] = number(slack[0], what) if slack else None
     return slacks
 
 
-def route_violations(text):
-    """Violations listed in the detailed router's DRC report."""
-    count = len(re.findall(r"^violation type:", text, re.M))
-    if count == 0 and text.strip():
+def count(value, what):
+    found = number(value, what)
+    if found < 0:
+        raise FlowError(f"{what}: '{value}' is negative")
+    if found != int(found):
+        raise FlowError(f"{what}: '{value}' is not a count")
+    return int(found)
+
+
+def route_violations(report, metrics):
+    """Violations left by the detailed router. Its DRC report lists each one and
+    is left empty by a clean route, so the count is taken only where the router's
+    own metric states the same number, 0 included."""
+    listed = len(re.findall(r"^violation type:", report, re.M))
+    if listed == 0 and report.strip():
         raise FlowError("routing DRC report holds text but no violation entries")
-    return count
+
+    try:
+        stated = json.loads(metrics).get("detailedroute__route__drc_errors")
+    except (ValueError, AttributeError):
+        raise FlowError("router metrics: not a JSON object") from None
+    if stated is None:
+        raise FlowError("router metrics: no detailedroute__route__drc_errors")
+    stated = count(str(stated), "router metrics")
+    if stated != listed:
+        raise FlowError(f"routing DRC report lists {listed} violations, "
+                        f"the router's metric states {stated}")
+    return listed
 
 
 def antenna_violations(text):
     """Nets that break the antenna rule, from check_antennas."""
     value = one_match(r"^\[INFO ANT-0002\] Found (\S+) net violations\.", text,
                       "antenna net violations")
-    count = number(value, "antenna net violations")
-    if count != int(count) or count < 0:
-        raise FlowError(f"antenna net violations: '{value}' is not a count")
-    return int(count)
+    return count(value, "antenna net violations")
 
 
 def worst(values):
@@ -108,9 +133,27 @@ def figures(build):
         for check in CHECKS:
             slacks[check][corner] = found[check]
 
-    drc = route_violations(read_report(build / DRC_REPORT))
+    drc = route_violations(read_report(build / DRC_REPORT), read_report(build / ROUTE_METRICS))
     antennas = antenna_violations(read_report(build / "final" / "antenna.rpt"))
     return slacks, drc, antennas
+
+
+def summary(slacks, drc, antennas):
+    """The bench's printed lines. A check with no path gets no slack figure, and
+    its row fails on the missing figure."""
+    lines = []
+    for corner in CORNERS:
+        for check in CHECKS:
+            slack = slacks[check][corner]
+            if slack is None:
+                lines.append(f"no {check} path at the {corner} corner")
+            else:
+                lines.append(f"{check}_slack_{corner}_ns = {slack:.3f}")
+    lines += [f"route_drc = {drc}", f"antenna_nets = {antennas}", f"violations = {drc + antennas}"]
+    for check in CHECKS:
+        if None not in slacks[check].values():
+            lines.append(f"{check}_slack_ns = {worst(slacks[check]):.3f}")
+    return lines
 
 
 def main():
@@ -119,16 +162,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     build = folder / "flow"
     run_flow(build, folder / "flow.log")
-    slacks, drc, antennas = figures(build)
 
-    for corner in CORNERS:
-        for check in CHECKS:
-            print(f"{check}_slack_{corner}_ns = {slacks[check][corner]:.3f}")
-    print(f"route_drc = {drc}")
-    print(f"antenna_nets = {antennas}")
-    print(f"violations = {drc + antennas}")
-    for check in CHECKS:
-        print(f"{check}_slack_ns = {worst(slacks[check]):.3f}")
+    # A check with no path still exits 0. The flow ran to the end, and sign-off
+    # takes a non-zero exit for a broken run rather than a failed row.
+    for line in summary(*figures(build)):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -307,6 +307,14 @@ at the registers that it clears.
    * - Removal
      - 0.184 ns
 
+The recovery and removal slacks are the evidence for the synchroniser. With the
+synchroniser bypassed, rst_n (a false path) clears the registers directly and the flow
+finds no recovery or removal path at all, so the flow bench prints no figure for rows
+flow_recovery and flow_removal and both fail (runs/flow_bypass.md). The testbench's 400
+seeded reset releases are a sequencing check of the release on the second clock edge and
+of what follows it. A release that leaves en set without the stored code cannot occur in
+zero-delay Icarus, where en and code share one reset.
+
 5. Trim procedure
 =================
 
@@ -461,7 +469,7 @@ are listed below.
    * - Least IIP3 at code 11 over -40, -30, -25 and -20 dBm per tone, transistors
      - >= -3 dBm (own row)
      - +2.59 dBm at -20 dBm
-   * - Failed checks of lna_ctrl's testbench, with 400 seeded reset releases
+   * - Failed checks of lna_ctrl's testbench, with 400 seeded reset releases (sequencing)
      - 0
      - 0 of 189,378
    * - Unknown outputs after reset
@@ -557,7 +565,8 @@ IREF. The planted faults are caught: the source inductor a decade too large fail
 coupling capacitor a decade too small moves the model's best code to 31, the logic's ready
 raised a count early fails its testbench, and a slip in the DAC's common-centroid plan fails
 LVS, and the supply decoupling a decade too small lifts the supply impedance's peak above
-10 ohm.
+10 ohm. The reset synchroniser bypassed leaves the flow with no recovery path and fails row
+flow_recovery.
 
 7. The transconductance model
 =============================

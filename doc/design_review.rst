@@ -214,8 +214,10 @@ The findings are listed below in the order in which they were raised.
        edge with rx_en high could leave en set with code 0.
      - A two-stage reset synchroniser (asynchronous assert, synchronous release). The
        flow checks recovery and removal of the synchronised reset.
-     - Testbench releases at 400 seeded phases (row logic_bench); rows flow_recovery and
-       flow_removal.
+     - Rows flow_recovery and flow_removal, with the synchroniser bypassed as a planted
+       fault of row flow_recovery. The testbench's releases at 400 seeded phases (row
+       logic_bench) are a sequencing check only, because in zero-delay Icarus en and
+       code share one reset and no release can split them.
    * - DR27
      - low
      - The wake row ran at code 16 while slow parts run at code 2 or 3, and the receive
@@ -387,8 +389,10 @@ run that made it and says whether it is on the schematic or on the extracted cor
        because the IIP3 against code has a second maximum near the top code (design
        note 25).
    * - DR26
-     - Fixed. 400 seeded releases, 200 with rx_en high, gave no en without the stored
-       code. Recovery and removal slack are 29.83 and 0.18 ns (runs/flow_lna_ctrl.md).
+     - Fixed. Recovery and removal slack are 29.83 and 0.18 ns (runs/flow_lna_ctrl.md).
+       With the synchroniser bypassed the flow finds no recovery or removal path, and
+       both rows fail for want of a figure (runs/flow_bypass.md). The 400 seeded
+       releases, 200 with rx_en high, follow the model's sequence.
    * - DR27
      - Met at code 2. The wake-up is 1.26 us at ss_hot, the worst corner, and lna_ctrl's
        ready comes 0.50 us later (runs/signoff_lna_extracted.md). The receive power at every corner

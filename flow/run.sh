@@ -11,6 +11,7 @@ case "$build/" in
 esac
 results=$build/results/ihp-sg13g2/lna_ctrl/base
 reports=$build/reports/ihp-sg13g2/lna_ctrl/base
+logs=$build/logs/ihp-sg13g2/lna_ctrl/base
 final=$build/final
 kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 mkdir -p "$final"
@@ -50,12 +51,15 @@ report_checks -path_delay min -format full_clock_expanded -digits 3
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 
-# Worst slack of each check. A check without a path writes no line, so the
-# flow bench fails on it.
+# Worst slack of each check. A check that the timer finds no path for says
+# so, and the flow bench fails its row, because a reset that bypasses the
+# synchroniser leaves no recovery or removal path at all.
 foreach {check delay group} {setup max clk hold min clk recovery max asynchronous removal min asynchronous} {
   set ends [find_timing_paths -path_delay \$delay -path_group \$group]
   if {[llength \$ends] == 1} {
     puts [format "worst %s slack %.3f" \$check [get_property [lindex \$ends 0] slack]]
+  } elseif {[llength \$ends] == 0} {
+    puts "no \$check path"
   }
 }
 TCL
@@ -68,6 +72,7 @@ check_antennas -verbose" > "$final/antenna.tcl"
 openroad -no_init -no_splash -exit "$final/antenna.tcl" > "$final/antenna.rpt"
 
 # ---- Summary
-grep -H "^worst .* slack" "$final"/timing_slow.rpt "$final"/timing_fast.rpt
-echo "routing DRC: $(grep -c '^violation type' "$reports/5_route_drc.rpt" || true) in $reports/5_route_drc.rpt"
+grep -H -e "^worst .* slack" -e "^no .* path" "$final"/timing_slow.rpt "$final"/timing_fast.rpt
+echo "routing DRC: $(grep -c '^violation type' "$reports/5_route_drc.rpt" || true) listed in $reports/5_route_drc.rpt"
+grep -H '"detailedroute__route__drc_errors"' "$logs/5_2_route.json"
 grep -H "Found" "$final/antenna.rpt"

@@ -251,6 +251,13 @@ module lna_ctrl_tb;
     // within EDGE_PS of an edge, with rx_en either high through the release or
     // rising up to four cycles after it. Exact coincidence with an edge is left
     // out, because the model cannot tell which edge sees the release.
+    // These releases are a sequencing check. They compare the release on the
+    // second edge, and what follows it, with the model, and a bypassed
+    // synchroniser fails them only through that latency. The hazard that the
+    // synchroniser removes, a release that leaves en set without the stored
+    // code, cannot occur in zero-delay Icarus, where en and code share one reset
+    // and leave it on the same edge. The evidence for the synchroniser is the
+    // flow's recovery and removal slack.
     int releases      = 0;
     int releases_high = 0;
     int releases_low  = 0;

@@ -20,6 +20,13 @@ def case(name):
     return (CASES / name).read_text()
 
 
+def clean_route(build):
+    for name, target in (("flow_route_clean.rpt", flow.DRC_REPORT),
+                         ("flow_route_clean.json", flow.ROUTE_METRICS)):
+        (build / target).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / name, build / target)
+
+
 # ------------------------------------------------------------------------------
 # Known reports
 # ------------------------------------------------------------------------------
@@ -30,11 +37,11 @@ def test_worst_slacks():
 
 
 def test_route_violations():
-    assert flow.route_violations(case("flow_route_drc.rpt")) == 3
+    assert flow.route_violations(case("flow_route_drc.rpt"), case("flow_route_drc.json")) == 3
 
 
-def test_clean_route_report_is_zero():
-    assert flow.route_violations("") == 0
+def test_clean_route_is_zero_by_the_router_metric():
+    assert flow.route_violations(case("flow_route_clean.rpt"), case("flow_route_clean.json")) == 0
 
 
 def test_antenna_violations():
@@ -51,8 +58,19 @@ def test_missing_hold_section():
 
 
 def test_missing_removal_line():
-    with pytest.raises(flow.FlowError, match="removal slack"):
+    with pytest.raises(flow.FlowError, match="removal slack: expected one line, found 0"):
         flow.worst_slacks(case("flow_timing_no_removal.rpt"))
+
+
+def test_missing_recovery_line():
+    with pytest.raises(flow.FlowError, match="recovery slack: expected one line, found 0"):
+        flow.worst_slacks(case("flow_timing_no_recovery.rpt"))
+
+
+def test_slack_and_no_path_together():
+    text = case("flow_timing.rpt") + "no recovery path\n"
+    with pytest.raises(flow.FlowError, match="recovery slack: expected one line, found 2"):
+        flow.worst_slacks(text)
 
 
 def test_report_worst_slack_is_not_setup():
@@ -84,7 +102,8 @@ def test_infinite_slack_is_not_a_number():
 
 def test_route_report_without_entries():
     with pytest.raises(flow.FlowError, match="no violation entries"):
-        flow.route_violations("[ERROR DRT-0000] detailed routing stopped\n")
+        flow.route_violations("[ERROR DRT-0000] detailed routing stopped\n",
+                              case("flow_route_clean.json"))
 
 
 def test_missing_antenna_line():
@@ -95,6 +114,77 @@ def test_missing_antenna_line():
 def test_garbled_antenna_count():
     with pytest.raises(flow.FlowError, match="2x"):
         flow.antenna_violations("[INFO ANT-0002] Found 2x net violations.\n")
+
+
+def test_negative_antenna_count():
+    with pytest.raises(flow.FlowError, match="antenna net violations: '-2' is negative"):
+        flow.antenna_violations(case("flow_antenna_negative.rpt"))
+
+
+def test_fractional_antenna_count():
+    with pytest.raises(flow.FlowError, match="'1.5' is not a count"):
+        flow.antenna_violations("[INFO ANT-0002] Found 1.5 net violations.\n")
+
+
+# ------------------------------------------------------------------------------
+# Empty route report
+# ------------------------------------------------------------------------------
+
+def test_empty_route_report_alone_is_not_clean():
+    with pytest.raises(flow.FlowError, match="router metrics: not a JSON object"):
+        flow.route_violations(case("flow_route_clean.rpt"), "")
+
+
+def test_empty_route_report_without_the_count():
+    with pytest.raises(flow.FlowError, match="no detailedroute__route__drc_errors"):
+        flow.route_violations(case("flow_route_clean.rpt"), case("flow_route_no_count.json"))
+
+
+def test_empty_route_report_against_violations():
+    with pytest.raises(flow.FlowError, match="lists 0 violations, the router's metric states 3"):
+        flow.route_violations(case("flow_route_clean.rpt"), case("flow_route_drc.json"))
+
+
+def test_listed_violations_against_a_clean_metric():
+    with pytest.raises(flow.FlowError, match="lists 3 violations, the router's metric states 0"):
+        flow.route_violations(case("flow_route_drc.rpt"), case("flow_route_clean.json"))
+
+
+def test_negative_router_metric():
+    with pytest.raises(flow.FlowError, match="'-1' is negative"):
+        flow.route_violations("", '{"detailedroute__route__drc_errors": -1}')
+
+
+# ------------------------------------------------------------------------------
+# Reset without a timed path
+# ------------------------------------------------------------------------------
+
+def test_no_reset_path():
+    assert flow.worst_slacks(case("flow_timing_bypass.rpt")) == {
+        "setup": 20.325, "hold": 0.398, "recovery": None, "removal": None}
+
+
+def test_no_reset_path_prints_no_reset_slack(tmp_path):
+    (tmp_path / "final").mkdir()
+    for corner in flow.CORNERS:
+        shutil.copy(CASES / "flow_timing_bypass.rpt", tmp_path / "final" / f"timing_{corner}.rpt")
+    clean_route(tmp_path)
+    shutil.copy(CASES / "flow_antenna.rpt", tmp_path / "final" / "antenna.rpt")
+    lines = flow.summary(*flow.figures(tmp_path))
+    names = [line.split(" = ")[0] for line in lines if " = " in line]
+    assert "no recovery path at the slow corner" in lines
+    assert "no removal path at the fast corner" in lines
+    assert not [name for name in names if name.startswith(("recovery", "removal"))]
+    assert "setup_slack_ns = 20.325" in lines
+
+
+def test_one_corner_without_a_recovery_path():
+    slacks = {check: {"slow": 1.0, "fast": 2.0} for check in flow.CHECKS}
+    slacks["recovery"]["fast"] = None
+    lines = flow.summary(slacks, 0, 0)
+    assert "recovery_slack_slow_ns = 1.000" in lines
+    assert not [line for line in lines if line.startswith("recovery_slack_ns")]
+    assert "removal_slack_ns = 1.000" in lines
 
 
 # ------------------------------------------------------------------------------
@@ -117,14 +207,23 @@ def test_figures_of_both_corners(tmp_path):
     (tmp_path / "final" / "timing_fast.rpt").write_text(
         "worst setup slack 21.112\nworst hold slack 0.124\n"
         "worst recovery slack 30.105\nworst removal slack 0.311\n")
-    drc = tmp_path / flow.DRC_REPORT
-    drc.parent.mkdir(parents=True)
-    drc.write_text("")
+    clean_route(tmp_path)
     shutil.copy(CASES / "flow_antenna.rpt", tmp_path / "final" / "antenna.rpt")
     slacks, route, antennas = flow.figures(tmp_path)
     assert slacks["recovery"] == {"slow": 29.834, "fast": 30.105}
     assert flow.worst(slacks["removal"]) == 0.311
     assert (route, antennas) == (0, 2)
+
+
+def test_missing_route_metrics(tmp_path):
+    (tmp_path / "final").mkdir()
+    for corner in flow.CORNERS:
+        shutil.copy(CASES / "flow_timing.rpt", tmp_path / "final" / f"timing_{corner}.rpt")
+    drc = tmp_path / flow.DRC_REPORT
+    drc.parent.mkdir(parents=True)
+    drc.write_text("")
+    with pytest.raises(flow.FlowError, match="5_2_route.json"):
+        flow.figures(tmp_path)
 
 
 def test_missing_corner_report(tmp_path):

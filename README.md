@@ -74,7 +74,10 @@ asserts ready 56 cycles (1.75 us) later, 0.49 us after the slowest extracted wak
 (runs/cosim_ss_cold.md). Its reset is released through a two-stage synchroniser. It
 goes through the kit's stock OpenROAD flow (flow/) and runs in Icarus, on its own in a
 self-checking testbench (tb/) and inside the wake and rx benches under ngspice's d_cosim,
-where it drives the LNA pins through the kit's standard-cell buffers.
+where it drives the LNA pins through the kit's standard-cell buffers. The testbench's 400
+seeded reset releases are a sequencing check. A release that splits en from code cannot
+occur in zero-delay Icarus, where both share one reset. The evidence for the synchroniser
+is the flow's recovery and removal slack (rows flow_recovery and flow_removal).
 
 The transconductance model model/lna_gm.va (Verilog-A, compiled by OpenVAF) replaces M1
 and M3 in the same network. Each device's current is expanded in its gate, drain and
