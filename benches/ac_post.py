@@ -29,20 +29,27 @@ def where(key):
 
 def band(folder, temp_c):
     """Worst in-band figures of the S-parameter and noise copies at every code."""
+    sweeps = {}
+    for code in CODES:
+        sweep = rf.sparameters(raw.read_raw(folder / f"band_{code}"))
+        _, sweep["nf_db"] = noise.nf_from_raw(folder / f"noise_{code}", temp_c)
+        sweeps[code] = sweep
+    return band_figures(sweeps)
+
+
+def band_figures(sweeps):
+    """Worst figures over the codes and frequencies of each code's S-parameters and NF."""
     s21_low, s11_high, s22_high, s12_high, nf_high = {}, {}, {}, {}, {}
     edge_low, edge_high = {}, {}
-    for code in CODES:
-        sparameters = rf.sparameters(raw.read_raw(folder / f"band_{code}"))
-        _, nf_db = noise.nf_from_raw(folder / f"noise_{code}", temp_c)
-
-        s21_db = rf.db(sparameters["s21"])
-        for index, frequency in enumerate(sparameters["frequency"]):
+    for code, sweep in sweeps.items():
+        s21_db = rf.db(sweep["s21"])
+        for index, frequency in enumerate(sweep["frequency"]):
             key = (code, frequency)
             s21_low[key] = s21_db[index]
-            s11_high[key] = rf.db(sparameters["s11"])[index]
-            s22_high[key] = rf.db(sparameters["s22"])[index]
-            s12_high[key] = rf.db(sparameters["s12"])[index]
-            nf_high[key] = nf_db[index]
+            s11_high[key] = rf.db(sweep["s11"])[index]
+            s22_high[key] = rf.db(sweep["s22"])[index]
+            s12_high[key] = rf.db(sweep["s12"])[index]
+            nf_high[key] = sweep["nf_db"][index]
         edge_low[code] = s21_db[0]
         edge_high[code] = s21_db[-1]
 
@@ -70,14 +77,25 @@ def mu_values(folder, stem, ports=(1, 2)):
 def measure(folder, temp_c):
     """Band figures, and mu of the amplifier and of M1's stage."""
     figures = band(folder, temp_c)
-    mu_amplifier = mu_values(folder, "wide")
-    mu_stage = mu_values(folder, "stage", ports=(3, 4))
-    figures["mu_amplifier_min"] = worst.worst(mu_amplifier, "min")
-    figures["mu_stage_min"] = worst.worst(mu_stage, "min")
-    figures["mu_min"] = worst.worst(
-        {**{("amplifier",) + key: value for key, value in mu_amplifier.items()},
-         **{("stage",) + key: value for key, value in mu_stage.items()}}, "min")
+    figures.update(mu_figures(mu_values(folder, "wide"),
+                              mu_values(folder, "stage", ports=(3, 4))))
     return figures
+
+
+def least_mu(values):
+    """(key, mu) of the least mu, the worst for stability."""
+    return worst.worst(values, "min")
+
+
+def mu_figures(mu_amplifier, mu_stage):
+    """Least mu of the amplifier, of M1's stage and of the two together."""
+    both = {**{("amplifier",) + key: value for key, value in mu_amplifier.items()},
+            **{("stage",) + key: value for key, value in mu_stage.items()}}
+    return {
+        "mu_amplifier_min": least_mu(mu_amplifier),
+        "mu_stage_min": least_mu(mu_stage),
+        "mu_min": least_mu(both),
+    }
 
 
 def report(figures):

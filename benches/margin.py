@@ -5,6 +5,7 @@
 M2 in the core by their nets (extraction renames them) and prints the least
 margin of each over codes 0, 16 and 31."""
 
+import math
 import os
 import re
 import sys
@@ -49,6 +50,39 @@ def step(code, names):
     return "\n".join(lines)
 
 
+def read_margins(text, names):
+    """VDS - VDSAT of every piece of M1 and M2 at each code, keyed (role, piece, code)."""
+    values = {}
+    for role, instances in names.items():
+        for index in range(len(instances)):
+            for code in CODES:
+                found = re.findall(rf"^{role}_{index}_c{code}\s*=\s*(\S+)", text, re.M)
+                if len(found) != 1:
+                    raise RuntimeError(f"{role} piece {index}, code {code}: no margin in the log")
+                try:
+                    value = float(found[0])
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise RuntimeError(f"{role} piece {index}, code {code}: margin "
+                                       f"{found[0]!r} is not a number")
+                values[(role, index, code)] = value
+    return values
+
+
+def margin_figures(values):
+    """Least margin of each role at each code, and the printed least of each role and of both."""
+    by_code, figures = {}, {}
+    for role in TERMINALS:
+        for code in CODES:
+            by_code[(role, code)] = min(value for key, value in values.items()
+                                        if key[0] == role and key[2] == code)
+        figures[f"margin_{role}_v"] = min(value for key, value in values.items()
+                                          if key[0] == role)
+    figures["margin_min_v"] = min(values.values())
+    return by_code, figures
+
+
 def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     names = {role: devices.find_in_file(netlist, "lna_core", "sg13_lv_nmos", *nets)
@@ -59,22 +93,12 @@ def main():
                        steps="\n\n".join(step(code, names) for code in CODES))
     text = benchlog.run(folder, deck)
 
-    values = {}
-    for role, instances in names.items():
-        for index in range(len(instances)):
-            for code in CODES:
-                found = re.findall(rf"^{role}_{index}_c{code}\s*=\s*(\S+)", text, re.M)
-                if len(found) != 1:
-                    raise RuntimeError(f"{role} piece {index}, code {code}: no margin in the log")
-                values[(role, index, code)] = float(found[0])
-
+    by_code, figures = margin_figures(read_margins(text, names))
     for role in TERMINALS:
-        least = min(value for key, value in values.items() if key[0] == role)
         for code in CODES:
-            worst = min(value for key, value in values.items() if key[0] == role and key[2] == code)
-            print(f"  {role} code {code:2d}: {worst:.4f} V")
-        print(f"margin_{role}_v = {least:.4f}")
-    print(f"margin_min_v = {min(values.values()):.4f}")
+            print(f"  {role} code {code:2d}: {by_code[(role, code)]:.4f} V")
+        print(f"margin_{role}_v = {figures[f'margin_{role}_v']:.4f}")
+    print(f"margin_min_v = {figures['margin_min_v']:.4f}")
 
 
 if __name__ == "__main__":

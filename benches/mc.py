@@ -71,28 +71,33 @@ def judged(top):
     return {row["where"] for row in rows}, {row["netlist"] for row in rows}
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folders", nargs="+", type=Path)
-    args = parser.parse_args()
+def collect(folders):
+    """Nominal runs, samples, corners and netlists of every --out folder given.
 
+    Every bench under a folder must have sample folders, because a bench run
+    without --samples would otherwise drop out of the table unnoticed."""
     nominal, samples, corners, netlists = {}, {}, set(), set()
-    for top in args.folders:
+    for top in folders:
         where, netlist = judged(top)
         corners |= where
         netlists |= netlist
         found_nominal, found_samples = runs(top)
+        if not found_nominal and not found_samples:
+            raise SystemExit(f"{top}: no bench runs under spec/")
+        bare = sorted(set(found_nominal) - set(found_samples))
+        if bare:
+            raise SystemExit(f"{top}: no sample folders (BENCH/CORNER_sample_N) for "
+                             f"{', '.join(bare)}")
         nominal.update(found_nominal)
         samples.update(found_samples)
     if not samples:
         raise SystemExit("no sample folders (BENCH/CORNER_sample_N) under the given folders")
+    return nominal, samples, corners, netlists
 
-    print(f"Corners {', '.join(sorted(corners))}, netlists {', '.join(sorted(netlists))}, "
-          + ", ".join(f"{bench} {len(found)} samples" for bench, found in sorted(samples.items())))
-    print()
-    print("| Figure | Unit | Nominal | Mean | Sigma | Least | Greatest | Samples |")
-    print("|---|---|---|---|---|---|---|---|")
-    missing = []
+
+def table(nominal, samples):
+    """Table rows of each figure whose bench has samples, and the figures lost in any sample."""
+    lines, missing = [], []
     for label, bench, name, occurrence, unit, scale, decimals in FIGURES:
         if bench not in samples:
             continue
@@ -109,9 +114,26 @@ def main():
         series = nominal.get(bench, {}).get(name, [])
         centre = f"{series[occurrence] * scale:.{decimals}f}" if len(series) > occurrence else ""
         columns = (statistics.mean(values), statistics.stdev(values), min(values), max(values))
-        print(f"| {label} | {unit} | {centre} | "
-              + " | ".join(f"{value:.{decimals}f}" for value in columns)
-              + f" | {len(values)} |")
+        lines.append(f"| {label} | {unit} | {centre} | "
+                     + " | ".join(f"{value:.{decimals}f}" for value in columns)
+                     + f" | {len(values)} |")
+    return lines, missing
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folders", nargs="+", type=Path)
+    args = parser.parse_args()
+    nominal, samples, corners, netlists = collect(args.folders)
+
+    print(f"Corners {', '.join(sorted(corners))}, netlists {', '.join(sorted(netlists))}, "
+          + ", ".join(f"{bench} {len(found)} samples" for bench, found in sorted(samples.items())))
+    print()
+    print("| Figure | Unit | Nominal | Mean | Sigma | Least | Greatest | Samples |")
+    print("|---|---|---|---|---|---|---|---|")
+    lines, missing = table(nominal, samples)
+    for line in lines:
+        print(line)
 
     # a figure lost in any sample fails the summary
     if missing:

@@ -7,26 +7,35 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ac_post import CODES, band, mu_values, report  # noqa: E402
+from ac_post import CODES, band, least_mu, mu_values, report  # noqa: E402
 from lna import raw, worst, rf, benchlog  # noqa: E402
 
 CENTRE = 2.44e9
 
 
 def supply(folder):
+    """Supply and tank impedance figures of the packaged copies at every code."""
+    sweeps = {}
+    for code in CODES:
+        plot = raw.read_raw(folder / f"supply_{code}")[0]
+        tank = raw.read_raw(folder / f"tank_{code}")[0]
+        sweeps[code] = {"frequency": plot.vector("frequency").real,
+                        "zsupply": plot.vector("zsupply"),
+                        "tank_frequency": tank.vector("frequency").real,
+                        "ztank": tank.vector("ztank")}
+    return supply_figures(sweeps)
+
+
+def supply_figures(sweeps):
     """Peak of the supply impedance at the VDD pad, its frequency and its
     value at the band centre, and the largest impedance at Ld's return in the
     band, each worst over the codes."""
     peak, centre, tank = {}, {}, {}
-    for code in CODES:
-        plot = raw.read_raw(folder / f"supply_{code}")[0]
-        value, frequency, at_centre = rf.impedance(plot.vector("frequency").real,
-                                                   plot.vector("zsupply"), CENTRE)
+    for code, sweep in sweeps.items():
+        value, frequency, at_centre = rf.impedance(sweep["frequency"], sweep["zsupply"], CENTRE)
         peak[(code, frequency)] = value
         centre[code] = at_centre
-
-        plot = raw.read_raw(folder / f"tank_{code}")[0]
-        for frequency, value in zip(plot.vector("frequency").real, abs(plot.vector("ztank"))):
+        for frequency, value in zip(sweep["tank_frequency"], abs(sweep["ztank"])):
             tank[(code, frequency)] = value
     worst_peak = worst.worst(peak, "max")
     return {
@@ -42,7 +51,7 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     benchlog.check(folder / "run.log")
     figures = band(folder, temp_c)
-    figures["mu_amplifier_min"] = worst.worst(mu_values(folder, "wide"), "min")
+    figures["mu_amplifier_min"] = least_mu(mu_values(folder, "wide"))
     figures.update(supply(folder))
     report(figures)
 

@@ -7,18 +7,25 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ac_post import mu_values, report  # noqa: E402
-from lna import worst, benchlog  # noqa: E402
+from ac_post import least_mu, mu_values, report  # noqa: E402
+from lna import benchlog  # noqa: E402
+
+
+def stage_figures(stage, chip, ideal):
+    """Least mu of the packaged stage, its output port on the chip ground, and the ideal stage."""
+    return {
+        "mu_stage_min": least_mu(stage),
+        "mu_stage_chip_min": least_mu(chip),
+        "mu_stage_ideal_min": least_mu(ideal),
+    }
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     benchlog.check(folder / "run.log")
-    report({
-        "mu_stage_min": worst.worst(mu_values(folder, "stage"), "min"),
-        "mu_stage_chip_min": worst.worst(mu_values(folder, "chip", ports=(3, 4)), "min"),
-        "mu_stage_ideal_min": worst.worst(mu_values(folder, "ideal", ports=(5, 6)), "min"),
-    })
+    report(stage_figures(mu_values(folder, "stage"),
+                         mu_values(folder, "chip", ports=(3, 4)),
+                         mu_values(folder, "ideal", ports=(5, 6))))
 
 
 if __name__ == "__main__":

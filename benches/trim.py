@@ -169,11 +169,7 @@ def levels(codes, powers):
 
     def run(job):
         code, power = job
-        time, output = record(code, label=f"_{power:+g}dbm", power=power)
-        tones = spectrum.record_amplitudes(time, output, (F_LO, F_HI, 2 * F_LO - F_HI,
-                                                          2 * F_HI - F_LO))
-        intercept = twotone.iip3_from_record(time, output, F_LO, F_HI, power)
-        return output_dbm(tones[0]), output_dbm(max(tones[2], tones[3])), intercept.worst
+        return level_figures(*record(code, label=f"_{power:+g}dbm", power=power), power)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         results = dict(zip(jobs, pool.map(run, jobs)))
@@ -186,15 +182,29 @@ def levels(codes, powers):
     for code in codes:
         low = min(powers)
         fundamental, im3, _ = results[(code, low)]
-        print(f"iip3_small_signal_code{code:02d}_dbm = {low + (fundamental - im3) / 2:.4f}")
+        print(f"iip3_small_signal_code{code:02d}_dbm = "
+              f"{small_signal_iip3(low, fundamental, im3):.4f}")
+
+
+def level_figures(time, output, power):
+    """Output power of the lower tone and of the larger IM3 product, and the
+    worst IIP3, of one two-tone window, in dBm."""
+    tones = spectrum.record_amplitudes(time, output, (F_LO, F_HI, 2 * F_LO - F_HI,
+                                                      2 * F_HI - F_LO))
+    intercept = twotone.iip3_from_record(time, output, F_LO, F_HI, power)
+    return output_dbm(tones[0]), output_dbm(max(tones[2], tones[3])), intercept.worst
+
+
+def small_signal_iip3(power, fundamental, im3):
+    """IIP3 extrapolated from one level: the tone rises 1 dB and IM3 3 dB per dB."""
+    return power + (fundamental - im3) / 2
 
 
 def compression(code, powers):
     """Gain of one tone at each input power, and the input 1 dB compression point."""
     def run(power):
-        time, output = record(code, label=f"_single{power:+g}dbm", power=power, tones=1)
-        tone = spectrum.record_amplitudes(time, output, (F_LO,))[0]
-        return output_dbm(tone) - power
+        return tone_gain(*record(code, label=f"_single{power:+g}dbm", power=power, tones=1),
+                         power)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         gains = dict(zip(powers, pool.map(run, powers)))
@@ -202,6 +212,11 @@ def compression(code, powers):
         print(f"  code {code:2d}  Pin {power:7.2f} dBm  gain {gain:7.3f} dB")
     print(f"gain_small_signal_db = {gains[min(powers)]:.4f}")
     print(f"p1db_in_dbm = {compress.input_p1db(sorted(gains), [gains[p] for p in sorted(gains)]):.4f}")
+
+
+def tone_gain(time, output, power):
+    """Gain in dB from the available power of one tone to its power in the load."""
+    return output_dbm(spectrum.record_amplitudes(time, output, (F_LO,))[0]) - power
 
 
 def envelope(code):
@@ -213,17 +228,26 @@ def envelope(code):
     nets = {name: spectrum.window(time, plot.vector(vector).real, START, LENGTH)[1]
             for name, vector in NETS.items()}
     swings = {"m1": nets["x"] - nets["s"], "m2": nets["d"] - nets["x"]}
+    try:
+        return envelope_figures(text, swings)
+    except RuntimeError as error:
+        raise RuntimeError(f"code {code}: {error} in {folder}/run.log") from None
 
+
+def envelope_figures(text, swings):
+    """Per role, the least bias VDS over the pieces, the least VDS over the
+    window, the largest VDSAT and the margin of the least VDS over that VDSAT."""
     figures = {}
     for role in TERMINALS:
         bias = {}
         for name in ("vds", "vdsat"):
             found = re.findall(rf"^{name}_{role}_\d+\s*=\s*(\S+)", text, re.M)
             if not found:
-                raise RuntimeError(f"code {code}: no {name} of {role} in {folder}/run.log")
+                raise RuntimeError(f"no {name} of {role}")
             bias[name] = [float(value) for value in found]
         least = float(swings[role].min())
-        figures[role] = (min(bias["vds"]), least, max(bias["vdsat"]))
+        vdsat = max(bias["vdsat"])
+        figures[role] = (min(bias["vds"]), least, vdsat, least - vdsat)
     return figures
 
 
@@ -239,7 +263,9 @@ def listed_codes(text):
 
 
 def run_codes(codes, results, sides=None):
-    todo = [code for code in codes if code not in results]
+    # The coarse grid and the model's neighbours can share a code, and two runs
+    # of one code would write the same folder at once.
+    todo = [code for code in dict.fromkeys(codes) if code not in results]
     with ThreadPoolExecutor(WORKERS) as pool:
         for code, intercept in zip(todo, pool.map(simulate, todo)):
             results[code] = intercept.worst
@@ -252,9 +278,9 @@ def search(model_best):
     neighbours of the best point: 18 runs at most."""
     results = {}
     run_codes(COARSE + within(model_best + step for step in (-1, 0, 1)), results)
-    best = max(results, key=results.get)
+    best = best_code(results)
     run_codes(within(range(best - 3, best + 4)), results)
-    best = max(results, key=results.get)
+    best = best_code(results)
     if len(results) > MAX_SEARCH_RUNS:
         raise RuntimeError(f"the search took {len(results)} runs")
     return best, results
@@ -270,6 +296,37 @@ def model_curve():
     results, _ = model.sweep_codes(Path(os.environ["SIGNOFF_DIR"]) / "model", header,
                                    folded_netlist(), range(32))
     return results
+
+
+def best_code(results):
+    """Code of the highest IIP3, the first one run on a tie."""
+    return max(results, key=results.get)
+
+
+def trim_figures(results, best):
+    """Trimmed code, its IIP3, code 0's IIP3 and the boost between them."""
+    return {"best_code": best, "iip3_dbm": results[best], "iip3_code0_dbm": results[0],
+            "boost_db": results[best] - results[0]}
+
+
+def print_trim(figures):
+    print(f"best_code = {figures['best_code']}")
+    for name in ("iip3_dbm", "iip3_code0_dbm", "boost_db"):
+        print(f"{name} = {figures[name]:.4f}")
+
+
+def model_errors(results, modelled, best, compared):
+    """Model less transistors at the best code, and the largest error over the compared codes."""
+    errors = {code: modelled[code] - results[code] for code in [*compared, best]}
+    return {"model_err_best_db": errors[best],
+            "model_err_db": max(abs(errors[code]) for code in compared)}
+
+
+def held_figures(held):
+    """IIP3 of the trimmed code at each per-tone input power, and the least of them."""
+    figures = {f"iip3_at_m{abs(power):g}dbm_dbm": value for power, value in sorted(held.items())}
+    figures["iip3_levels_min_dbm"] = min(held.values())
+    return figures
 
 
 def main():
@@ -298,13 +355,13 @@ def main():
             print(f"iip3_code{code:02d}_dbm = {value:.4f}")
         if ENVELOPE:
             for code in sorted(results):
-                for role, (bias, least, vdsat) in envelope(code).items():
+                for role, (bias, least, vdsat, margin) in envelope(code).items():
                     print(f"  code {code:2d} {role}: VDS {bias:.4f} V at bias, "
                           f"{least:.4f} V least, VDSAT {vdsat:.4f} V")
                     print(f"vds_{role}_code{code:02d}_v = {bias:.4f}")
                     print(f"vds_min_{role}_code{code:02d}_v = {least:.4f}")
                     print(f"vdsat_{role}_code{code:02d}_v = {vdsat:.4f}")
-                    print(f"margin_{role}_code{code:02d}_v = {least - vdsat:.4f}")
+                    print(f"margin_{role}_code{code:02d}_v = {margin:.4f}")
         return
 
     if os.environ.get("TRIM_SWEEP"):
@@ -321,15 +378,11 @@ def main():
             f"{code},{sides[code].worst:.4f},{sides[code].low_side:.4f},{sides[code].high_side:.4f},"
             f"{modelled[code]:.4f}" for code in range(32)]
         Path(os.environ["TRIM_SWEEP"]).write_text("\n".join(lines) + "\n")
-        best = max(results, key=results.get)
-        print(f"best_code = {best}")
-        print(f"iip3_dbm = {results[best]:.4f}")
-        print(f"iip3_code0_dbm = {results[0]:.4f}")
-        print(f"boost_db = {results[best] - results[0]:.4f}")
+        print_trim(trim_figures(results, best_code(results)))
         return
 
     modelled = model_curve()
-    model_best = max(modelled, key=modelled.get)
+    model_best = best_code(modelled)
     best, results = search(model_best)
     runs = len(results) + 1
     fine = simulate(best, MAX_STEP / 2, "_half").worst
@@ -340,7 +393,6 @@ def main():
     # model against transistors
     compared = [0] + within(best + sign * step for step in COMPARED for sign in (-1, 1))
     run_codes(compared, results)
-    errors = {code: modelled[code] - results[code] for code in [*compared, best]}
 
     print("  code   transistors   model")
     for code in sorted(results):
@@ -349,12 +401,9 @@ def main():
     print(f"step_check_db = {fine - results[best]:.4f}")
     print(f"runs = {runs}")
     print(f"model_best_code = {model_best}")
-    print(f"best_code = {best}")
-    print(f"iip3_dbm = {results[best]:.4f}")
-    print(f"iip3_code0_dbm = {results[0]:.4f}")
-    print(f"boost_db = {results[best] - results[0]:.4f}")
-    print(f"model_err_best_db = {errors[best]:.4f}")
-    print(f"model_err_db = {max(abs(errors[code]) for code in compared):.4f}")
+    print_trim(trim_figures(results, best))
+    for name, value in model_errors(results, modelled, best, compared).items():
+        print(f"{name} = {value:.4f}")
 
     # trimmed code over input level
     held = {POWER_DBM: results[best]}
@@ -362,9 +411,8 @@ def main():
         runs = pool.map(lambda power: simulate(best, label=f"_{power:+g}dbm", power=power).worst,
                         HELD_POWERS)
         held.update(zip(HELD_POWERS, runs))
-    for power, value in sorted(held.items()):
-        print(f"iip3_at_m{abs(power):g}dbm_dbm = {value:.4f}")
-    print(f"iip3_levels_min_dbm = {min(held.values()):.4f}")
+    for name, value in held_figures(held).items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,40 @@ from lna import raw, benchlog, settle, crossing  # noqa: E402
 
 CURRENT_SHARE = 0.01
 GATE_VOLTS = 1e-3
+GATE = "v(xdut.xstage.g3)"
+
+
+def wake_figures(time, run, final):
+    """Settling from EN and controller delays from the request, in s.
+
+    run holds the transient vectors and final the operating point at the end."""
+    half = run["v(vdd)"][0] / 2
+
+    # edges at half the supply
+    request = crossing.crossing_time(time, run["v(rx_en)"], half)
+    enable = crossing.crossing_time(time, run["v(en)"], half, after=request)
+    bits = [f"v(code{bit})" for bit in range(5) if final[f"v(code{bit})"] > half]
+    if not bits:
+        raise SystemExit("wake: code 0 has no code edge to time")
+    loaded = max(crossing.crossing_time(time, run[bit], half, after=request) for bit in bits)
+    ready = crossing.crossing_time(time, run["v(ready)"], half, after=request)
+
+    # settling from EN at the pin
+    current_final = -final["i(vdd)"]
+    supply = settle.settling_time(time, -run["i(vdd)"], current_final,
+                                  abs(current_final) * CURRENT_SHARE, enable)
+    gate = settle.settling_time(time, run[GATE], final[GATE], GATE_VOLTS, enable)
+    wake = max(supply, gate)
+
+    return {
+        "wake_supply": supply,
+        "wake_g3": gate,
+        "wake": wake,
+        "en_delay": enable - request,
+        "code_delay": loaded - request,
+        "ready": ready - request,
+        "ready_margin": ready - enable - wake,
+    }
 
 
 def main():
@@ -17,36 +51,19 @@ def main():
     benchlog.check(folder / "run.log")
     final = raw.find_plot(raw.read_raw(folder / "wake_final"), "Operating Point")
     run = raw.find_plot(raw.read_raw(folder / "wake_run"), "Transient Analysis")
-    time = run.vector("time").real
-    half = run.vector("v(vdd)").real[0] / 2
+    held = ["i(vdd)", GATE] + [f"v(code{bit})" for bit in range(5)]
+    moving = ["v(vdd)", "v(rx_en)", "v(en)", "v(ready)"] + held
+    figures = wake_figures(run.vector("time").real,
+                           {name: run.vector(name).real for name in moving},
+                           {name: final.vector(name).real[0] for name in held})
 
-    # edges at half the supply
-    request = crossing.crossing_time(time, run.vector("v(rx_en)").real, half)
-    enable = crossing.crossing_time(time, run.vector("v(en)").real, half, after=request)
-    bits = [f"v(code{bit})" for bit in range(5)
-            if final.vector(f"v(code{bit})").real[0] > half]
-    if not bits:
-        raise SystemExit("wake: code 0 has no code edge to time")
-    loaded = max(crossing.crossing_time(time, run.vector(bit).real, half, after=request)
-                 for bit in bits)
-    ready = crossing.crossing_time(time, run.vector("v(ready)").real, half, after=request)
-
-    # settling from EN at the pin
-    current_final = -final.vector("i(vdd)").real[0]
-    gate_final = final.vector("v(xdut.xstage.g3)").real[0]
-    supply = settle.settling_time(time, -run.vector("i(vdd)").real, current_final,
-                                  abs(current_final) * CURRENT_SHARE, enable)
-    gate = settle.settling_time(time, run.vector("v(xdut.xstage.g3)").real, gate_final,
-                                GATE_VOLTS, enable)
-    wake = max(supply, gate)
-
-    print(f"wake_supply_us = {supply * 1e6:.4f}")
-    print(f"wake_g3_us = {gate * 1e6:.4f}")
-    print(f"wake_us = {wake * 1e6:.4f}")
-    print(f"en_delay_ns = {(enable - request) * 1e9:.4f}")
-    print(f"code_delay_ns = {(loaded - request) * 1e9:.4f}")
-    print(f"ready_us = {(ready - request) * 1e6:.4f}")
-    print(f"ready_margin_us = {(ready - enable - wake) * 1e6:.4f}")
+    print(f"wake_supply_us = {figures['wake_supply'] * 1e6:.4f}")
+    print(f"wake_g3_us = {figures['wake_g3'] * 1e6:.4f}")
+    print(f"wake_us = {figures['wake'] * 1e6:.4f}")
+    print(f"en_delay_ns = {figures['en_delay'] * 1e9:.4f}")
+    print(f"code_delay_ns = {figures['code_delay'] * 1e9:.4f}")
+    print(f"ready_us = {figures['ready'] * 1e6:.4f}")
+    print(f"ready_margin_us = {figures['ready_margin'] * 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -310,3 +310,14 @@ give 4, 11 and 16 (runs/trim_*_extracted.log). The typical null now spans codes 
 within 1.2 dB, but the slow corner's null at code 4 is still one code wide, because a step
 there moves M3's current by a quarter. Resolving it needs a finer step at the bottom of the
 range, which the binary DAC does not have.
+
+26. The trim search ran a shared code twice at once
+===================================================
+
+The search's first pass joins the coarse points and the model's best code with its
+neighbours, and the two lists can share a code (code 4 at ss_hot and code 16 at ff_hot,
+runs/trim_ss_27c_extracted.log and runs/trim_ff_27c_extracted.log). The shared code ran
+twice in the same folder, which cost one transient run more than the ``runs`` figure shows,
+and two workers could hold that folder at once, one reading the waveform file while the
+other wrote it. benches/trim.py now drops repeated codes before it starts the runs. Each
+code still runs once with the same deck, so the printed figures do not change.

@@ -174,10 +174,15 @@ def read_bias(text, codes):
         if len(words) != 7:
             raise ModelError(f"unreadable bias line {line!r}")
         try:
-            found[int(words[1])] = dict(zip(("vb1", "vb3", "vcas", "iref", "x"),
-                                            map(float, words[2:])))
+            code = int(words[1])
+            volts = [float(word) for word in words[2:]]
         except ValueError as error:
             raise ModelError(f"unreadable bias line {line!r}") from error
+        if not all(map(math.isfinite, volts)):
+            raise ModelError(f"bias line {line!r} holds a value that is not finite")
+        if code in found:
+            raise ModelError(f"the bias deck printed code {code} twice")
+        found[code] = dict(zip(("vb1", "vb3", "vcas", "iref", "x"), volts))
     missing = [code for code in codes if code not in found]
     if missing:
         raise ModelError(f"the bias deck printed nothing for codes {missing}")

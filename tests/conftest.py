@@ -2,6 +2,7 @@
 # conftest.py    import path and ngspice runner for the tests
 # ------------------------------------------------------------------------------
 
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -17,6 +18,14 @@ PDK   = "ihp-sg13g2"
 TIMEOUT_S = 120
 
 sys.path.insert(0, str(ROOT))
+
+
+def load_bench(name):
+    """A script of benches/ as a module, for its functions."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def run_ngspice(deck_text, folder, name, outputs):

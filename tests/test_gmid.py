@@ -65,6 +65,22 @@ def test_g3_zero_and_lookup():
         gmid.vgs_for_gm_id(table, 40)
 
 
+def test_lookup_keeps_to_the_side_above_the_peak():
+    # gm/ID peaks at 0.3 V and reaches 25 on both sides of it, at 0.125 V and 0.65 V,
+    # and g3 turns negative at 0.15 V below the peak and at 0.7 V above it
+    vgs = np.arange(0, 1.2 + STEP / 2, STEP)
+    table = {"vgs": vgs, "gm_id": np.minimum(20 + 40 * vgs, 32 - 20 * (vgs - 0.3)),
+             "g3_per_um": -(vgs - 0.15) * (vgs - 0.25) * (vgs - 0.7),
+             "id_per_um": 1e-6 * np.exp(vgs)}
+    assert int(np.argmax(table["gm_id"])) == 60
+
+    assert gmid.vgs_for_gm_id(table, 25) == pytest.approx(0.65, abs=1e-9)
+    assert gmid.id_per_um_for_gm_id(table, 25) == pytest.approx(1e-6 * np.exp(0.65), rel=1e-5)
+    assert gmid.g3_zero_vgs(table) == pytest.approx(0.7, abs=1e-4)
+    with pytest.raises(gmid.GmidError, match="outside"):
+        gmid.vgs_for_gm_id(table, 33)
+
+
 # ------------------------------------------------------------------------------
 # Broken ngspice output
 # ------------------------------------------------------------------------------

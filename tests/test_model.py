@@ -69,6 +69,19 @@ def test_missing_or_garbled_bias_fails(text):
         model.read_bias(text, [0, 16])
 
 
+@pytest.mark.parametrize("text, message", [
+    ("bias  0 0.86 2.5e-06 1.14 0.40 0.633\nbias 16 0.86 nan 1.14 0.40 0.632\n",
+     "not finite"),
+    ("bias  0 0.86 2.5e-06 1.14 0.40 0.633\nbias 16 0.86 0.395 1.14 inf 0.632\n",
+     "not finite"),
+    ("bias  0 0.86 2.5e-06 1.14 0.40 0.633\nbias 16 0.86 0.395 1.14 0.40 0.632\n"
+     "bias 16 0.86 0.410 1.14 0.40 0.631\n", "code 16 twice"),
+])
+def test_non_answer_in_bias_fails(text, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.read_bias(text, [0, 16])
+
+
 def test_spice_numbers():
     assert devices.spice_number("1.5p") == pytest.approx(1.5e-12)
     assert devices.spice_number("2meg") == pytest.approx(2e6)

@@ -126,6 +126,49 @@ def test_iip3_dbm_from_record(sign):
     assert iip3_dbm(power_dbm, *outputs(values)) == sides
 
 
+# ------------------------------------------------------------------------------
+# Unequal sides
+# ------------------------------------------------------------------------------
+
+def tone_record(fund_lo, fund_hi, im3_lo, im3_hi):
+    time = np.arange(COUNT) * STEP_S
+    frequencies = (F_LO_HZ, F_HI_HZ, 2 * F_LO_HZ - F_HI_HZ, 2 * F_HI_HZ - F_LO_HZ)
+    amplitudes = (fund_lo, fund_hi, im3_lo, im3_hi)
+    phases = (0.4, 1.3, -0.5, 2.2)
+    values = sum(amplitude * np.cos(2 * np.pi * frequency * time + phase)
+                 for frequency, amplitude, phase in zip(frequencies, amplitudes, phases))
+    return time, values
+
+
+def test_iip3_sides_of_unequal_tones():
+    # The upper tone 6 dB below the lower and its IM3 12 dB above, so swapping the
+    # tones or the IM3 bins moves each side by 3 dB or more.
+    # low side  -25 + 10 log10(2 / 1e-3)   =  8.0103 dBm
+    # high side -25 + 10 log10(1 / 4e-3)   = -1.0206 dBm
+    time, values = tone_record(2.0, 1.0, 1e-3, 4e-3)
+    sides = iip3_from_record(time, values, F_LO_HZ, F_HI_HZ, -25.0)
+    assert sides.low_side == pytest.approx(8.0103, abs=0.01)
+    assert sides.high_side == pytest.approx(-1.0206, abs=0.01)
+    assert sides.worst == sides.high_side
+
+
+def test_iip3_of_cubic_with_upper_tone_attenuated():
+    # equal tones through the cubic, then the upper output tone halved
+    power_dbm = -25.0
+    amplitude = source_amplitude(power_dbm)
+    time, values = cubic_record(cubic_a3(-1.0) * (INTERCEPT / (50 * amplitude)) ** 2,
+                                amplitude, amplitude)
+    spectrum = np.fft.rfft(values)
+    spectrum[round(F_HI_HZ * STEP_S * COUNT)] *= 0.5
+    values = np.fft.irfft(spectrum, COUNT)
+
+    # low side -25 + 20 log10(50) = 8.9794 dBm, high side 3.0103 dB below it
+    sides = iip3_from_record(time, values, F_LO_HZ, F_HI_HZ, power_dbm)
+    assert sides.low_side == pytest.approx(8.9794, abs=TOLERANCE_DB)
+    assert sides.high_side == pytest.approx(5.9691, abs=TOLERANCE_DB)
+    assert sides.worst == sides.high_side
+
+
 def test_iip3_from_record_raises():
     time, values = cubic_record(cubic_a3(-1.0), A_LO, A_HI)
     with pytest.raises(ValueError, match="f_lo < f_hi"):

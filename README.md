@@ -193,7 +193,7 @@ The folders are listed below.
 | benches/ | ngspice decks, their post scripts, and the trim, model, margin, logic, flow and record scripts |
 | layout/ | KLayout scripts that draw the core and the DAC, their drawing helpers, and rules.py, the own measure of LU.b and the wide-metal spacing |
 | lna/ | Python measurement code: raw reader, tones and IIP3, NF, mu, settling, worst case, device look-up, gm/ID tables, the model's sweeps and fits, compression, crossings, logic and flow reports |
-| tests/ | pytest for lna/, the bench scripts' parsing and layout/rules.py, with own inputs in tests/cases/ and planted faults in tests/faults/ |
+| tests/ | pytest for lna/, the bench scripts' parsing and figures, and layout/rules.py, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | locked limits, the two configurations and the pending list |
 | runs/ | records of the longer runs, each naming the command that made it |
 | doc/ | datasheet, design review, design notes, and plots written by lna/gmid.py, benches/sweep_plot.py, benches/ac_plot.py and layout/lna_core.py |
