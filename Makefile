@@ -9,7 +9,7 @@ BENCHES := ac package package_stage rx wake margin iref trim model logic flow
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -zz -t
 LAYOUT  := layout/lna_core.py layout/trim_dac.py layout/draw.py
 
-.PHONY: all gmid gds osdi cosim pictures sim test check mc crossings corners trim-corners sweep hold mc-trim mc-hold envelope spacing levels sweep-extracted model-corners mc-model clean
+.PHONY: all gmid gds osdi cosim pictures sim touchstone test check mc crossings corners trim-corners sweep hold mc-trim mc-hold envelope spacing levels sweep-extracted model-corners mc-model clean
 
 #===============================================================================
 # Build
@@ -50,6 +50,46 @@ sim: all
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/lna.toml $$bench --corner tt || exit 1; \
 	done
+
+#===============================================================================
+# Touchstone views
+#===============================================================================
+# Each process runs at the code that its extracted trim record holds. The codes
+# are read from the records at run time, because the records are renewed. A
+# CODE_TT, CODE_SS or CODE_FF given on the command line takes a record's place.
+best_code = $(shell sed -n 's/^best_code = //p' $(1))
+
+touchstone: VIEW =
+touchstone: CODE_TT ?= $(call best_code,runs/trim_tt_extracted.log)
+touchstone: CODE_SS ?= $(call best_code,runs/trim_ss_27c_extracted.log)
+touchstone: CODE_FF ?= $(call best_code,runs/trim_ff_27c_extracted.log)
+
+TOUCHSTONE_tt = tt
+TOUCHSTONE_ss = ss_hot,ss_cold
+TOUCHSTONE_ff = ff_hot,ff_cold
+
+# $(call touchstone_sim,PROCESS,CODE)
+touchstone_sim = $(strip $(SIGNOFF) sim signoff/lna.toml touchstone $(VIEW) \
+  --corner $(TOUCHSTONE_$(1)) --at code=$(2) -j $(JOBS) --out build/signoff/touchstone_$(1))
+
+# $(call touchstone_run,PROCESS,CODE): the bench, then both files of each corner
+define touchstone_run
+@echo "$(2)" | grep -Eqx '[0-9]+' || { echo "make touchstone: no single code for $(1) in its trim record or on the command line"; exit 1; }
+$(call touchstone_sim,$(1),$(2))
+$(PYTHON) benches/touchstone_export.py build/signoff/touchstone_$(1) build/touchstone \
+  "$(call touchstone_sim,$(1),$(2))"
+endef
+
+touchstone: all
+	rm -rf build/touchstone
+	$(call touchstone_run,tt,$(CODE_TT))
+	$(call touchstone_run,ss,$(CODE_SS))
+	$(call touchstone_run,ff,$(CODE_FF))
+	$(PYTHON) benches/touchstone_check.py build/touchstone tt=build/signoff/touchstone_tt \
+	  ss_hot=build/signoff/touchstone_ss ss_cold=build/signoff/touchstone_ss \
+	  ff_hot=build/signoff/touchstone_ff ff_cold=build/signoff/touchstone_ff
+	@mkdir -p doc/touchstone
+	cp build/touchstone/lna_tt_ideal.s2p build/touchstone/lna_tt_package.s2p doc/touchstone/
 
 #===============================================================================
 # Checks

@@ -5,19 +5,9 @@
 .include ../cells/inductor_q10.sp
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
+.include package_model.sp
 
 .param vdd=1.2 enable=1 b4=1 b3=0 b2=0 b1=0 b0=0
-
-*===============================================================================
-* Package
-*===============================================================================
-* Bond wires are ideal L and R. The kit's bondpad is empty, so the pad's
-* 0.15 pF is an explicit capacitor to the chip ground. The chip ground leaves
-* on two pads, VSS and VSS2, each 0.3 nH to the board.
-.param lbond_rf=1n cpad=0.15p
-.param lg_package={10.9n-lbond_rf}
-.param lbond_vdd=1n rbond_vdd=0.1
-.param lbond_gnd=0.3n rbond_gnd=0.05
 
 *===============================================================================
 * Supply, reference and control pins
@@ -31,16 +21,7 @@ Ren     ens  en   1k
 * Packaged S-parameter copy, load on chip
 *===============================================================================
 Vport1  rfin1  0      dc 0 ac 1 portnum 1 z0 50
-Lrf1    rfin1  pad1   {lbond_rf}
-Cpad1   pad1   gnd1   {cpad}
-Xesdp1  vdd1   pad1   gnd1 diodevdd_2kv
-Xesdn1  vdd1   pad1   gnd1 diodevss_2kv
-Lvdd1   vdd    vddb1  {lbond_vdd}
-Rvdd1   vddb1  vdd1   {rbond_vdd}
-Lgnd1   gnd1   gndb1  {lbond_gnd}
-Rgnd1   gndb1  0      {rbond_gnd}
-Lgnd1b  gnd1   gndc1  {lbond_gnd}
-Rgnd1b  gndc1  0      {rbond_gnd}
+Xpkg1   rfin1  pad1   vdd  vdd1 gnd1 lna_package
 Iref1   vdd1   iref1  50u
 Vport2  rfout1 gnd1   dc 0 portnum 2 z0 50
 Xsp     pad1 rfout1 vdd1 gnd1 iref1 en code4 code3 code2 code1 code0 lna lg={lg_package}
@@ -50,16 +31,7 @@ Xsp     pad1 rfout1 vdd1 gnd1 iref1 en code4 code3 code2 code1 code0 lna lg={lg_
 *===============================================================================
 Vsrc    src    0      dc 0 ac 1
 Rsource src    rfin2  50
-Lrf2    rfin2  pad2   {lbond_rf}
-Cpad2   pad2   gnd2   {cpad}
-Xesdp2  vdd2   pad2   gnd2 diodevdd_2kv
-Xesdn2  vdd2   pad2   gnd2 diodevss_2kv
-Lvdd2   vdd    vddb2  {lbond_vdd}
-Rvdd2   vddb2  vdd2   {rbond_vdd}
-Lgnd2   gnd2   gndb2  {lbond_gnd}
-Rgnd2   gndb2  0      {rbond_gnd}
-Lgnd2b  gnd2   gndc2  {lbond_gnd}
-Rgnd2b  gndc2  0      {rbond_gnd}
+Xpkg2   rfin2  pad2   vdd  vdd2 gnd2 lna_package
 Iref2   vdd2   iref2  50u
 Rload   rfout2 gnd2   50
 Xnf     pad2 rfout2 vdd2 gnd2 iref2 en code4 code3 code2 code1 code0 lna lg={lg_package}
@@ -70,16 +42,7 @@ Xnf     pad2 rfout2 vdd2 gnd2 iref2 en code4 code3 code2 code1 code0 lna lg={lg_
 Izs     gnd9   vdd9   dc 0 ac 1
 Izt     gnd9   xzs.xstage.vtank dc 0 ac 0
 Rsrc9   rfin9  0      50
-Lrf9    rfin9  pad9   {lbond_rf}
-Cpad9   pad9   gnd9   {cpad}
-Xesdp9  vdd9   pad9   gnd9 diodevdd_2kv
-Xesdn9  vdd9   pad9   gnd9 diodevss_2kv
-Lvdd9   vdd    vddb9  {lbond_vdd}
-Rvdd9   vddb9  vdd9   {rbond_vdd}
-Lgnd9   gnd9   gndb9  {lbond_gnd}
-Rgnd9   gndb9  0      {rbond_gnd}
-Lgnd9b  gnd9   gndc9  {lbond_gnd}
-Rgnd9b  gndc9  0      {rbond_gnd}
+Xpkg9   rfin9  pad9   vdd  vdd9 gnd9 lna_package
 Iref9   vdd9   iref9  50u
 Rload9  rfout9 gnd9   50
 Xzs     pad9 rfout9 vdd9 gnd9 iref9 en code4 code3 code2 code1 code0 lna lg={lg_package}

@@ -803,3 +803,49 @@ The main curves are shown below, each with the run that made it.
 .. figure:: img/layout.png
 
    The drawn core, 137.5 by 49.3 um (layout/lna_core.py).
+
+11. S-parameter files
+=====================
+
+Two-port Touchstone 1.1 files of the IP are written by ``make touchstone``, two for each of
+the five corners, on the extracted core at the code that the trim finds at the corner's
+process (section 5). One file places 50 ohm ports at the RFIN and RFOUT pins. The other
+places the IP on the package model of section 3, with the source on the board and the
+50 ohm load on chip, referred to the chip ground. Each file holds 0.1 to 10 GHz at 40
+points a decade and the band in 2 MHz steps, 121 points in all, as ``# GHZ S MA R 50``.
+Its comment lines name the command and bench that made it, the corner, the view (extracted
+or schematic core), the code and the reference impedance.
+
+The files of the typical corner are kept in doc/touchstone/. Their band figures at code 11
+are listed below (runs/touchstone.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Figure
+     - 2.402 GHz
+     - 2.440 GHz
+     - 2.480 GHz
+   * - lna_tt_ideal.s2p
+     - S21
+     - 13.10 dB
+     - 13.14 dB
+     - 13.08 dB
+   * - lna_tt_ideal.s2p
+     - S11
+     - -22.43 dB
+     - -28.80 dB
+     - -25.66 dB
+   * - lna_tt_package.s2p
+     - S21
+     - 13.29 dB
+     - 13.33 dB
+     - 13.29 dB
+   * - lna_tt_package.s2p
+     - S11
+     - -18.85 dB
+     - -23.71 dB
+     - -32.93 dB
+
+The files of the other corners are written by the same target and are not committed.

@@ -1,0 +1,53 @@
+* abb_linear_lna touchstone bench: S-parameters at one code, ideal and packaged
+*-------------------------------------------------------------------------------
+* touchstone.sp  S-parameters of the Touchstone views at one code
+*-------------------------------------------------------------------------------
+.include ../cells/inductor_q10.sp
+.include ../cells/lna_core.sp
+.include ../cells/lna.sp
+.include package_model.sp
+
+.param vdd=1.2 enable=1 code=16
+
+* trim bits of the code
+.param b4={floor(code/16)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
+
+*===============================================================================
+* Supply, reference and control pins
+*===============================================================================
+Vdd     vdd  0    {vdd}
+Ven     ens  0    {vdd*enable}
+Ren     ens  en   1k
+.include code_pins.sp
+
+*===============================================================================
+* Ideal copy, 50 ohm ports at the pins
+*===============================================================================
+Vport1  rfin1  0      dc 0 ac 1 portnum 1 z0 50
+Vport2  rfout1 0      dc 0 portnum 2 z0 50
+Iref1   vdd    iref1  50u
+Xideal  rfin1 rfout1 vdd 0 iref1 en code4 code3 code2 code1 code0 lna
+
+*===============================================================================
+* Packaged copy, load on chip
+*===============================================================================
+Vport3  rfin3  0      dc 0 ac 1 portnum 3 z0 50
+Xpkg3   rfin3  pad3   vdd  vdd3 gnd3 lna_package
+Iref3   vdd3   iref3  50u
+Vport4  rfout3 gnd3   dc 0 portnum 4 z0 50
+Xpackage pad3 rfout3 vdd3 gnd3 iref3 en code4 code3 code2 code1 code0 lna lg={lg_package}
+
+.options sparse
+
+.control
+* the band sweep's 2 MHz step puts 2.402, 2.44 and 2.48 GHz on its grid
+sp dec 40 0.1e9 10e9
+write wide s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
+sp lin 40 2.402e9 2.480e9
+write band s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
+.endc
+.end

@@ -176,7 +176,8 @@ The longer records run outside CI, each into runs/. On the schematic: `make corn
 extracted core: `make trim-corners-extracted` (the trim at each process corner's 27 C
 point), `make sweep-extracted` (transistors and model at all 32 codes, with the
 CPU time of each), `make levels CODE=N` (two-tone from -40 to -10 dBm per tone and the
-1 dB compression point), `make curves` (S-parameters and NF), `make model-corners` (model
+1 dB compression point), `make curves` (S-parameters and NF), `make touchstone` (Touchstone
+files, ideal and packaged, at each corner's trimmed code), `make model-corners` (model
 and transistors at ss_hot and ff_hot with the held code) and `make mc-model` (the model
 bench with 30 mismatch samples at tt). `flow/run.sh` runs the OpenROAD flow on lna_ctrl
 by itself.
@@ -192,8 +193,9 @@ The folders are listed below.
 | rtl/, tb/, flow/ | lna_ctrl.sv, its Icarus testbenches and d_cosim wrapper, and its OpenROAD configuration, constraints and run script |
 | benches/ | ngspice decks, their post scripts, and the trim, model, margin, logic, flow and record scripts |
 | layout/ | KLayout scripts that draw the core and the DAC, their drawing helpers, and rules.py, the own measure of LU.b and the wide-metal spacing |
-| lna/ | Python measurement code: raw reader, tones and IIP3, NF, mu, settling, worst case, device look-up, gm/ID tables, the model's sweeps and fits, compression, crossings, logic and flow reports |
+| lna/ | Python measurement code: raw reader, tones and IIP3, NF, mu, settling, worst case, device look-up, gm/ID tables, the model's sweeps and fits, compression, crossings, logic and flow reports, Touchstone files |
 | tests/ | pytest for lna/, the bench scripts' parsing and layout/rules.py, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | locked limits, the two configurations and the pending list |
 | runs/ | records of the longer runs, each naming the command that made it |
 | doc/ | datasheet, design review, design notes, and plots written by lna/gmid.py, benches/sweep_plot.py, benches/ac_plot.py and layout/lna_core.py |
+| doc/touchstone/ | the Touchstone files of the typical corner, written by `make touchstone` |

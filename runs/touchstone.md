@@ -1,0 +1,63 @@
+# Touchstone record
+
+The Touchstone views of the IP were written by `make touchstone` on the extracted core,
+at the five locked corners, each at the code that its process corner's extracted trim
+record holds. Two files were written for each corner into build/touchstone/, and the tt
+pair was copied to doc/touchstone/.
+
+## 1. Bench
+
+benches/touchstone.sp holds two copies of the amplifier at one code, set by the deck
+parameter `code`. The ideal copy has 50 ohm ports at RFIN and RFOUT, as the ac bench. The
+packaged copy sits on the package model of benches/package_model.sp, which the packaged
+bench includes too, with RFOUT loaded on chip against the chip ground. One sp sweep runs
+from 0.1 to 10 GHz at 40 points a decade, and a second runs from 2.402 to 2.480 GHz in
+2 MHz steps, the coarsest linear grid that holds 2.402, 2.44 and 2.48 GHz. There is no
+noise run. benches/touchstone_post.py prints S21 and S11 of each copy at the three band
+points.
+
+benches/touchstone_export.py merges the two sweeps into 121 points and writes them with
+lna/touchstone.py as `# GHZ S MA R 50`. benches/touchstone_check.py reads each file back
+and compares its grid with the run's sweeps, and its S21 and S11 at the three band points
+with the figures that the run printed, within 0.01 dB.
+
+The package model was moved out of benches/package.sp into benches/package_model.sp as
+the subcircuit lna_package, with its elements in their old order. The packaged bench was
+run at all five corners on the extracted core before and after the move. Its printed
+figures are identical, and so is every vector of its raw files.
+
+## 2. Command
+
+The codes were read from runs/trim_tt_extracted.log, runs/trim_ss_27c_extracted.log and
+runs/trim_ff_27c_extracted.log. `make touchstone` ran the commands below from the
+project's root, each followed by the export, and then the check.
+
+```
+signoff sim signoff/lna.toml touchstone --corner tt --at code=11 -j 2 --out build/signoff/touchstone_tt
+signoff sim signoff/lna.toml touchstone --corner ss_hot,ss_cold --at code=4 -j 2 --out build/signoff/touchstone_ss
+signoff sim signoff/lna.toml touchstone --corner ff_hot,ff_cold --at code=16 -j 2 --out build/signoff/touchstone_ff
+python3 benches/touchstone_check.py build/touchstone tt=build/signoff/touchstone_tt \
+  ss_hot=build/signoff/touchstone_ss ss_cold=build/signoff/touchstone_ss \
+  ff_hot=build/signoff/touchstone_ff ff_cold=build/signoff/touchstone_ff
+```
+
+The whole target took 20 s of wall time (30 s of CPU) for the five corners, with two
+ngspice runs at a time. The check printed the line below.
+
+```
+touchstone check: 10 files agree with their runs within 0.01 dB
+```
+
+## 3. Band figures
+
+S21 and S11 of the written files at each corner are listed below, in dB at 2.402, 2.44 and
+2.48 GHz. They lie within 0.0001 dB of the figures that the bench printed, which carry four
+decimals.
+
+| Corner | Code | S21, ideal | S11, ideal | S21, packaged | S11, packaged |
+|---|---|---|---|---|---|
+| tt | 11 | 13.099, 13.138, 13.084 | -22.434, -28.796, -25.656 | 13.286, 13.334, 13.291 | -18.849, -23.707, -32.933 |
+| ss_hot | 4 | 11.382, 11.338, 11.207 | -25.520, -24.394, -19.640 | 11.508, 11.482, 11.371 | -17.889, -19.503, -19.316 |
+| ss_cold | 4 | 12.523, 12.486, 12.362 | -35.214, -24.769, -19.215 | 12.718, 12.694, 12.584 | -24.800, -28.541, -23.543 |
+| ff_hot | 16 | 13.124, 13.300, 13.380 | -16.060, -19.603, -25.011 | 13.319, 13.503, 13.590 | -14.265, -16.984, -21.086 |
+| ff_cold | 16 | 14.053, 14.209, 14.267 | -16.396, -18.237, -19.064 | 14.336, 14.502, 14.568 | -16.561, -19.575, -23.202 |
