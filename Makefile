@@ -9,7 +9,7 @@ BENCHES := ac package package_stage rx wake margin iref trim model logic flow
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -zz -t
 LAYOUT  := layout/lna_core.py layout/trim_dac.py layout/draw.py
 
-.PHONY: all gmid gds osdi cosim pictures sim touchstone test check mc crossings corners trim-corners sweep hold mc-trim mc-hold envelope spacing levels sweep-extracted model-corners mc-model model-samples clean
+.PHONY: all gmid gds osdi cosim pictures sim touchstone test check mc crossings corners trim-corners sweep hold mc-trim mc-hold envelope spacing levels sweep-extracted model-corners mc-model model-samples trim-accuracy clean
 
 #===============================================================================
 # Build
@@ -178,7 +178,7 @@ spacing:
 
 # extracted core from here on
 .PHONY: sweep-extracted mc-model curves trim-corners-extracted
-levels model-corners mc-model model-samples sweep-extracted trim-corners-extracted: VIEW =
+levels spacing trim-accuracy model-corners mc-model model-samples sweep-extracted trim-corners-extracted: VIEW =
 
 # per-tone input powers of the two-tone and the one-tone sweeps
 LEVEL_POWERS       = -40,-35,-30,-25,-20,-15,-10
@@ -193,6 +193,13 @@ levels:
 	  0,$(CODE) $(LEVEL_POWERS)
 	$(PYTHON) benches/sweep_plot.py compression doc/img/compression.png runs/compression_tt.log \
 	  $(CODE) $(COMPRESSION_POWERS)
+
+# the trimmed code and its neighbours near the trim level, for the tester's level accuracy
+ACCURACY_POWERS = -27,-26,-25,-24,-23
+trim-accuracy:
+	@test -n "$(CODE)" || { echo "make trim-accuracy CODE=N: the code found at tt"; exit 1; }
+	TRIM_CODE=$$(($(CODE) - 1)),$(CODE),$$(($(CODE) + 1)) TRIM_POWERS=$(ACCURACY_POWERS) \
+	  $(call record,trim_accuracy_tt,--corner tt)
 
 trim-corners-extracted:
 	$(call record,trim_tt_extracted,$(POINT_tt))

@@ -331,16 +331,42 @@ The code is trimmed once, at 27 C and 1.2 V, and held. The steps are listed belo
    every receive request.
 
 The diode MD is 5:6 of M3, so one DAC step moves M3's current by a sixth more than the
-step's own current. The IIP3 against code has two maxima at typical, a narrow null near
-code 11 and a broad maximum near the top of the range (section 10), so a coarse search
-can step over the best code. The production search should therefore measure all 32
-codes, or start from the model's prediction for the part's process and include its
-neighbours, as the trim bench does. On the extracted transistors at the 27 C, 1.2 V point
-the trim bench's search (coarse grid of 9 codes, the model's best code with its
-neighbours, then the neighbours of the best point; 15 or 16 runs) finds code 4 at
-+14.46 dBm for the slow process, code 11 at +16.35 dBm for typical and code 16 at
-+8.85 dBm for the fast process (runs/trim_ss_27c_extracted.log, runs/trim_tt_extracted.log,
+step's own current, about 1.7 uA at tt. The IIP3 against code has a narrow null near
+code 16 at typical and a broad second maximum past code 31, so the null is the only
+maximum in range. A coarse search can still step over it, so the production search
+should measure all 32 codes, or start from the model's prediction for the part's process
+and include its neighbours, as the trim bench does. On the extracted transistors at the
+27 C, 1.2 V point the trim bench's search (a coarse grid, the model's best code with its
+neighbours, then the neighbours of the best point; 15 or 16 runs) finds the codes listed
+below (runs/trim_ss_27c_extracted.log, runs/trim_tt_extracted.log,
 runs/trim_ff_27c_extracted.log).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Best code
+     - IIP3
+     - Code below
+     - Code above
+   * - slow
+     - 6
+     - +14.08 dBm
+     - +10.90 dBm
+     - +13.26 dBm
+   * - typical
+     - 16
+     - +16.76 dBm
+     - +15.97 dBm
+     - +15.74 dBm
+   * - fast
+     - 23
+     - +8.85 dBm
+     - +8.84 dBm
+     - +8.84 dBm
+
+The model bench, with ten fixed-seed mismatch samples of each, takes codes 5 to 7 for the
+slow process and 20 to 26 for the fast one (runs/model_samples.log).
 
 6. Results
 ==========

@@ -311,6 +311,16 @@ within 1.2 dB, but the slow corner's null at code 4 is still one code wide, beca
 there moves M3's current by a quarter. Resolving it needs a finer step at the bottom of the
 range, which the binary DAC does not have.
 
+The finer step came from the DAC's reference device instead. XMref went from 0.5 to
+0.33 um wide at L = 0.2 um, which cuts the unit from 2.6 to 1.7 uA at tt. Being narrow,
+it cuts the slow corner's unit most (0.65 of its old value against 0.69 at ff), so the
+codes spread less than the step shrinks. The transistor trims now give 6, 16 and 23, the
+slow null spans codes 6 and 7 within 0.82 dB, the typical one codes 15 to 17 within
+1.0 dB, and the ten model samples take 5 to 7 at ss_hot and 20 to 26 at ff_hot
+(runs/trim_*_extracted.log, runs/model_samples.log). The typical curve's second maximum
+moved past code 31. An offset current was weighed first, but the slow and fast codes are
+a factor of four apart in current, so the range from 4 to 27 leaves no room for one.
+
 26. The trim search ran a shared code twice at once
 ===================================================
 

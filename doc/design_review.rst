@@ -205,9 +205,11 @@ The findings are listed below in the order in which they were raised.
      - medium
      - Slow parts trim at codes 2 and 3, where one step moves M3's current by 33 to 100%.
      - Re-centre the DAC step. MD 1:1 with M3 put the second maximum of the typical
-       curve at the top code, so MD is 5:6 of M3.
-     - Trim at each process corner's 27 C point on the extracted core; the model bench
-       with ten samples at ss_hot and ff_hot (pending).
+       curve at the top code, so MD is 5:6 of M3, and the DAC's reference device is
+       narrowed so that one unit is about 1.7 uA at tt.
+     - Trim at each process corner's 27 C point on the extracted core
+       (runs/trim_*_extracted.log); the model bench with ten samples at ss_hot and
+       ff_hot (``make model-samples``, runs/model_samples.log).
    * - DR26
      - low
      - lna_ctrl released rst_n straight into its flip-flops, so a release near a clock
@@ -282,24 +284,22 @@ run that made it and says whether it is on the schematic or on the extracted cor
    * - ID
      - State
    * - DR1
-     - Fixed. The boost at tt is 14.46 dB on the extracted core (trim bench, code 11,
+     - Fixed. The boost at tt is 14.87 dB on the extracted core (trim bench, code 16,
        runs/trim_tt_extracted.log). With M1 and M3 made linear in the model, the IIP3
        of M2, the load and the network alone is +8.78 dBm at code 0, 13.7 dB of IM3 below
        the code-0 total (runs/model_exploration.md, section 5).
    * - DR2
-     - Met at tt. The search puts the best code at 11 on the extracted core (+16.35 dBm),
-       with codes 10 and 12 within 0.56 and 1.20 dB, and reruns it at half the time step
-       within 0.07 dB (runs/trim_tt_extracted.log). The IIP3 against code has two maxima
-       at tt, the null at 11 and a broad one near 24 to 28 (+14.84 dBm), which a coarse
-       search can take (design note 17).
+     - Met at tt. The search puts the best code at 16 on the extracted core (+16.76 dBm),
+       with codes 15 and 17 within 0.79 and 1.02 dB, and reruns it at half the time step
+       within 0.08 dB (runs/trim_tt_extracted.log). The broad second maximum that a coarse
+       search could take (design note 17) lies past code 31 since the DAC step was cut
+       (design note 25).
    * - DR3
-     - Met at its row, open at its aim. With MD 5:6 of M3, row model_code reads 3 to 29
-       over the five corners and three samples each (``signoff run``,
-       runs/signoff_lna_extracted.md). The transistor trims give 4, 11 and 16 at the 27 C
-       points (section 4), but the slow corner's model codes are 3 and 4, and one typical
-       sample takes the broad maximum at code 29 over its null. At ss the null at code 4 is
-       still one code wide (+14.46 dBm against +9.86 and +11.92 dBm at codes 3 and 5). The
-       held IIP3 stays at +4.5 dBm or more at every corner and sample (row model_iip3).
+     - Met. With the narrowed DAC reference the transistor trims give codes 6, 16 and 23
+       at the 27 C points (section 4), and the model bench's ten samples take codes 5 to
+       7 at ss_hot and 20 to 26 at ff_hot, with a held IIP3 of +4.43 dBm or more
+       (runs/model_samples.log). The typical curve's broad second maximum now lies past
+       code 31, where code 31 reads +13.97 dBm against +16.76 dBm at code 16.
    * - DR4
      - Met at tt on the schematic. Code 17 held at -40 and 85 C gives +7.47 and +5.61 dBm,
        against +1.02 and +1.11 dBm at code 0 (runs/hold_tt.log).
@@ -379,15 +379,15 @@ run that made it and says whether it is on the schematic or on the extracted cor
        repairs of DR32 (runs/package_return.md); row package_mu_stage stands on the
        pending list.
    * - DR24
-     - Row iip3_levels reads +2.59 dBm at -20 dBm per tone, the least of the four levels
-       (code 11, tt, extracted, runs/trim_tt_extracted.log). The spacing record at
+     - Row iip3_levels reads +2.60 dBm at -20 dBm per tone, the least of the four levels
+       (code 16, tt, extracted, runs/trim_tt_extracted.log). The spacing record at
        the trimmed code is not made yet.
    * - DR25
-     - Partly fixed. MD is 5:6 of M3 in the drawn core, and the transistor trims at the
-       27 C points now give codes 4, 11 and 16 (ss, tt, ff, section 4). The slow corner's
-       model codes are 3 and 4 and one typical sample reads 29, outside the aim of 4 to 27,
-       because the IIP3 against code has a second maximum near the top code (design
-       note 25).
+     - Fixed. MD is 5:6 of M3 and the DAC unit is about 1.7 uA at tt. The transistor
+       trims at the 27 C points give codes 6, 16 and 23 (ss, tt, ff), and the slow null
+       spans codes 6 and 7 within 0.82 dB (+14.08 and +13.26 dBm). The model's ten samples
+       give codes 5 to 7 at ss_hot and 20 to 26 at ff_hot, all within 4 to 27
+       (runs/trim_*_extracted.log, runs/model_samples.log, design note 25).
    * - DR26
      - Fixed. Recovery and removal slack are 29.83 and 0.18 ns (runs/flow_lna_ctrl.md).
        With the synchroniser bypassed the flow finds no recovery or removal path, and
