@@ -851,7 +851,7 @@ points a decade and the band in 2 MHz steps, 121 points in all, as ``# GHZ S MA 
 Its comment lines name the command and bench that made it, the corner, the view (extracted
 or schematic core), the code and the reference impedance.
 
-The files of the typical corner are kept in doc/touchstone/. Their band figures at code 11
+The files of the typical corner are kept in doc/touchstone/. Their band figures at code 16
 are listed below (runs/touchstone.md).
 
 .. list-table::
@@ -864,23 +864,23 @@ are listed below (runs/touchstone.md).
      - 2.480 GHz
    * - lna_tt_ideal.s2p
      - S21
-     - 13.10 dB
-     - 13.14 dB
-     - 13.08 dB
+     - 13.15 dB
+     - 13.18 dB
+     - 13.13 dB
    * - lna_tt_ideal.s2p
      - S11
-     - -22.43 dB
-     - -28.80 dB
-     - -25.66 dB
+     - -22.55 dB
+     - -28.60 dB
+     - -25.26 dB
    * - lna_tt_package.s2p
      - S21
-     - 13.29 dB
-     - 13.33 dB
-     - 13.29 dB
+     - 13.34 dB
+     - 13.38 dB
+     - 13.34 dB
    * - lna_tt_package.s2p
      - S11
-     - -18.85 dB
-     - -23.71 dB
-     - -32.93 dB
+     - -19.02 dB
+     - -24.03 dB
+     - -33.91 dB
 
 The files of the other corners are written by the same target and are not committed.

@@ -33,15 +33,15 @@ runs/trim_ff_27c_extracted.log. `make touchstone` ran the commands below from th
 project's root, each followed by the export, and then the check.
 
 ```
-signoff sim signoff/lna.toml touchstone --corner tt --at code=11 -j 2 --out build/signoff/touchstone_tt
-signoff sim signoff/lna.toml touchstone --corner ss_hot,ss_cold --at code=4 -j 2 --out build/signoff/touchstone_ss
-signoff sim signoff/lna.toml touchstone --corner ff_hot,ff_cold --at code=16 -j 2 --out build/signoff/touchstone_ff
+signoff sim signoff/lna.toml touchstone --corner tt --at code=16 -j 2 --out build/signoff/touchstone_tt
+signoff sim signoff/lna.toml touchstone --corner ss_hot,ss_cold --at code=6 -j 2 --out build/signoff/touchstone_ss
+signoff sim signoff/lna.toml touchstone --corner ff_hot,ff_cold --at code=23 -j 2 --out build/signoff/touchstone_ff
 python3 benches/touchstone_check.py build/touchstone tt=build/signoff/touchstone_tt \
   ss_hot=build/signoff/touchstone_ss ss_cold=build/signoff/touchstone_ss \
   ff_hot=build/signoff/touchstone_ff ff_cold=build/signoff/touchstone_ff
 ```
 
-The whole target took 20 s of wall time (30 s of CPU) for the five corners, with two
+The whole target took 21 s of wall time (31 s of CPU) for the five corners, with two
 ngspice runs at a time. The check printed the line below.
 
 ```
@@ -56,8 +56,8 @@ decimals.
 
 | Corner | Code | S21, ideal | S11, ideal | S21, packaged | S11, packaged |
 |---|---|---|---|---|---|
-| tt | 11 | 13.099, 13.138, 13.084 | -22.434, -28.796, -25.656 | 13.286, 13.334, 13.291 | -18.849, -23.707, -32.933 |
-| ss_hot | 4 | 11.382, 11.338, 11.207 | -25.520, -24.394, -19.640 | 11.508, 11.482, 11.371 | -17.889, -19.503, -19.316 |
-| ss_cold | 4 | 12.523, 12.486, 12.362 | -35.214, -24.769, -19.215 | 12.718, 12.694, 12.584 | -24.800, -28.541, -23.543 |
-| ff_hot | 16 | 13.124, 13.300, 13.380 | -16.060, -19.603, -25.011 | 13.319, 13.503, 13.590 | -14.265, -16.984, -21.086 |
-| ff_cold | 16 | 14.053, 14.209, 14.267 | -16.396, -18.237, -19.064 | 14.336, 14.502, 14.568 | -16.561, -19.575, -23.202 |
+| tt | 16 | 13.147, 13.184, 13.130 | -22.552, -28.597, -25.264 | 13.335, 13.382, 13.337 | -19.024, -24.027, -33.910 |
+| ss_hot | 6 | 11.403, 11.358, 11.226 | -25.669, -24.404, -19.613 | 11.529, 11.502, 11.391 | -17.959, -19.571, -19.353 |
+| ss_cold | 6 | 12.541, 12.503, 12.378 | -34.865, -24.622, -19.146 | 12.736, 12.711, 12.601 | -24.963, -28.643, -23.495 |
+| ff_hot | 23 | 13.198, 13.372, 13.450 | -16.188, -19.751, -25.033 | 13.396, 13.577, 13.662 | -14.414, -17.188, -21.418 |
+| ff_cold | 23 | 14.116, 14.270, 14.326 | -16.441, -18.202, -18.904 | 14.401, 14.564, 14.628 | -16.703, -19.715, -23.198 |
