@@ -51,8 +51,8 @@ touchstone check: 10 files agree with their runs within 0.01 dB
 ## 3. Band figures
 
 S21 and S11 of the written files at each corner are listed below, in dB at 2.402, 2.44 and
-2.48 GHz. They lie within 0.0001 dB of the figures that the bench printed, which carry four
-decimals.
+2.48 GHz. The check held them within 0.01 dB of the figures that the bench
+printed.
 
 | Corner | Code | S21, ideal | S11, ideal | S21, packaged | S11, packaged |
 |---|---|---|---|---|---|
