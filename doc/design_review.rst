@@ -224,8 +224,9 @@ The findings are listed below in the order in which they were raised.
      - low
      - The wake row ran at code 16 while slow parts run at code 2 or 3, and the receive
        power at code 31 at the fast corners was not stated.
-     - A wake row at code 2, the lowest best code of any process corner today.
-     - Row wakeup_lowest_code (wake bench, every corner); runs/wake_code2.md.
+     - A wake row at the lowest best code of any process corner and mismatch sample,
+       code 5 on the re-centred DAC.
+     - Row wakeup_lowest_code (wake bench, every corner); runs/wake_code5.md.
    * - DR29
      - medium
      - The 1 nH bond and the 0.3 nH ground add 11% to Lg + Ls and 55% to the

@@ -1,5 +1,7 @@
 # Packaged ac bench after the decoupling repair, every corner
 
+Run folders outside the project are shown as <scratch>.
+
 Made by `signoff sim signoff/lna.toml package --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2` on the extracted core, with 96 pF and 2 ohm across the supply in lna_stage and Lg = 9.9 nH (10.9 nH less the 1 nH bond). M1's stage, ports on the board ground, stays below mu = 1 at every corner. The ideal ac bench with the same circuit and the default Lg was run at the five corners just before it (`signoff sim signoff/lna.toml ac --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`); both outputs follow.
 
 ## Packaged
@@ -15,7 +17,7 @@ row package_nf, met: 2.8831 dB (at most 4.5) at ss_hot; 5 values from 2.0356 to 
 row package_s11, met: -12.645 dB (at most -8) at ff_hot; 5 values from -18.069 to -12.645
 row package_mu_amplifier, met: 1.0033 (at least 1) at ss_hot; 5 values from 1.0033 to 1.0052
 row package_mu_stage, missed: 0.7646 (at least 1) at ff_cold; 5 values from 0.7646 to 0.8402, 5 outside
-Not a sign-off. Configured netlists; runs in /tmp/lead/pkg/spec
+Not a sign-off. Configured netlists; runs in <scratch>/pkg/spec
 ```
 
 ## Ideal ac bench
@@ -31,5 +33,5 @@ row nf, met: 3.049 dB (at most 4.5) at ss_hot; 5 values from 2.227 to 3.049
 row s11, met: -15.4463 dB (at most -8) at ff_hot; 5 values from -21.258 to -15.446
 row stability, met: 1.0147 (at least 1) at ff_cold; 5 values from 1.0147 to 1.0244
 row nf_stretch, missed: 3.049 dB (at most 3) at ss_hot; 5 values from 2.227 to 3.049, 1 outside
-Not a sign-off. Configured netlists; runs in /tmp/lead/ac_pkg/spec
+Not a sign-off. Configured netlists; runs in <scratch>/ac_pkg/spec
 ```

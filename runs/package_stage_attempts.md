@@ -1,5 +1,7 @@
 # M1's stage on the package: repair attempts
 
+Run folders outside the project are shown as <scratch>.
+
 Each attempt below is the packaged bench at tt on the extracted core, run by
 `signoff sim signoff/lna.toml package --corner tt -j 1` in a copy of the project with the
 change named, on top of the damped supply decoupling (96 pF and 2 ohm) and Lg = 9.9 nH of
@@ -18,7 +20,7 @@ row package_nf, met: 2.3834 dB (at most 4.5) at tt
 row package_s11, met: -16.6864 dB (at most -8) at tt
 row package_mu_amplifier, met: 1.0041 (at least 1) at tt
 row package_mu_stage, missed: 0.9747 (at least 1) at tt
-Not a sign-off. Configured netlists; runs in /tmp/lead/exp_out/spec
+Not a sign-off. Configured netlists; runs in <scratch>/exp_out/spec
 ```
 
 ## 2. Ls, the snubber's capacitor and Ccas on that bond
@@ -34,7 +36,7 @@ row package_nf, met: 2.3834 dB (at most 4.5) at tt
 row package_s11, met: -16.6864 dB (at most -8) at tt
 row package_mu_amplifier, met: 1.0041 (at least 1) at tt
 row package_mu_stage, missed: 0.7024 (at least 1) at tt
-Not a sign-off. Configured netlists; runs in /tmp/lead/exp_out2/spec
+Not a sign-off. Configured netlists; runs in <scratch>/exp_out2/spec
 ```
 
 ## 3. A series rsil between VCAS and Ccas

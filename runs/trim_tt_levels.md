@@ -1,5 +1,7 @@
 # Trim bench at tt with the trimmed code over input level
 
+Run folders outside the project are shown as <scratch>.
+
 Made by `signoff sim signoff/lna.toml trim --corner tt -j 1` on the extracted core, at commit 4bafaf5 with the level runs added to benches/trim.py. The summary and the bench's own output follow.
 
 ```
@@ -8,7 +10,7 @@ row iip3_trimmed, met: 16.9598 dBm (at least -3) at tt
 row iip3_boost, met: 15.0284 dB (at least 6) at tt
 row model_agreement, met: 0.3447 dB (at most 1.5) at tt
 row iip3_stretch, met: 16.9598 dBm (at least 0) at tt
-Not a sign-off. Configured netlists; runs in /tmp/lead/trim_tt/spec
+Not a sign-off. Configured netlists; runs in <scratch>/trim_tt/spec
 == command.log
   code   transistors   model
      0      1.931      1.902  compared
