@@ -19,7 +19,7 @@ centred trim and a low-power mode) added DR28 to DR31. DR28 and DR31 belong to t
 low-power mode and are carried in when it is designed. The first packaged design was read
 with runs of copies of the packaged bench (the supply impedance, the stage's loop with each
 return moved in turn, and the cascode and tank resized at ss_hot, 1.08 V), which added
-DR32 to DR34.
+DR32 to DR35.
 
 2. Findings
 ===========
@@ -271,6 +271,16 @@ The findings are listed below in the order in which they were raised.
        1.08 V.
      - The split candidates at ss_hot, 1.08 V, with their transistor trims
        (runs/resplit_candidates.md); the ideal and packaged ac rows; row headroom.
+   * - DR35
+     - medium
+     - The seeded reset releases of the testbench cannot fail on the hazard they name,
+       because en and code share one reset in zero-delay Icarus. The low-code wake
+       record was made before the synchroniser and under the locked row's name.
+     - Describe the seeded releases as a sequencing check. The evidence for the
+       synchroniser is the flow's recovery and removal slack, and a planted bypass must
+       be caught. The low-code wake record is renewed under its own row.
+     - Planted fault reset_sync_bypass.patch, caught by row flow_recovery
+       (runs/flow_bypass.md); row wakeup_lowest_code at code 5 (runs/wake_code5.md).
 
 3. State
 ========
@@ -416,6 +426,11 @@ run that made it and says whether it is on the schematic or on the extracted cor
      - Examined and not taken. The re-split gave no gain on the extracted core once its
        stage was damped, and cost the trimmed IIP3 (runs/resplit_candidates.md, design
        note 23). M1 keeps 0.183 V over VDSAT at ss_hot, 1.08 V (row headroom).
+   * - DR35
+     - Fixed. The testbench and the datasheet call the seeded releases a sequencing
+       check. With the synchroniser bypassed the flow finds no recovery or removal path
+       and row flow_recovery fails for want of a figure (runs/flow_bypass.md). The wake
+       record at the lowest code in use, code 5, is runs/wake_code5.md.
 
 4. Process corners at the trim point
 ====================================
