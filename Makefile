@@ -9,7 +9,7 @@ BENCHES := ac package package_stage rx wake margin iref trim model logic flow
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -zz -t
 LAYOUT  := layout/lna_core.py layout/trim_dac.py layout/draw.py
 
-.PHONY: all gmid gds osdi cosim pictures sim touchstone test check mc crossings corners trim-corners sweep hold mc-trim mc-hold envelope spacing levels sweep-extracted model-corners mc-model model-samples trim-accuracy clean
+.PHONY: all gmid gds osdi cosim pictures sim touchstone power-corners test check mc crossings corners trim-corners sweep hold mc-trim mc-hold envelope spacing levels sweep-extracted model-corners mc-model model-samples trim-accuracy clean
 
 #===============================================================================
 # Build
@@ -90,6 +90,20 @@ touchstone: all
 	  ff_hot=build/signoff/touchstone_ff ff_cold=build/signoff/touchstone_ff
 	@mkdir -p doc/touchstone
 	cp build/touchstone/lna_tt_ideal.s2p build/touchstone/lna_tt_package.s2p doc/touchstone/
+
+# receive power at each process's held code and at code 31
+power-corners: VIEW =
+power-corners: CODE_TT ?= $(call best_code,runs/trim_tt_extracted.log)
+power-corners: CODE_SS ?= $(call best_code,runs/trim_ss_27c_extracted.log)
+power-corners: CODE_FF ?= $(call best_code,runs/trim_ff_27c_extracted.log)
+power-corners: all
+	$(SIGNOFF) sim signoff/lna.toml power --corner tt --at code=$(CODE_TT) -j 1 \
+	  --out build/signoff/power_tt | tee runs/power_corners.log
+	$(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_ss) --at code=$(CODE_SS) -j 2 \
+	  --out build/signoff/power_ss | tee -a runs/power_corners.log
+	$(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_ff) --at code=$(CODE_FF) -j 2 \
+	  --out build/signoff/power_ff | tee -a runs/power_corners.log
+	! grep -E "exited with|runs failed|SIGNOFF ERROR" runs/power_corners.log
 
 #===============================================================================
 # Checks

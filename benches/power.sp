@@ -1,0 +1,45 @@
+* abb_linear_lna power bench: receive supply power at a held code and at code 31
+*-------------------------------------------------------------------------------
+* power.sp  Receive power from the operating point at two codes
+*-------------------------------------------------------------------------------
+.include ../cells/inductor_q10.sp
+.include ../cells/lna_core.sp
+.include ../cells/lna.sp
+
+* IREF is drawn from VDD, as in the rx bench, so it counts in the power.
+.param vdd=1.2 code=16
+.param b4={floor(code/16)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
+
+*===============================================================================
+* Supply, reference and pins
+*===============================================================================
+Vdd     vdd  0    {vdd}
+Iref    vdd  iref 50u
+Ven     en   0    {vdd}
+.include code_pins.sp
+Rsource rfin 0    50
+Rload   rfout 0   50
+Xdut    rfin rfout vdd 0 iref en code4 code3 code2 code1 code0 lna
+
+.control
+* the held code
+op
+let power_held_mw = -i(vdd)*v(vdd)*1e3
+print power_held_mw
+
+* code 31
+alterparam b4=1
+alterparam b3=1
+alterparam b2=1
+alterparam b1=1
+alterparam b0=1
+reset
+op
+let power_code31_mw = -i(vdd)*v(vdd)*1e3
+print power_code31_mw
+.endc
+.end
