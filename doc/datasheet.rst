@@ -234,6 +234,10 @@ The packaged bench sweeps the amplifier's mu to 40 GHz. Above about 10 GHz the l
 Ls and Ld have no self-resonance, so these figures judge the core and its wiring, not
 the coils.
 
+The packaged NF counts the RF bond as lossless. With 1.5 ohm in series with the bond the
+worst NF in the band at tt rises by 0.10 dB, to 2.47 dB, and the least S21 falls by
+0.14 dB (runs/package_rf_bond.md).
+
 4. Control and wake-up
 ======================
 
@@ -515,6 +519,39 @@ are listed below.
      - 29.83 ns, 0.184 ns
 
 The IIP3 at level comes from the trim bench at tt (runs/trim_tt_extracted.log).
+
+The receive power at each corner is listed below, at the code that the corner's process
+holds and at code 31, from the operating point of the power bench with IREF drawn from
+VDD (``make power-corners``, runs/power_corners.log, extracted core). The transient of the
+rx bench reads about 0.05 mW more at code 31, from the tone and the controller's buffers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held code
+     - Power at the held code
+     - Power at code 31
+   * - tt
+     - 16
+     - 8.17 mW
+     - 8.25 mW
+   * - ss_hot
+     - 6
+     - 6.49 mW
+     - 6.57 mW
+   * - ss_cold
+     - 6
+     - 6.43 mW
+     - 6.50 mW
+   * - ff_hot
+     - 23
+     - 9.66 mW
+     - 9.71 mW
+   * - ff_cold
+     - 23
+     - 9.70 mW
+     - 9.75 mW
 
 The rows of the project's own on the package model of section 3 are listed below
 (packaged and packaged stage benches, extracted core, codes 0, 16 and 31,
