@@ -201,3 +201,23 @@ package_stage ff_cold: mu_stage_min=0.9184, mu_stage_chip_min=1.0147
 ```
 trim tt: best_code=31, best_code=31, iip3_dbm=2.6587, iip3_code0_dbm=-0.4514, boost_db=3.1102
 ```
+
+### Ground bond inductance swept, design as committed
+
+The chip ground's bond inductance was swept by the packaged stage bench's own parameter
+(each of the two ground bonds at the value given, so the pair gives half of it), on the
+design with the narrowed DAC reference, at the worst corner.
+
+`signoff sim signoff/lna.toml package_stage --corner ff_cold --at lbond_gnd=0.3n,0.15n,0.1n,0.05n -j 4`
+
+```
+package_stage ff_cold lbond_gnd=0.3n: mu_stage_min=0.8684, mu_stage_chip_min=1.0149, mu_stage_ideal_min=1.004
+package_stage ff_cold lbond_gnd=0.15n: mu_stage_min=0.9426, mu_stage_chip_min=1.0149, mu_stage_ideal_min=1.004
+package_stage ff_cold lbond_gnd=0.1n: mu_stage_min=0.9695, mu_stage_chip_min=1.0149, mu_stage_ideal_min=1.004
+package_stage ff_cold lbond_gnd=0.05n: mu_stage_min=0.9954, mu_stage_chip_min=1.0149, mu_stage_ideal_min=1.004
+```
+
+Even 25 pH of ground, the equivalent of twelve bonds in parallel, leaves the stage on the
+board ground below mu = 1, so more ground pads cannot close the row alone. The stage's own
+margin without any package is 0.004 (mu_stage_ideal_min), which leaves the ground bond no
+room.
