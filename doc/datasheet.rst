@@ -777,10 +777,11 @@ least S21 is 11.10 dB and the highest S11 -10.50 dB, both with slow transistors 
 passives at 85 C; the least mu is 1.0485 and the least margin of VDS over VDSAT is
 0.182 V for M1 and 0.313 V for M2.
 
-The IIP3 held over the tone spacing at tt on the schematic, at code 17 (the schematic's
-best code) against code 0: +8.27 against +1.07 dBm at 40 MHz, +8.07 against +1.03 dBm at
-10 MHz and +8.11 against +1.03 dBm at 4 MHz (runs/corners.md, section 6). The 48 pF on VCAS
-and the 5 pF on VB3 therefore hold the boost down to 4 MHz spacing.
+The IIP3 held over the tone spacing at tt on the extracted core, at the trimmed code 16
+against code 0, is +16.54 against +1.90 dBm at 40 MHz, +20.73 against +1.91 dBm at 10 MHz
+and +21.65 against +1.92 dBm at 4 MHz (``make spacing CODE=16``, runs/spacing_40mhz.log,
+runs/spacing_10mhz.log, runs/spacing_4mhz.log). The 48 pF on VCAS and the 5 pF on VB3
+therefore hold the boost down to 4 MHz spacing.
 
 The two-tone was run from -40 to -10 dBm per tone at the best code and at code 0 on the
 extracted transistors at tt (``make levels CODE=6``, runs/levels_tt.log), and one tone from

@@ -198,9 +198,10 @@ The findings are listed below in the order in which they were raised.
      - medium
      - The trimmed IIP3 is a null at one code and one input level.
      - The trimmed code's IIP3 is held over input level by a row. The datasheet leads
-       with the small-signal intercept. The spacing record on the extracted core at the
-       trimmed code is not made yet.
-     - Row iip3_levels (trim bench, tt, transistors); ``make spacing`` (pending).
+       with the small-signal intercept. The spacing record is made on the extracted
+       core at the trimmed code.
+     - Row iip3_levels (trim bench, tt, transistors); ``make spacing CODE=16``
+       (runs/spacing_*.log).
    * - DR25
      - medium
      - Slow parts trim at codes 2 and 3, where one step moves M3's current by 33 to 100%.
@@ -391,8 +392,10 @@ run that made it and says whether it is on the schematic or on the extracted cor
        pending list.
    * - DR24
      - Row iip3_levels reads +2.60 dBm at -20 dBm per tone, the least of the four levels
-       (code 16, tt, extracted, runs/trim_tt_extracted.log). The spacing record at
-       the trimmed code is not made yet.
+       (code 16, tt, extracted, runs/trim_tt_extracted.log). On the extracted core at
+       code 16 the IIP3 is +16.54, +20.73 and +21.65 dBm at 40, 10 and 4 MHz spacing
+       against +1.90 to +1.92 dBm at code 0 (``make spacing CODE=16``,
+       runs/spacing_*.log).
    * - DR25
      - Fixed. MD is 5:6 of M3 and the DAC unit is about 1.7 uA at tt. The transistor
        trims at the 27 C points give codes 6, 16 and 23 (ss, tt, ff), and the slow null
