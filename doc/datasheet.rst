@@ -372,6 +372,44 @@ runs/trim_ff_27c_extracted.log).
 The model bench, with ten fixed-seed mismatch samples of each, takes codes 5 to 7 for the
 slow process and 20 to 26 for the fast one (runs/model_samples.log).
 
+The null sets what the tester must hold. At -25 dBm per tone the typical part's IM3 at
+code 16 lies 83.6 dB under each output tone, and codes 15 and 17 lie 1.6 and 2.0 dB
+higher (``make trim-accuracy CODE=16``, runs/trim_accuracy_tt.log, extracted core). The
+tester's own IM3 at 2.40 and 2.52 GHz adds to the part's with an unknown phase, so it must
+stay 20 dB under the part's to keep codes one apart in order, which is -104 dBc or less
+for two tones at -25 dBm. The null also moves with the level, as the IIP3 of the code and
+its neighbours in the table below shows. A level error of 1 dB moves the best code by one,
+which costs at most 1.0 dB of IIP3 at -25 dBm, so the tones must be set within 1 dB of
+-25 dBm at the part's input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input per tone
+     - -27
+     - -26
+     - -25
+     - -24
+     - -23 dBm
+   * - IIP3, code 15
+     - +11.89
+     - +14.13
+     - +15.97
+     - +13.11
+     - +10.15 dBm
+   * - IIP3, code 16
+     - +11.54
+     - +13.51
+     - +16.76
+     - +13.56
+     - +10.22 dBm
+   * - IIP3, code 17
+     - +11.24
+     - +13.03
+     - +15.74
+     - +13.71
+     - +10.28 dBm
+
 6. Results
 ==========
 
