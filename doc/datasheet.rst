@@ -22,8 +22,10 @@ The IP has the functions listed below.
 
 - Low-noise gain of 13.0 dB with a noise figure of 2.6 dB at typical (section 6), with S11 under
   -15 dB and S22 under -10 dB at every corner.
-- Trimmed input third-order intercept of +16.3 dBm at typical with -25 dBm per tone, 14.5 dB
-  above the untrimmed value (+7.6 dBm at -40 dBm per tone, runs/trim_tt_extracted.log).
+- Small-signal input third-order intercept of +7.6 dBm at typical once trimmed, against
+  +1.7 dBm untrimmed (extrapolated from -40 dBm per tone, runs/levels_tt.log). At the trim
+  level of -25 dBm per tone the IM3 null gives +16.8 dBm, 14.9 dB above the untrimmed
+  value (runs/trim_tt_extracted.log, section 8).
 - Power-down from one pin, with the bias nodes pulled to VSS and a standby current of the
   reference current alone.
 - A control block, lna_ctrl, that loads the stored trim code on every receive request and
@@ -822,8 +824,8 @@ runs/spacing_10mhz.log, runs/spacing_4mhz.log). The 48 pF on VCAS and the 5 pF o
 therefore hold the boost down to 4 MHz spacing.
 
 The two-tone was run from -40 to -10 dBm per tone at the best code and at code 0 on the
-extracted transistors at tt (``make levels CODE=6``, runs/levels_tt.log), and one tone from
--40 to 0 dBm at code 6 (runs/compression_tt.log). The IIP3 of each level is listed below.
+extracted transistors at tt (``make levels CODE=16``, runs/levels_tt.log), and one tone from
+-40 to 0 dBm at code 16 (runs/compression_tt.log). The IIP3 of each level is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -836,29 +838,29 @@ extracted transistors at tt (``make levels CODE=6``, runs/levels_tt.log), and on
      - -20
      - -15
      - -10 dBm
-   * - IIP3, code 6
-     - +7.76
-     - +8.00
-     - +9.16
-     - +16.96
-     - +2.78
-     - -3.92
-     - -1.07 dBm
+   * - IIP3, code 16
+     - +7.65
+     - +7.89
+     - +9.05
+     - +16.76
+     - +2.60
+     - -3.96
+     - -1.12 dBm
    * - IIP3, code 0
-     - +1.78
-     - +1.81
-     - +1.85
-     - +1.93
-     - +1.08
+     - +1.72
+     - +1.75
+     - +1.80
+     - +1.89
+     - +1.03
      - -3.76
-     - -1.44 dBm
+     - -1.46 dBm
 
 Note that the trimmed figure holds at the trim level only. The small-signal intercept,
-extrapolated from -40 dBm, is +7.81 dBm at code 6 and +1.77 dBm at code 0, so the trim
-gains 6.0 dB at small signal and 15.0 dB at -25 dBm, where the code's third-order residue
-and the fifth-order terms cancel as well. At -20 dBm per tone the IIP3 of code 6 falls to
-+2.78 dBm, and from -15 dBm both codes approach compression. The input 1 dB compression
-point at code 6 is -9.30 dBm, with a small-signal gain of 13.44 dB.
+extrapolated from -40 dBm, is +7.65 dBm at code 16 and +1.72 dBm at code 0, so the trim
+gains 5.9 dB at small signal and 14.9 dB at -25 dBm, where the code's third-order residue
+and the fifth-order terms cancel as well. At -20 dBm per tone the IIP3 of code 16 falls to
++2.60 dBm, and from -15 dBm both codes approach compression. The input 1 dB compression
+point at code 16 is -9.16 dBm, with a small-signal gain of 13.18 dB.
 
 9. Limits not met
 =================
@@ -870,9 +872,8 @@ runs/package_return.md). A resistor at M2's gate meets the row but takes the tri
 from 14.85 to 3.11 dB and 1.8 dB of packaged S21 (runs/package_stage_attempts.md). The
 same stage with its output on the chip ground, where an on-chip load returns, reads mu
 1.015 or more (row package_mu_stage_chip), and the whole amplifier on the package stays at
-mu 1.003 or more to 40 GHz. The design's own aim for the best code, 4 to 27 at every
-corner, is met by the transistor trims (4, 11 and 16) but not by every model sample: the
-slow corner's model codes are 3 and 4, and one typical sample reads 29 (section 6).
+mu 1.003 or more to 40 GHz. More ground bonds do not close it either: with a quarter of
+the ground inductance the stage still reads 0.97 at ff_cold.
 
 10. Curves
 ==========
@@ -896,20 +897,19 @@ The main curves are shown below, each with the run that made it.
 
 .. figure:: img/iip3_levels.png
 
-   Output tone and IM3 against input power per tone at codes 6 and 0, tt, extracted
-   transistors of the core before the return repair and the 5:6 diode, with the
-   small-signal intercepts (``make levels CODE=6``, runs/levels_tt.log).
+   Output tone and IM3 against input power per tone at codes 16 and 0, tt, extracted
+   transistors, with the small-signal intercepts (``make levels CODE=16``, runs/levels_tt.log).
 
 .. figure:: img/compression.png
 
-   Gain of one tone against input power at code 6, tt, extracted transistors of the core
-   before the return repair and the 5:6 diode, with the input 1 dB compression point
-   (``make levels CODE=6``, runs/compression_tt.log).
+   Gain of one tone against input power at code 16, tt, extracted transistors, with the
+   input 1 dB compression point
+   (``make levels CODE=16``, runs/compression_tt.log).
 
 .. figure:: img/iip3_spacing.png
 
-   IIP3 against tone spacing at code 17 and code 0, tt, schematic with MD 1:2 of M3
-   (``make spacing CODE=17``, runs/spacing_*.log).
+   IIP3 against tone spacing at code 16 and code 0, tt, extracted transistors
+   (``make spacing CODE=16``, runs/spacing_*.log).
 
 .. figure:: img/layout.png
 
