@@ -872,8 +872,9 @@ runs/package_return.md). A resistor at M2's gate meets the row but takes the tri
 from 14.85 to 3.11 dB and 1.8 dB of packaged S21 (runs/package_stage_attempts.md). The
 same stage with its output on the chip ground, where an on-chip load returns, reads mu
 1.015 or more (row package_mu_stage_chip), and the whole amplifier on the package stays at
-mu 1.003 or more to 40 GHz. More ground bonds do not close it either: with a quarter of
-the ground inductance the stage still reads 0.97 at ff_cold.
+mu 1.003 or more to 40 GHz. More ground bonds do not close it either: with a sixth of
+the ground inductance the stage still reads 0.995 at ff_cold
+(runs/package_stage_attempts.md).
 
 10. Curves
 ==========
