@@ -22,14 +22,13 @@ The values that benches/ac_plot.py printed at the band edges, at code 16, are li
 
 | Figure | 2.402 GHz | 2.480 GHz | Unit |
 |---|---|---|---|
-| S21 | 13.214 | 13.194 | dB |
-| S11 | -22.699 | -24.742 | dB |
-| S22 | -12.099 | -13.632 | dB |
-| S12 | -36.906 | -36.624 | dB |
-| NF | 2.513 | 2.554 | dB |
+| S21 | 13.147 | 13.130 | dB |
+| S11 | -22.552 | -25.264 | dB |
+| S22 | -12.071 | -13.601 | dB |
+| S12 | -36.882 | -36.597 | dB |
+| NF | 2.521 | 2.562 | dB |
 
 The NF rises across the band, so its greatest value at code 16 is the one at 2.480 GHz. The
-same run's rows, over codes 0, 16 and 31, match the tt column of the extracted sign-off
-table (runs/signoff_lna_extracted.md): S21 at least 12.986 dB, S11 at most -21.400 dB and
-NF at most 2.5819 dB. The run is of the design with the tank's return repair and MD 5:6
-of M3.
+same run's rows, over codes 0, 16 and 31, read S21 at least 12.986 dB, S11 at most
+-21.400 dB and NF at most 2.5819 dB, all at code 0, which the DAC does not touch. The run
+is of the design with the narrowed DAC reference (unit about 1.7 uA at tt).
