@@ -684,8 +684,8 @@ wiring among the remaining nets, and the bias pins become their voltages behind 
 resistance that the core shows there.
 
 The model agrees with the extracted transistors at tt as the table below shows (trim bench,
-runs/trim_tt_model_guided.log). The row model_agreement takes the largest difference at
-code 0 and at the codes either side of the best one.
+runs/trim_tt_extracted.log). The row model_agreement takes the largest difference at
+code 0 and at the four codes either side of the best one.
 
 .. list-table::
    :header-rows: 1
@@ -695,49 +695,49 @@ code 0 and at the codes either side of the best one.
      - Model
      - Difference
    * - 0
-     - +1.93 dBm
-     - +1.90 dBm
+     - +1.89 dBm
+     - +1.86 dBm
      - -0.03 dB
-   * - 2
-     - +6.40 dBm
-     - +6.44 dBm
-     - +0.03 dB
-   * - 3
-     - +8.54 dBm
-     - +8.63 dBm
-     - +0.10 dB
-   * - 4
-     - +10.83 dBm
-     - +11.02 dBm
-     - +0.20 dB
-   * - 5
-     - +13.50 dBm
-     - +13.80 dBm
-     - +0.30 dB
-   * - 6 (best)
-     - +16.96 dBm
-     - +16.18 dBm
-     - -0.78 dB
-   * - 7
+   * - 12
+     - +12.49 dBm
+     - +12.75 dBm
+     - +0.26 dB
+   * - 13
+     - +13.55 dBm
+     - +13.89 dBm
+     - +0.34 dB
+   * - 14
      - +14.70 dBm
-     - +14.35 dBm
-     - -0.34 dB
-   * - 8
-     - +13.68 dBm
-     - +13.53 dBm
-     - -0.15 dB
-   * - 9
-     - +13.22 dBm
-     - +13.15 dBm
-     - -0.07 dB
-   * - 10
-     - +13.07 dBm
-     - +13.02 dBm
-     - -0.05 dB
+     - +15.11 dBm
+     - +0.42 dB
+   * - 15
+     - +15.97 dBm
+     - +16.50 dBm
+     - +0.53 dB
+   * - 16 (best)
+     - +16.76 dBm
+     - +15.83 dBm
+     - -0.93 dB
+   * - 17
+     - +15.74 dBm
+     - +15.10 dBm
+     - -0.64 dB
+   * - 18
+     - +15.05 dBm
+     - +14.59 dBm
+     - -0.46 dB
+   * - 19
+     - +14.56 dBm
+     - +14.19 dBm
+     - -0.38 dB
+   * - 20
+     - +14.21 dBm
+     - +13.93 dBm
+     - -0.28 dB
 
-The largest difference over code 0 and codes 2 to 5 and 7 to 10 is 0.34 dB, against the
-specification's 1.5 dB. At the best code itself, where the IM3 null makes the figure most
-sensitive, the model reads 0.78 dB low.
+The largest difference over code 0 and codes 12 to 15 and 17 to 20 is 0.64 dB,
+against the specification's 1.5 dB. At the best code itself, where the IM3 null makes the
+figure most sensitive, the model reads 0.93 dB low.
 
 The model and the transistors were also run side by side at the hot corners, each with
 the code that the model picks at the process corner's 27 C point and holds (``make
@@ -770,9 +770,9 @@ to 24 (12 samples), the two maxima of section 5.
 
 The model is fast enough to sweep every code at every corner and sample. In one run at tt
 (``make sweep-extracted``, runs/sweep_tt_extracted.log), the model's 32 codes, with the core
-sweeps that fit it, took 50.8 s of CPU and the transistors' 32 codes 878.8 s, 17.3 times as
-long. That run is on the present core (MD 5:6 of M3), where the two maxima at tt lie at
-codes 11 and 26 (section 10).
+sweeps that fit it, took 38.9 s of CPU and the transistors' 32 codes 691 s, 17.8 times as
+long. That run is on the present core, where the null at tt lies at code 16 and the broad
+second maximum past code 31 (section 10).
 
 8. Records
 ==========
