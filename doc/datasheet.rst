@@ -753,20 +753,24 @@ runs/held_ff_hot_extracted.log), beside the specification's comparison at tt abo
      - Transistors
      - Difference
    * - ss_hot
-     - 2
-     - +4.55 dBm
-     - +4.65 dBm
-     - -0.10 dB
+     - 6
+     - +5.04 dBm
+     - +5.15 dBm
+     - -0.11 dB
    * - ff_hot
-     - 9
-     - +5.86 dBm
-     - +6.04 dBm
-     - -0.18 dB
+     - 23
+     - +6.31 dBm
+     - +6.50 dBm
+     - -0.19 dB
 
 The model bench was run with 30 fixed-seed mismatch samples at tt (``make mc-model``,
-runs/mc_model_tt.log). Every sample's best code lies within 5 to 24 and its IIP3 within
-+12.48 to +17.32 dBm. The codes gather at 5 to 7 (18 of 30 samples) and spread from 11
-to 24 (12 samples), the two maxima of section 5.
+runs/mc_model_tt.log). The IIP3 at the trim point lies within +11.30 to +17.45 dBm. The
+best codes gather at 12 to 17 (23 of 30 samples) and spread to 22 (5 samples), but two
+samples (6 and 26) take code 31, outside the specification's 2 to 29, where the curve
+rises toward the broad second maximum past the top code. Sample 6 reads +15.94 dBm there
+against +15.45 dBm at its null (code 14), and sample 26 has almost no null, +11.56 against
++11.53 dBm at code 11. Row model_code, which runs three samples at each corner, reads
+codes within 2 to 29; the wider record is listed as a miss in signoff/pending.
 
 The model is fast enough to sweep every code at every corner and sample. In one run at tt
 (``make sweep-extracted``, runs/sweep_tt_extracted.log), the model's 32 codes, with the core

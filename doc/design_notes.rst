@@ -325,9 +325,26 @@ a factor of four apart in current, so the range from 4 to 27 leaves no room for 
 ===================================================
 
 The search's first pass joins the coarse points and the model's best code with its
-neighbours, and the two lists can share a code (code 4 at ss_hot and code 16 at ff_hot,
-runs/trim_ss_27c_extracted.log and runs/trim_ff_27c_extracted.log). The shared code ran
+neighbours, and the two lists can share a code (code 4 at ss_hot and code 16 at ff_hot in
+the trim records of the core before the DAC reference was narrowed). The shared code ran
 twice in the same folder, which cost one transient run more than the ``runs`` figure shows,
 and two workers could hold that folder at once, one reading the waveform file while the
 other wrote it. benches/trim.py now drops repeated codes before it starts the runs. Each
 code still runs once with the same deck, so the printed figures do not change.
+
+27. Two mismatch samples take the top code
+==========================================
+
+The model bench with 30 fixed-seed samples at tt takes codes 12 to 22 in 28 samples, but
+samples 6 and 26 take code 31, outside the specification's 2 to 29 (runs/mc_model_tt.log).
+The IIP3 against code rises again from about code 25 toward a broad second maximum past
+the top code, and where a sample's null is shallow the top code wins: sample 6 reads
++15.94 dBm at code 31 against +15.45 dBm at its null, code 14. Row model_code runs three
+samples a corner, and none of them does this.
+
+No fix is in the design. The DAC current where the typical curve starts to rise again is
+the current that the fast process needs for its null (codes 20 to 26 in the fast samples),
+so no step size keeps both the fast nulls inside the range and the typical rise outside
+it. The search that the datasheet gives measures every code, and on these two samples the
+code it keeps still gives +15.94 and +11.56 dBm at the trim point. The 30-sample record
+stands as a miss in signoff/pending.
