@@ -311,7 +311,9 @@ run that made it and says whether it is on the schematic or on the extracted cor
        at the 27 C points (section 4), and the model bench's ten samples take codes 5 to
        7 at ss_hot and 20 to 26 at ff_hot, with a held IIP3 of +4.43 dBm or more
        (runs/model_samples.log). The typical curve's broad second maximum now lies past
-       code 31, where code 31 reads +13.97 dBm against +16.76 dBm at code 16.
+       code 31, where code 31 reads +13.97 dBm against +16.76 dBm at code 16. Of 30
+       samples at tt two still take code 31, where the curve rises toward it (design
+       note 27, listed in signoff/pending).
    * - DR4
      - Met at tt on the schematic. Code 17 held at -40 and 85 C gives +7.47 and +5.61 dBm,
        against +1.02 and +1.11 dBm at code 0 (runs/hold_tt.log).
