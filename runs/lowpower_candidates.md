@@ -34,7 +34,7 @@ candidate on the extracted core gave S21 9.97 and 8.52 dB on the ideal bench and
 and 8.67 dB packaged at tt and ss_hot, with NF 2.97 and 3.52 dB (same command without
 --schematic).
 
-The printed lines of the runs follow, cut to the figures above.
+The printed lines of the runs follow.
 
 ```
 -- full, schematic
