@@ -782,10 +782,10 @@ second maximum past code 31 (section 10).
 ==========
 
 The records below ran outside CI, once each; every one names its record in runs/ and
-says whether it ran on the schematic or the extracted core. Except for the trim at the
-27 C points (section 5), they were made on the design before the tank's return repair and
-the 5:6 diode (MD 1:2 of M3, Ld returning through the damped decoupling), and they are not
-renewed yet on the present core.
+says whether it ran on the schematic or the extracted core. The spacing, level and
+compression records are of the present core. The mismatch and crossing records were made
+on the design before the tank's return repair and the narrowed DAC reference (MD 1:2 of
+M3, Ld returning through the damped decoupling), and they are not renewed yet.
 
 Mismatch of the small-signal and receive figures was run with 30 fixed-seed samples at tt on
 the schematic (runs/mc_tt.md). The mean and sample standard deviation are listed below.
