@@ -16,11 +16,14 @@
 Vclk    clk    0  pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
 Vrst    rst_n  0  pwl(0 0 40n 0 40.1n {vdd})
 Vrx     rx_en  0  pwl(0 0 {rx_on} 0 {rx_on+100p} {vdd})
-Vt4     trim4  0  {vdd*t4}
-Vt3     trim3  0  {vdd*t3}
-Vt2     trim2  0  {vdd*t2}
-Vt1     trim1  0  {vdd*t1}
-Vt0     trim0  0  {vdd*t0}
+* The stored code steps up at 20 ns, after Icarus has started, because a bit
+* already high at time 0 was once lost at the start of the co-simulation
+* (wake bench, fs_hot crossing, code 16 loaded as 0). rx_en comes at 100 ns.
+Vt4     trim4  0  pwl(0 0 20n 0 20.1n {vdd*t4})
+Vt3     trim3  0  pwl(0 0 20n 0 20.1n {vdd*t3})
+Vt2     trim2  0  pwl(0 0 20n 0 20.1n {vdd*t2})
+Vt1     trim1  0  pwl(0 0 20n 0 20.1n {vdd*t1})
+Vt0     trim0  0  pwl(0 0 20n 0 20.1n {vdd*t0})
 
 *===============================================================================
 * Controller, or its held outputs

@@ -348,3 +348,17 @@ so no step size keeps both the fast nulls inside the range and the typical rise 
 it. The search that the datasheet gives measures every code, and on these two samples the
 code it keeps still gives +15.94 and +11.56 dBm at the trim point. The 30-sample record
 stands as a miss in signoff/pending.
+
+28. A stored code lost at the start of the co-simulation
+========================================================
+
+One run of the wake bench at the fs_hot crossing, at code 16, loaded code 0: EN and ready
+rose on time, but no code bit did, and the post script stopped for want of a code edge
+(``make crossings``, runs/crossings.md). The same deck run again loaded code 16. The trim
+bits were constant sources, so their levels reached Icarus only at time 0, while the
+co-simulation was starting, and that once went wrong. The benches now hold the trim bits
+low until 20 ns and then step them to the code, after Icarus has started and well before
+rx_en at 100 ns. The wake figures at tt and code 5 are unchanged to the last digit
+(runs/wake_code5.md). The failure was seen once in about 50 co-simulated runs, so the
+change is not proven by a rerun count; a run that loads the wrong code still fails its
+post script, because the rx and wake posts check the code bits against the held code.
