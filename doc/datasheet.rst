@@ -781,11 +781,8 @@ second maximum past code 31 (section 10).
 8. Records
 ==========
 
-The records below ran outside CI, once each; every one names its record in runs/ and
-says whether it ran on the schematic or the extracted core. The spacing, level and
-compression records are of the present core. The mismatch and crossing records were made
-on the design before the tank's return repair and the narrowed DAC reference (MD 1:2 of
-M3, Ld returning through the damped decoupling), and they are not renewed yet.
+The records below ran outside CI, once each, on the present design; every one names its
+record in runs/ and says whether it ran on the schematic or the extracted core.
 
 Mismatch of the small-signal and receive figures was run with 30 fixed-seed samples at tt on
 the schematic (runs/mc_tt.md). The mean and sample standard deviation are listed below.
@@ -798,28 +795,28 @@ the schematic (runs/mc_tt.md). The mean and sample standard deviation are listed
      - Sigma
      - Least, greatest
    * - S21, worst of codes 0, 16, 31
-     - 12.66 dB
-     - 0.15 dB
-     - 12.16, 12.95 dB
+     - 12.32 dB
+     - 0.20 dB
+     - 11.78, 12.75 dB
    * - NF, worst of codes 0, 16, 31
-     - 2.551 dB
+     - 2.557 dB
      - 0.012 dB
-     - 2.530, 2.580 dB
+     - 2.534, 2.583 dB
    * - S11, worst of codes 0, 16, 31
-     - -14.59 dB
-     - 0.14 dB
-     - -14.93, -14.26 dB
+     - -14.53 dB
+     - 0.21 dB
+     - -15.01, -13.99 dB
    * - Supply current in receive, code 31
-     - 7.10 mA
-     - 0.39 mA
-     - 5.96, 7.95 mA
+     - 7.03 mA
+     - 0.34 mA
+     - 6.23, 7.64 mA
 
 The crossings of the corners that the ranges allow were run once on the schematic: fast at
 85 C and 1.08 V, slow at -40 C and 1.32 V, and slow transistors with fast passives and the
 reverse at both temperatures (runs/crossings.md). Every row holds at each crossing. The
-least S21 is 11.10 dB and the highest S11 -10.50 dB, both with slow transistors and fast
-passives at 85 C; the least mu is 1.0485 and the least margin of VDS over VDSAT is
-0.182 V for M1 and 0.313 V for M2.
+least S21 is 10.65 dB and the highest S11 -10.44 dB, both with slow transistors and fast
+passives at 85 C; the least mu is 1.0486 and the least margin of VDS over VDSAT is
+0.182 V for M1 and 0.298 V for M2.
 
 The IIP3 held over the tone spacing at tt on the extracted core, at the trimmed code 16
 against code 0, is +16.54 against +1.90 dBm at 40 MHz, +20.73 against +1.91 dBm at 10 MHz
