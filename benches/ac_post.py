@@ -77,8 +77,7 @@ def mu_values(folder, stem, ports=(1, 2)):
 def measure(folder, temp_c):
     """Band figures, and mu of the amplifier and of M1's stage."""
     figures = band(folder, temp_c)
-    figures.update(mu_figures(mu_values(folder, "wide"),
-                              mu_values(folder, "stage", ports=(3, 4))))
+    figures.update(mu_figures(mu_values(folder, "wide"), mu_values(folder, "stage")))
     return figures
 
 

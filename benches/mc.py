@@ -14,17 +14,17 @@ import statistics
 import sys
 from pathlib import Path
 
-# The ac bench holds three copies of the amplifier, each with its own draw, so
-# its supply current is the mean of three parts and not one part's own.
+# The ac bench loads its S-parameter, stage and noise copies one at a time, each
+# with its own draw, and its supply current is the S-parameter copy's own.
 # label, bench, printed name, occurrence in the log, unit, scale, decimals
 FIGURES = (
     ("S21, worst of codes 0, 16, 31", "ac", "s21_min_db", 0, "dB", 1, 2),
     ("NF, worst of codes 0, 16, 31", "ac", "nf_max_db", 0, "dB", 1, 3),
     ("S11, worst of codes 0, 16, 31", "ac", "s11_max_db", 0, "dB", 1, 2),
     ("mu, least of amplifier and stage", "ac", "mu_min", 0, "", 1, 4),
-    ("Supply current, code 0, ac copies", "ac", "idd_on", 0, "mA", 1e3, 3),
-    ("Supply current, code 16, ac copies", "ac", "idd_on", 1, "mA", 1e3, 3),
-    ("Supply current, code 31, ac copies", "ac", "idd_on", 2, "mA", 1e3, 3),
+    ("Supply current, code 0, ac S-parameter copy", "ac", "idd_on", 0, "mA", 1e3, 3),
+    ("Supply current, code 16, ac S-parameter copy", "ac", "idd_on", 1, "mA", 1e3, 3),
+    ("Supply current, code 31, ac S-parameter copy", "ac", "idd_on", 2, "mA", 1e3, 3),
     ("Supply current, code 31", "rx", "idd_on", 0, "mA", 1e3, 3),
     ("Transient gain, code 31", "rx", "gain_db", 0, "dB", 1, 2),
     ("Receive power, code 31", "rx", "power_mw", 0, "mW", 1, 2),

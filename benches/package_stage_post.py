@@ -23,9 +23,8 @@ def stage_figures(stage, chip, ideal):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     benchlog.check(folder / "run.log")
-    report(stage_figures(mu_values(folder, "stage"),
-                         mu_values(folder, "chip", ports=(3, 4)),
-                         mu_values(folder, "ideal", ports=(5, 6))))
+    report(stage_figures(mu_values(folder, "stage"), mu_values(folder, "chip"),
+                         mu_values(folder, "ideal")))
 
 
 if __name__ == "__main__":

@@ -55,13 +55,14 @@ print idd_on v_iref_on v_g1_on v_g3_on
 * Controller from reset, rx_en at 100 ns and ready near 1.86 us. The bias
 * settles under steps of up to 1 ns, and from 2 us the truncation error of the
 * tone sets the step. reltol is 1e-5 to hold that step near 3 ps, because at
-* 1e-4 the gain reads 0.06 dB low. The tone gets 20 ns to settle and 25 ns on
-* the 40 MHz grid, and the record starts at 2 us.
+* 1e-4 the gain reads 0.06 dB low. The tone gets 5 ns to settle and 25 ns on
+* the 40 MHz grid, and the record starts at 2 us. The tone's amplitude is
+* within 0.002 dB of its 20 ns value from 4 ns on (runs/bench_cost.md).
 alterparam cosim=1
 reset
 option method=gear reltol=1e-5
 save v(rfout) v(vdd) i(vdd) v(en) v(code4) v(code3) v(code2) v(code1) v(code0) v(ready)
-tran 12.5p 2.045u 2u 1n
+tran 12.5p 2.03u 2u 1n
 linearize v(rfout) v(vdd) i(vdd) v(en) v(code4) v(code3) v(code2) v(code1) v(code0) v(ready)
 write rx v(rfout) v(vdd) i(vdd) v(en) v(code4) v(code3) v(code2) v(code1) v(code0) v(ready)
 .endc

@@ -13,7 +13,7 @@ from lna import raw, spectrum, twotone, benchlog  # noqa: E402
 TONE_HZ = 2.44e9
 POWER_DBM = -25.0
 TONE_ON = 2e-6
-START, LENGTH = TONE_ON + 20e-9, 25e-9
+START, LENGTH = TONE_ON + 5e-9, 25e-9
 ENABLED = ("v(en)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(ready)")
 
 

@@ -321,3 +321,16 @@ twice in the same folder, which cost one transient run more than the ``runs`` fi
 and two workers could hold that folder at once, one reading the waveform file while the
 other wrote it. benches/trim.py now drops repeated codes before it starts the runs. Each
 code still runs once with the same deck, so the printed figures do not change.
+
+27. The ac benches coupled their copies through the control pins
+================================================================
+
+The ac, package and package_stage decks held all their copies of the amplifier in one
+netlist, and every copy's EN and code pins hung on the same 1 kohm feeds. Each copy's gate
+capacitance on those pins loaded the others, so the copies were not independent at RF, and
+every sp and noise run solved all of them with its own operating point. At code 31 the
+sparse solver also kept an ordering with 30 times the usual fill-in. Each deck now loads
+one copy at a time through ``.if`` on a copy parameter and sets the code with ``alter``.
+Held apart, the packaged stage on the board ground reads mu 0.0005 higher (0.9005 at tt)
+and the packaged amplifier's band figures move by 0.0004 dB at most, and the ac bench runs
+in a fifth of its time (runs/bench_cost.md).

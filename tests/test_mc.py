@@ -58,9 +58,9 @@ def test_table_rows(tmp_path, order):
         "| NF, worst of codes 0, 16, 31 | dB | 2.549 | 2.553 | 0.025 | 2.530 | 2.580 | 3 |",
         "| S11, worst of codes 0, 16, 31 | dB | -14.50 | -14.60 | 0.30 | -14.90 | -14.30 | 3 |",
         "| mu, least of amplifier and stage |  | 1.0515 | 1.0515 | 0.0000 | 1.0515 | 1.0515 | 3 |",
-        "| Supply current, code 0, ac copies | mA | 6.766 | 6.800 | 0.100 | 6.700 | 6.900 | 3 |",
-        "| Supply current, code 16, ac copies | mA |  | 7.000 | 0.100 | 6.900 | 7.100 | 3 |",
-        "| Supply current, code 31, ac copies | mA |  | 7.100 | 0.100 | 7.000 | 7.200 | 3 |",
+        "| Supply current, code 0, ac S-parameter copy | mA | 6.766 | 6.800 | 0.100 | 6.700 | 6.900 | 3 |",
+        "| Supply current, code 16, ac S-parameter copy | mA |  | 7.000 | 0.100 | 6.900 | 7.100 | 3 |",
+        "| Supply current, code 31, ac S-parameter copy | mA |  | 7.100 | 0.100 | 7.000 | 7.200 | 3 |",
     ]
 
 

@@ -135,7 +135,7 @@ IDD_A     = 7e-3
 
 
 def rx_record(output_amplitude, ready=SUPPLY_V):
-    """2.0 us to 2.1 us, so the window at 2.02 us holds 1000 samples and bin 61 is 2.44 GHz."""
+    """2.0 us to 2.1 us, so the window at 2.005 us holds 1000 samples and bin 61 is 2.44 GHz."""
     time = 2e-6 + np.arange(4000) * RX_STEP_S
     flat = np.ones_like(time)
     vectors = {name: SUPPLY_V * flat for name in rx_post.ENABLED}
