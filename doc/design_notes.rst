@@ -333,7 +333,8 @@ other wrote it. benches/trim.py now drops repeated codes before it starts the ru
 code still runs once with the same deck, so the printed figures do not change.
 
 27. Two mismatch samples take the top code
-==========================================
+===================================
+
 
 The model bench with 30 fixed-seed samples at tt takes codes 12 to 22 in 28 samples, but
 samples 6 and 26 take code 31, outside the specification's 2 to 29 (runs/mc_model_tt.log).
@@ -362,3 +363,16 @@ rx_en at 100 ns. The wake figures at tt and code 5 are unchanged to the last dig
 (runs/wake_code5.md). The failure was seen once in about 50 co-simulated runs, so the
 change is not proven by a rerun count; a run that loads the wrong code still fails its
 post script, because the rx and wake posts check the code bits against the held code.
+=======
+29. The ac benches coupled their copies through the control pins
+================================================================
+
+The ac, package and package_stage decks held all their copies of the amplifier in one
+netlist, and every copy's EN and code pins hung on the same 1 kohm feeds. Each copy's gate
+capacitance on those pins loaded the others, so the copies were not independent at RF, and
+every sp and noise run solved all of them with its own operating point. At code 31 the
+sparse solver also kept an ordering with 30 times the usual fill-in. Each deck now loads
+one copy at a time through ``.if`` on a copy parameter and sets the code with ``alter``.
+Held apart, the packaged stage on the board ground reads mu 0.0005 higher (0.9005 at tt)
+and the packaged amplifier's band figures move by 0.0004 dB at most, and the ac bench runs
+in a fifth of its time (runs/bench_cost.md).
