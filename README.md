@@ -147,12 +147,18 @@ RFIN and VDD, 0.15 pF of pad with the kit's 2 kV ESD diodes, and the chip ground
 pads, each 0.3 nH from the board (runs/package_return.md).
 
 The trimmed IIP3 holds at the specification's -25 dBm per tone; at -40 dBm per tone the
-trimmed code reads +7.59 dBm (runs/trim_tt_extracted.log).
+trimmed code reads +7.65 dBm against +1.72 dBm at code 0 (runs/levels_tt.log).
 
-The transistor trims at the 27 C points give codes 4, 11 and 16 (ss, tt, ff), within the
-design's aim of 4 to 27. The model's codes over mismatch reach 3 at the slow corner and 29
-in one typical sample, where the IIP3 against code has a second maximum, so the design
-review keeps DR3 and DR25 open at their aim.
+The transistor trims at the 27 C points give codes 6, 16 and 23 (ss, tt, ff), within the
+design's aim of 4 to 27, and the model's ten mismatch samples give 5 to 7 at ss_hot and 20
+to 26 at ff_hot (runs/model_samples.log). Of 30 samples at tt, two take code 31, outside
+the specification's 2 to 29, where the IIP3 against code rises toward a second maximum
+past the top code (design note 27); that record stands in signoff/pending.
+
+Receive power at the held code is 6.43 to 9.70 mW over the corners, and 9.75 mW at most at
+code 31 (runs/power_corners.log). `make touchstone` writes two-port Touchstone files of
+each corner, ideal and packaged, at the corner's trimmed code; the tt pair is kept in
+doc/touchstone/.
 
 ## 4. Use
 
@@ -175,8 +181,11 @@ make check    # pytest, the own layout rule measure, signoff run on each configu
 
 The longer records run outside CI, each into runs/. On the schematic: `make corners`,
 `make trim-corners`, `make sweep`, `make hold CODE=N PROCESS=tt|ss|ff`, `make mc-trim`,
-`make mc-hold`, `make mc`, `make crossings`, `make envelope`, `make spacing CODE=N`. On the
-extracted core: `make trim-corners-extracted` (the trim at each process corner's 27 C
+`make mc-hold`, `make mc`, `make crossings`, `make envelope`. On the extracted core:
+`make spacing CODE=N` (the trimmed code against code 0 at 40, 10 and 4 MHz spacing),
+`make trim-accuracy CODE=N` (the code and its neighbours from -27 to -23 dBm per tone),
+`make model-samples` (the model bench with ten samples at ss_hot and ff_hot),
+`make power-corners` (receive power at each corner's held code and at code 31), `make trim-corners-extracted` (the trim at each process corner's 27 C
 point), `make sweep-extracted` (transistors and model at all 32 codes, with the
 CPU time of each), `make levels CODE=N` (two-tone from -40 to -10 dBm per tone and the
 1 dB compression point), `make curves` (S-parameters and NF), `make touchstone` (Touchstone
