@@ -285,11 +285,12 @@ core, trim 16; runs/cosim_ss_cold.md).
      - 1.76 us
      - 0.88 us
 
-The wake-up at code 2, below the lowest best code that any process corner's trim gives, is
-0.87 to 1.26 us, again slowest at ss_hot (row wakeup_lowest_code, runs/signoff_lna_extracted.md).
+The wake-up at code 5, the lowest best code that any process corner's trim or mismatch
+sample takes (runs/model_samples.log), is 0.87 to 1.26 us, again slowest at ss_hot (row
+wakeup_lowest_code, runs/signoff_lna_extracted.md, and runs/wake_code5.md at tt).
 
-The ready count of 56 cycles (1.75 us at 32 MHz) is the slowest wake-up, 1.26 us at
-ss_hot at code 16 and at code 2, with 0.49 us of margin. In the wake bench EN reaches the LNA pin 9.7 to 9.8 ns
+The ready count of 56 cycles (1.75 us at 32 MHz) covers the slowest wake-up, 1.26 us at
+ss_hot at code 16 and at code 5, with 0.49 us of margin. In the wake bench EN reaches the LNA pin 9.7 to 9.8 ns
 after rx_en, at the next clock edge plus the flip-flop's and buffer's delays, and ready
 follows 1.76 us after rx_en.
 
@@ -455,8 +456,8 @@ project's own).
    * - S11, greatest in band, codes 0, 16, 31
      - <= -8 dB
      - -21.40
-     - -19.31
-     - -18.19
+     - -19.42
+     - -18.51
      - -15.43
      - -15.82
    * - mu, least from 0.1 to 10 GHz, amplifier and M1's stage
@@ -468,11 +469,11 @@ project's own).
      - 1.0149
    * - Transient gain, -25 dBm at 2.44 GHz, code 31 (1)
      - >= 10 dB
-     - 13.40
-     - 11.67
-     - 12.76
-     - 13.55
-     - 14.41
+     - 13.30
+     - 11.56
+     - 12.67
+     - 13.45
+     - 14.33
    * - Wake-up from EN, code 16 (1)
      - <= 2 us
      - 1.03
@@ -489,25 +490,25 @@ project's own).
      - +0.80
    * - Least VDS - VDSAT of M1 and M2 (2)
      - >= 0.15 V
-     - 0.284
+     - 0.285
      - 0.183
      - 0.182
-     - 0.318
+     - 0.319
      - 0.366
    * - Held IIP3, model, least of 3 samples
      - >= -7 dBm
-     - +15.40
-     - +4.52
-     - +5.24
-     - +5.17
-     - +6.53
+     - +12.96
+     - +4.78
+     - +5.84
+     - +5.21
+     - +6.19
    * - Best code at the 27 C point, model, samples 1 to 3
      - 2 to 29
-     - 29, 24, 8
-     - 4, 4, 3
-     - 4, 4, 3
-     - 16, 15, 13
-     - 16, 15, 13
+     - 14, 17, 12
+     - 7, 7, 6
+     - 7, 7, 6
+     - 25, 24, 23
+     - 25, 24, 23
 
 The rows that the specification sets at typical alone, and the rows of the control block,
 are listed below.
@@ -518,27 +519,27 @@ are listed below.
    * - Row
      - Limit
      - Figure
-   * - Trimmed IIP3, code 11, transistors
+   * - Trimmed IIP3, code 16, transistors
      - >= -3 dBm (stretch >= 0 dBm)
-     - +16.35 dBm
+     - +16.76 dBm
    * - IIP3 at code 0 (M3 off), transistors
      - 
      - +1.89 dBm
    * - Boost over code 0, transistors
      - >= 6 dB
-     - 14.46 dB
+     - 14.87 dB
    * - Model against transistors, code 0 and best code +-1 to 4
      - <= 1.5 dB
-     - 0.51 dB
+     - 0.64 dB
    * - Receive power, code 31
      - <= 10 mW
-     - 8.40 mW
+     - 8.30 mW
    * - NF, greatest in band
      - stretch <= 3.0 dB
      - 2.58 dB
-   * - Least IIP3 at code 11 over -40, -30, -25 and -20 dBm per tone, transistors
+   * - Least IIP3 at code 16 over -40, -30, -25 and -20 dBm per tone, transistors
      - >= -3 dBm (own row)
-     - +2.59 dBm at -20 dBm
+     - +2.60 dBm at -20 dBm
    * - Failed checks of lna_ctrl's testbench, with 400 seeded reset releases (sequencing)
      - 0
      - 0 of 189,378
@@ -627,7 +628,7 @@ mu = 1 and stands on the pending list (section 9).
      - <= -8 dB
      - -18.01 dB
      - -17.60 dB
-     - -22.74 dB
+     - -23.02 dB
      - -13.67 dB
      - -15.71 dB
    * - Supply impedance at the VDD pad, peak to 10 GHz
@@ -646,11 +647,11 @@ mu = 1 and stands on the pending list (section 9).
      - 1.0053
    * - mu of M1's stage, ports on the board ground, 0.1 to 10 GHz
      - >= 1.0
-     - 0.8994
-     - 0.9230
-     - 0.8969
-     - 0.8919
-     - 0.8679
+     - 0.9005
+     - 0.9240
+     - 0.8977
+     - 0.8930
+     - 0.8689
    * - mu of M1's stage, output port on the chip ground, 0.1 to 10 GHz
      - >= 1.0
      - 1.0247
@@ -659,8 +660,8 @@ mu = 1 and stands on the pending list (section 9).
      - 1.0227
      - 1.0149
 
-The wake-up at code 2, below the lowest best code of any process corner, is listed in
-section 4 (own row, at most 2 us).
+The wake-up at code 5, the lowest best code of any process corner and mismatch sample, is
+listed in section 4 (own row, at most 2 us).
 
 S22 is -10.0 dB or lower and S12 -35.8 dB or lower across the band at every corner
 (ac bench, runs/package_return.md). In power-down the supply current is 50.0 to 50.2 uA, which is

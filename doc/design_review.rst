@@ -390,8 +390,8 @@ run that made it and says whether it is on the schematic or on the extracted cor
        (runs/package_return.md).
    * - DR23
      - Open, with DR33. M1's stage on the board ground reads mu 0.87 to 0.92 after the
-       repairs of DR32 (runs/package_return.md); row package_mu_stage stands on the
-       pending list.
+       repairs of DR32 (0.8689 at ff_cold, runs/signoff_lna_extracted.md); row
+       package_mu_stage stands on the pending list.
    * - DR24
      - Row iip3_levels reads +2.60 dBm at -20 dBm per tone, the least of the four levels
        (code 16, tt, extracted, runs/trim_tt_extracted.log). On the extracted core at
@@ -410,9 +410,10 @@ run that made it and says whether it is on the schematic or on the extracted cor
        both rows fail for want of a figure (runs/flow_bypass.md). The 400 seeded
        releases, 200 with rx_en high, follow the model's sequence.
    * - DR27
-     - Met at code 2. The wake-up is 1.26 us at ss_hot, the worst corner, and lna_ctrl's
-       ready comes 0.50 us later (runs/signoff_lna_extracted.md). The receive power at every corner
-       is not yet in the datasheet.
+     - Met at code 5, the lowest code in use. The wake-up is 1.26 us at ss_hot, the worst
+       corner, and lna_ctrl's ready comes 0.49 us later (runs/signoff_lna_extracted.md).
+       The receive power at every corner, at the held code and at code 31, is 6.43 to
+       9.75 mW (runs/power_corners.log, datasheet section 6).
    * - DR29
      - Fixed for the ideal package model. Lg = 9.9 nH against the 1 nH bond
        (runs/package_return.md).

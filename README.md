@@ -116,30 +116,31 @@ bench). While every code bit is low, a series stack in the DAC holds VB3 at VSS.
 Every row of the specification is met on the extracted core, and every row of
 signoff/lna_core.toml too. One row of the project's own, M1's stage on the package model
 with its ports on the board ground (package_mu_stage), is not met and stands in
-signoff/pending with the parts of the package and trim work not built yet. The sign-off
+signoff/pending with the records and parts not made yet. The sign-off
 table of the rows is kept in runs/signoff_lna_extracted.md and the figures, with the
 records of the longer runs, are in the datasheet (doc/datasheet.rst, sections 6 to 9). The
 main figures are listed below.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Trimmed IIP3 (code 11), transistors | >= -3 dBm | +16.35 dBm | | tt only |
-| Boost over code 0, transistors | >= 6 dB | 14.46 dB | | tt only |
-| Model against transistors, code 0 and best +-1 to 4 | <= 1.5 dB | 0.51 dB | | tt only |
-| Held IIP3, model, 3 samples a corner | >= -7 dBm | +15.40 dBm | +4.52 dBm | ss_hot |
-| Best code, model | 2 to 29 | 8 to 29 | 3 and 29 | ss_hot, ss_cold; tt |
+| Trimmed IIP3 (code 16), transistors | >= -3 dBm | +16.76 dBm | | tt only |
+| Boost over code 0, transistors | >= 6 dB | 14.87 dB | | tt only |
+| Model against transistors, code 0 and best +-1 to 4 | <= 1.5 dB | 0.64 dB | | tt only |
+| Held IIP3, model, 3 samples a corner | >= -7 dBm | +12.96 dBm | +4.78 dBm | ss_hot |
+| Best code, model | 2 to 29 | 12 to 17 | 6 and 25 | ss_hot, ss_cold; ff_hot, ff_cold |
 | S21 across the band | >= 10 dB | 12.99 dB | 11.18 dB | ss_hot |
 | NF across the band | <= 4.5 dB | 2.58 dB | 3.06 dB | ss_hot |
 | S11 across the band | <= -8 dB | -21.40 dB | -15.43 dB | ff_hot |
+| Receive power, code 31 | <= 10 mW | 8.30 mW | | tt only |
 | Wake-up from EN | <= 2 us | 1.03 us | 1.26 us | ss_hot |
-| Wake-up at code 2, own row | <= 2 us | 1.03 us | 1.26 us | ss_hot |
-| IIP3 of code 11 over -40 to -20 dBm per tone, own row | >= -3 dBm | +2.59 dBm | | tt only |
+| Wake-up at code 5, own row | <= 2 us | 1.03 us | 1.26 us | ss_hot |
+| IIP3 of code 16 over -40 to -20 dBm per tone, own row | >= -3 dBm | +2.60 dBm | | tt only |
 | Packaged S21, own row | >= 11 dB | 13.17 dB | 11.35 dB | ss_hot |
 | Packaged NF, own row | <= 4.5 dB | 2.37 dB | 2.84 dB | ss_hot |
 | Packaged S11, own row | <= -8 dB | -18.01 dB | -13.67 dB | ff_hot |
 | Supply impedance peak at the VDD pad, own row | <= 10 ohm | 5.69 ohm | 7.74 ohm | ff_cold |
 | Packaged amplifier mu to 40 GHz, own row | >= 1.0 | 1.0041 | 1.0034 | ss_hot |
-| Packaged M1 stage mu to 10 GHz, board ground, own row | >= 1.0 | 0.899 | 0.868 (not met) | ff_cold |
+| Packaged M1 stage mu to 10 GHz, board ground, own row | >= 1.0 | 0.901 | 0.869 (not met) | ff_cold |
 | Packaged M1 stage mu to 10 GHz, output on the chip ground, own row | >= 1.0 | 1.025 | 1.015 | ff_cold |
 
 The packaged figures hold on the package model of the datasheet (section 3): 1 nH bonds on
