@@ -878,6 +878,10 @@ mu 1.003 or more to 40 GHz. More ground bonds do not close it either: with a six
 the ground inductance the stage still reads 0.995 at ff_cold
 (runs/package_stage_attempts.md).
 
+The model bench with 30 mismatch samples at tt, a record beyond the three samples of row
+model_code, gives code 31 in two samples, outside the specification's 2 to 29 (section 7,
+design note 27). The absolute maximum input power is not stated yet.
+
 10. Curves
 ==========
 
