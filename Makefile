@@ -9,7 +9,7 @@ BENCHES := ac package package_stage rx wake margin iref trim model logic flow
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -zz -t
 LAYOUT  := layout/lna_core.py layout/trim_dac.py layout/draw.py
 
-.PHONY: all gmid gds osdi cosim pictures sim test check mc crossings corners trim-corners sweep hold mc-trim mc-hold envelope spacing levels sweep-extracted model-corners mc-model model-samples clean
+.PHONY: all gmid gds osdi cosim pictures sim test check mc crossings corners trim-corners sweep hold mc-trim mc-hold envelope spacing levels sweep-extracted model-corners mc-model model-samples stress clean
 
 #===============================================================================
 # Build
@@ -192,6 +192,17 @@ model-samples:
 	  echo "== $$(basename $$(dirname $$log)): $$(grep -E '^(best_code|iip3_dbm) = ' $$log | tr '\n' ' ')"; \
 	done >> runs/model_samples.log
 	! grep -E "exited with|runs failed|SIGNOFF ERROR" runs/model_samples.log
+
+# largest voltages across M1, M2 and M3 against input power, each process at its held code
+STRESS_POWERS = -20,-15,-10,-9,-8,-7,-6,-5,-3,0,3,5
+STRESS_POINTS = ff_cold:23 tt:16 ss_hot:6
+stress:
+	for point in $(STRESS_POINTS); do \
+	  corner=$${point%%:*}; code=$${point##*:}; \
+	  $(SIGNOFF) sim signoff/lna.toml stress --corner $$corner --at code=$$code \
+	    --at pin_dbm=$(STRESS_POWERS) -j $(JOBS) --out build/signoff/stress_$$corner \
+	    | tee build/signoff/stress_$$corner.log; \
+	done
 
 # the model bench with 30 mismatch samples at tt
 mc-model:

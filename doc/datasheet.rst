@@ -234,6 +234,58 @@ The packaged bench sweeps the amplifier's mu to 40 GHz. Above about 10 GHz the l
 Ls and Ld have no self-resonance, so these figures judge the core and its wiring, not
 the coils.
 
+Absolute maximum ratings
+------------------------
+
+The tank lets the drain of M2 swing above VDD, so a strong input at RFIN stresses the
+cascode first. The rating is the highest input power at which each of M1, M2 and M3 keeps
+its drain-source voltage within 1.5 V and its gate-source and drain-gate voltages within
+1.6 V, in either direction. These are the tightest limits that the kit states for the
+sg13_lv devices, the maximum drain-source voltage and the safe-operating-area gate voltage
+of its PSP models. Both lie under the 1.65 V gate condition and the 2.0 V drain-source
+breakdown of the SG13G2 Process Specification (Rev. 1.2, section 2.1). The stress bench
+(benches/stress.sp, ``make stress``) drives one tone at 2.44 GHz from a 50 ohm source into
+the extracted core with EN high and an ideal supply, and reads each device over 50 periods
+after 500 periods (205 ns) of settling. Each process runs at the code that its present trim
+record gives (runs/trim_ff_27c_extracted.log, runs/trim_tt_extracted.log and
+runs/trim_ss_27c_extracted.log).
+
+The highest input power within the limits at each corner that was run is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held code
+     - Highest input within the limits
+     - Largest voltage there
+     - Next level
+     - Record
+   * - ff_cold
+     - 23
+     - -9 dBm
+     - M2's VDS, 1.494 V
+     - -8 dBm, M2's VDS 1.549 V
+     - runs/stress_ff_cold.md
+   * - tt
+     - 16
+     - -5 dBm
+     - M2's VDS, 1.452 V
+     - -3 dBm, M2's VDS 1.554 V
+     - runs/stress_tt.md
+   * - ss_hot
+     - 6
+     - -3 dBm
+     - M1's VGS, 1.577 V
+     - 0 dBm, M1's VGS 1.897 V
+     - runs/stress_ss_hot.md
+
+Every device of ff_hot and ss_cold stays within the limits at -8 dBm
+(runs/stress_ff_cold.md, section 4), so the input power at RFIN must not exceed -9 dBm,
+available from 50 ohm. Note that M2's VDS at ff_cold is only 6 mV under its limit there. At
+the rating the drain of M2 reaches 2.36 V against VSS, far below the 12 V breakdown of its
+junction. The power-down state was not run.
+
 4. Control and wake-up
 ======================
 

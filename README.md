@@ -180,8 +180,9 @@ extracted core: `make trim-corners-extracted` (the trim at each process corner's
 point), `make sweep-extracted` (transistors and model at all 32 codes, with the
 CPU time of each), `make levels CODE=N` (two-tone from -40 to -10 dBm per tone and the
 1 dB compression point), `make curves` (S-parameters and NF), `make model-corners` (model
-and transistors at ss_hot and ff_hot with the held code) and `make mc-model` (the model
-bench with 30 mismatch samples at tt). `flow/run.sh` runs the OpenROAD flow on lna_ctrl
+and transistors at ss_hot and ff_hot with the held code), `make mc-model` (the model
+bench with 30 mismatch samples at tt) and `make stress` (the largest device voltages from
+-20 to +5 dBm at ff_cold, tt and ss_hot, for the absolute maximum input power). `flow/run.sh` runs the OpenROAD flow on lna_ctrl
 by itself.
 
 ## 5. Repository
