@@ -1,4 +1,4 @@
-Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md) in the .ci/run of commit 7e49619 on a clean clone, with HOME unset and nothing beside the clone, every row on the extracted core, copied here unchanged below this line. The run ended SIGNOFF OPEN: every row passed except package_mu_stage, which stands on the pending list, and the five planted faults were caught. The rx and wake rows carry the kit's standard-cell buffers simulated from their SPICE netlists, so signoff labels them as on the schematic. The whole .ci/run took 19 min 21 s, while other simulations shared the machine.
+Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md) in the .ci/run of commit 1335523 on a clean clone, with HOME unset and nothing beside the clone (the run of 7e49619 gave the same table), every row on the extracted core, copied here unchanged below this line. The run ended SIGNOFF OPEN: every row passed except package_mu_stage, which stands on the pending list, and the five planted faults were caught. The rx and wake rows carry the kit's standard-cell buffers simulated from their SPICE netlists, so signoff labels them as on the schematic. The whole .ci/run of 1335523 took 17 min 36 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
