@@ -6,7 +6,7 @@
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 
-.param vdd=1.2 enable=1 b4=1 b3=0 b2=0 b1=0 b0=0
+.param vdd=1.2 lp=0 enable=1 b4=1 b3=0 b2=0 b1=0 b0=0
 * copy in the netlist: 1 S-parameters, 2 M1's stage, 3 noise
 .param copy=1
 
@@ -27,7 +27,7 @@ Ren     ens  en   1k
 *===============================================================================
 Vport1  rfin   0  dc 0 ac 1 portnum 1 z0 50
 Vport2  rfout  0  dc 0 portnum 2 z0 50
-Xsp     rfin rfout vdd 0 iref en code4 code3 code2 code1 code0 lna
+Xsp     rfin rfout vdd 0 iref en lp code4 code3 code2 code1 code0 lna
 
 .elseif (copy == 2)
 *===============================================================================
@@ -37,7 +37,7 @@ Vport1  p1   0    dc 0 portnum 1 z0 50
 Vport2  p2   0    dc 0 portnum 2 z0 50
 Cblk1   p1   g1st 10n
 Cblk2   p2   dst  10n
-Xst     dst g1st vdd 0 iref en code4 code3 code2 code1 code0 lna_stage
+Xst     dst g1st vdd 0 iref en lp code4 code3 code2 code1 code0 lna_stage
 
 .else
 *===============================================================================
@@ -46,7 +46,7 @@ Xst     dst g1st vdd 0 iref en code4 code3 code2 code1 code0 lna_stage
 Vsrc    src  0    dc 0 ac 1
 Rsource src  rfin 50
 Rload   rfout 0   50
-Xnf     rfin rfout vdd 0 iref en code4 code3 code2 code1 code0 lna
+Xnf     rfin rfout vdd 0 iref en lp code4 code3 code2 code1 code0 lna
 .endif
 
 * Plain Newton from zero stalls on the trim DAC's mirror gate even with

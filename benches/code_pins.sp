@@ -12,3 +12,7 @@ Rb3     c3s  code3 1k
 Rb2     c2s  code2 1k
 Rb1     c1s  code1 1k
 Rb0     c0s  code0 1k
+
+* receive mode, lp = 1 for low-power receive
+Vlp     lps  0    {vdd*lp}
+Rlp     lps  lp   1k

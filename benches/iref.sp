@@ -7,7 +7,7 @@
 .include ../cells/lna.sp
 
 * Code 0 turns M3 off, so the Ls current is M1's alone.
-.param vdd=1.2 enable=1 b4=0 b3=0 b2=0 b1=0 b0=0
+.param vdd=1.2 lp=0 enable=1 b4=0 b3=0 b2=0 b1=0 b0=0
 
 *===============================================================================
 * Supply and control pins
@@ -23,7 +23,7 @@ Ren     ens  en   1k
 Iideal  vdd  iref1 50u
 Rsrc1   rfin1 0   50
 Rload1  rfout1 0  50
-Xideal  rfin1 rfout1 vdd 0 iref1 en code4 code3 code2 code1 code0 lna
+Xideal  rfin1 rfout1 vdd 0 iref1 en lp code4 code3 code2 code1 code0 lna
 
 *===============================================================================
 * PMOS mirror reference, outside the IP
@@ -37,7 +37,7 @@ Vpin    mo   iref2 0                                         ; reads the deliver
 Isink   pg   0    50u
 Rsrc2   rfin2 0   50
 Rload2  rfout2 0  50
-Xmirror rfin2 rfout2 vdd 0 iref2 en code4 code3 code2 code1 code0 lna
+Xmirror rfin2 rfout2 vdd 0 iref2 en lp code4 code3 code2 code1 code0 lna
 
 .control
 * both copies, one operating point

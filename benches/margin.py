@@ -25,12 +25,12 @@ DECK = """* abb_linear_lna margin bench: VDS over VDSAT of M1 and M2
 .include {root}/cells/inductor_q10.sp
 .include {root}/cells/lna.sp
 
-.param enable=1 b4=0 b3=0 b2=0 b1=0 b0=0
+.param enable=1 lp={lp} b4=0 b3=0 b2=0 b1=0 b0=0
 .include {root}/benches/supply_pins.sp
 .include {root}/benches/code_pins.sp
 Rsource rfin 0    50
 Rload   rfout 0   50
-Xdut    rfin rfout vdd 0 iref en code4 code3 code2 code1 code0 lna
+Xdut    rfin rfout vdd 0 iref en lp code4 code3 code2 code1 code0 lna
 
 .control
 {steps}
@@ -89,7 +89,7 @@ def main():
              for role, nets in TERMINALS.items()}
 
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT, lp=0,
                        steps="\n\n".join(step(code, names) for code in CODES))
     text = benchlog.run(folder, deck)
 

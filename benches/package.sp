@@ -7,7 +7,7 @@
 .include ../cells/lna.sp
 .include package_model.sp
 
-.param vdd=1.2 enable=1 b4=1 b3=0 b2=0 b1=0 b0=0
+.param vdd=1.2 lp=0 enable=1 b4=1 b3=0 b2=0 b1=0 b0=0
 * copy in the netlist: 1 S-parameters, 2 noise, 3 supply impedance
 .param copy=1
 
@@ -29,7 +29,7 @@ Vport1  rfin1  0      dc 0 ac 1 portnum 1 z0 50
 Xpkg1   rfin1  pad1   vdd  vdd1 gnd1 lna_package
 Iref1   vdd1   iref1  50u
 Vport2  rfout1 gnd1   dc 0 portnum 2 z0 50
-Xsp     pad1 rfout1 vdd1 gnd1 iref1 en code4 code3 code2 code1 code0 lna lg={lg_package}
+Xsp     pad1 rfout1 vdd1 gnd1 iref1 en lp code4 code3 code2 code1 code0 lna lg={lg_package}
 
 .elseif (copy == 2)
 *===============================================================================
@@ -40,7 +40,7 @@ Rsource src    rfin2  50
 Xpkg2   rfin2  pad2   vdd  vdd2 gnd2 lna_package
 Iref2   vdd2   iref2  50u
 Rload   rfout2 gnd2   50
-Xnf     pad2 rfout2 vdd2 gnd2 iref2 en code4 code3 code2 code1 code0 lna lg={lg_package}
+Xnf     pad2 rfout2 vdd2 gnd2 iref2 en lp code4 code3 code2 code1 code0 lna lg={lg_package}
 
 .else
 *===============================================================================
@@ -52,7 +52,7 @@ Rsrc9   rfin9  0      50
 Xpkg9   rfin9  pad9   vdd  vdd9 gnd9 lna_package
 Iref9   vdd9   iref9  50u
 Rload9  rfout9 gnd9   50
-Xzs     pad9 rfout9 vdd9 gnd9 iref9 en code4 code3 code2 code1 code0 lna lg={lg_package}
+Xzs     pad9 rfout9 vdd9 gnd9 iref9 en lp code4 code3 code2 code1 code0 lna lg={lg_package}
 .endif
 
 * Plain Newton from zero stalls on the trim DAC's mirror gate even with

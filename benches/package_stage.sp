@@ -6,7 +6,7 @@
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 
-.param vdd=1.2 enable=1 b4=1 b3=0 b2=0 b1=0 b0=0
+.param vdd=1.2 lp=0 enable=1 b4=1 b3=0 b2=0 b1=0 b0=0
 * copy in the netlist: 1 board ground, 2 chip ground, 3 ideal
 .param copy=1
 
@@ -43,7 +43,7 @@ Rgnd1   gndb1  0      {rbond_gnd}
 Lgnd1b  gnd1   gndc1  {lbond_gnd}
 Rgnd1b  gndc1  0      {rbond_gnd}
 Iref1   vdd1   iref1  50u
-Xst     dst g1st vdd1 gnd1 iref1 en code4 code3 code2 code1 code0 lna_stage
+Xst     dst g1st vdd1 gnd1 iref1 en lp code4 code3 code2 code1 code0 lna_stage
 
 .elseif (copy == 2)
 *===============================================================================
@@ -60,7 +60,7 @@ Rgnd2   gndb2  0      {rbond_gnd}
 Lgnd2b  gnd2   gndc2  {lbond_gnd}
 Rgnd2b  gndc2  0      {rbond_gnd}
 Iref2   vdd2   iref2  50u
-Xch     dch g1ch vdd2 gnd2 iref2 en code4 code3 code2 code1 code0 lna_stage
+Xch     dch g1ch vdd2 gnd2 iref2 en lp code4 code3 code2 code1 code0 lna_stage
 
 .else
 *===============================================================================
@@ -71,7 +71,7 @@ Vport6  p6     0      dc 0 portnum 2 z0 50
 Cblk5   p5     g1id   10n
 Cblk6   p6     did    10n
 Iref5   vdd    iref5  50u
-Xid     did g1id vdd 0 iref5 en code4 code3 code2 code1 code0 lna_stage
+Xid     did g1id vdd 0 iref5 en lp code4 code3 code2 code1 code0 lna_stage
 .endif
 
 * Plain Newton from zero stalls on the trim DAC's mirror gate even with

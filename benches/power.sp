@@ -7,7 +7,7 @@
 .include ../cells/lna.sp
 
 * IREF is drawn from VDD, as in the rx bench, so it counts in the power.
-.param vdd=1.2 code=16
+.param vdd=1.2 lp=0 code=16
 .param b4={floor(code/16)}
 .param b3={floor(code/8)-2*floor(code/16)}
 .param b2={floor(code/4)-2*floor(code/8)}
@@ -23,7 +23,7 @@ Ven     en   0    {vdd}
 .include code_pins.sp
 Rsource rfin 0    50
 Rload   rfout 0   50
-Xdut    rfin rfout vdd 0 iref en code4 code3 code2 code1 code0 lna
+Xdut    rfin rfout vdd 0 iref en lp code4 code3 code2 code1 code0 lna
 
 .control
 * the held code

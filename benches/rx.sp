@@ -26,7 +26,7 @@ Iref    vdd  iref 50u
 Vsrc    src  0    dc 0 sin(0 {tone} 2.44e9 {tone_on})
 Rsource src  rfin 50
 Rload   rfout 0   50
-Xdut    rfin rfout vdd 0 iref en code4 code3 code2 code1 code0 lna
+Xdut    rfin rfout vdd 0 iref en lp code4 code3 code2 code1 code0 lna
 
 .control
 * power-down operating point, controller outputs held as after reset

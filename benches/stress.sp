@@ -6,7 +6,7 @@
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 
-.param vdd=1.2 code=16 pin_dbm=-20 enable=1
+.param vdd=1.2 lp=0 code=16 pin_dbm=-20 enable=1
 
 * trim bits of the code
 .param b4={floor(code/16)}
@@ -33,7 +33,7 @@ Ren     ens  en   1k
 Vsrc    src  0    dc 0 sin(0 {tone} 2.44e9)
 Rsource src  rfin 50
 Rload   rfout 0   50
-Xdut    rfin rfout vdd 0 iref en code4 code3 code2 code1 code0 lna
+Xdut    rfin rfout vdd 0 iref en lp code4 code3 code2 code1 code0 lna
 
 * KLU: at code 23 Sparse 1.3 runs four times as long, nearly all of it in the
 * factorisation, and both give the same waveforms to a few nV.

@@ -7,7 +7,7 @@
 .include ../cells/lna.sp
 .include package_model.sp
 
-.param vdd=1.2 enable=1 code=16
+.param vdd=1.2 lp=0 enable=1 code=16
 
 * trim bits of the code
 .param b4={floor(code/16)}
@@ -30,7 +30,7 @@ Ren     ens  en   1k
 Vport1  rfin1  0      dc 0 ac 1 portnum 1 z0 50
 Vport2  rfout1 0      dc 0 portnum 2 z0 50
 Iref1   vdd    iref1  50u
-Xideal  rfin1 rfout1 vdd 0 iref1 en code4 code3 code2 code1 code0 lna
+Xideal  rfin1 rfout1 vdd 0 iref1 en lp code4 code3 code2 code1 code0 lna
 
 *===============================================================================
 * Packaged copy, load on chip
@@ -39,7 +39,7 @@ Vport3  rfin3  0      dc 0 ac 1 portnum 3 z0 50
 Xpkg3   rfin3  pad3   vdd  vdd3 gnd3 lna_package
 Iref3   vdd3   iref3  50u
 Vport4  rfout3 gnd3   dc 0 portnum 4 z0 50
-Xpackage pad3 rfout3 vdd3 gnd3 iref3 en code4 code3 code2 code1 code0 lna lg={lg_package}
+Xpackage pad3 rfout3 vdd3 gnd3 iref3 en lp code4 code3 code2 code1 code0 lna lg={lg_package}
 
 .options sparse
 

@@ -70,7 +70,7 @@ DECK = """* abb_linear_lna trim bench: two tones at code {code}
 .include {root}/cells/inductor_q10.sp
 .include {root}/cells/lna.sp
 
-.param enable=1 {bits}
+.param enable=1 lp={lp} {bits}
 .param tone_lo={amplitude} tone_hi={amplitude_hi} f_lo={f_lo} f_hi={f_hi}
 .include {root}/benches/supply_pins.sp
 .include {root}/benches/code_pins.sp
@@ -147,7 +147,7 @@ def record(code, max_step=MAX_STEP, label="", power=POWER_DBM, tones=2):
     amplitude = twotone.source_amplitude(power)
     deck = DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
                        netlist=folded_netlist(), root=ROOT,
-                       bits=model.code_bits(code), probes=probes(), saved=saved(),
+                       lp=model.receive_mode(), bits=model.code_bits(code), probes=probes(), saved=saved(),
                        amplitude=amplitude, amplitude_hi=amplitude if tones == 2 else 0,
                        f_lo=F_LO, f_hi=F_HI, sample=LENGTH / SAMPLES,
                        stop=START + LENGTH, start=START, max_step=max_step)

@@ -7,4 +7,4 @@ Vlo     src  0    dc 0 sin(0 {tone_lo} {f_lo})
 Vhi     src2 src  dc 0 sin(0 {tone_hi} {f_hi})
 Rsource src2 rfin 50
 Rload   rfout 0   50
-Xdut    rfin rfout vdd 0 iref en code4 code3 code2 code1 code0 lna
+Xdut    rfin rfout vdd 0 iref en lp code4 code3 code2 code1 code0 lna

@@ -6,7 +6,7 @@
 *===============================================================================
 * M1 stage: core with degeneration, load, bias feeds and decoupling
 *===============================================================================
-.subckt lna_stage d g1 vdd vss iref en code4 code3 code2 code1 code0
+.subckt lna_stage d g1 vdd vss iref en lp code4 code3 code2 code1 code0
 XCex    g1    s           cap_cmim     w=11u l=11u      ; 0.19 pF, sets the input Q
 XLs     s     vss         inductor_q10 l=0.545n         ; gm Ls / C = 50 ohm
 XLd     vtank d           inductor_q10 l=2.2n           ; tunes M2's 1.5 pF on D
@@ -34,18 +34,18 @@ XRdec   vdd   vtank vss   rsil         w=90u l=32u      ; 2.6 ohm at 27 C, 1.8 t
 XCdec1  vtank vss         cap_cmim     w=180u l=180u    ; 48 pF
 XCdec2  vtank vss         cap_cmim     w=180u l=180u    ; 48 pF
 
-Xcore   d g1 g3 s iref vb1 vb3 vcas en code4 code3 code2 code1 code0 vdd vss lna_core
+Xcore   d g1 g3 s iref vb1 vb3 vcas en lp code4 code3 code2 code1 code0 vdd vss lna_core
 .ends lna_stage
 
 *===============================================================================
 * Input match and output tap
 *===============================================================================
-.subckt lna rfin rfout vdd vss iref en code4 code3 code2 code1 code0 lg=10.9n
+.subckt lna rfin rfout vdd vss iref en lp code4 code3 code2 code1 code0 lg=10.9n
 XCin    rfin  a           cap_cmim     w=51u l=51u      ; 4 pF DC block
 XLg     a     g1          inductor_q10 l={lg}           ; resonates Cgs + Cex, less any bond
 XC1     d     rfout       cap_cmim     w=25.6u l=25.6u  ; 1 pF series
 XC2     rfout vss         cap_cmim     w=13u l=13u      ; 0.26 pF shunt
 XRo     rfout vss   vss   rsil         w=0.5u l=72u     ; 1 kohm, DC path and low-band loss
 
-Xstage  d g1 vdd vss iref en code4 code3 code2 code1 code0 lna_stage
+Xstage  d g1 vdd vss iref en lp code4 code3 code2 code1 code0 lna_stage
 .ends lna

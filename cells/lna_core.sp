@@ -3,7 +3,7 @@
 *-------------------------------------------------------------------------------
 .include trim_dac.sp
 
-.subckt lna_core d g1 g3 s iref vb1 vb3 vcas en code4 code3 code2 code1 code0 vdd vss
+.subckt lna_core d g1 g3 s iref vb1 vb3 vcas en lp code4 code3 code2 code1 code0 vdd vss
 
 *===============================================================================
 * Signal path
@@ -19,9 +19,11 @@ XM3     x    g3   s    vss  sg13_lv_nmos w=96u  l=0.13u ng=24    ; 0.2 mA at the
 *===============================================================================
 * IREF lands on a long, low-density diode, so the pin sits near 0.5 V and an
 * outside PMOS mirror keeps its current at 1.08 V. A PMOS copy feeds MB.
-XMR     iref iref vss  vss  sg13_lv_nmos w=10u  l=1u    ng=2     ; pin diode
-XMN1    n1   iref vss  vss  sg13_lv_nmos w=10u  l=1u    ng=2     ; 50 uA copy
+XMR     iref iref vss  vss  sg13_lv_nmos w=10u  l=1u    ng=10    ; pin diode
+XMN1    n1   iref vss  vss  sg13_lv_nmos w=3u   l=1u    ng=3     ; 15 uA, all that low-power receive keeps
+XMN1f   n1f  iref vss  vss  sg13_lv_nmos w=7u   l=1u    ng=7     ; 35 uA more in full receive
 XMen1   p1   en   n1   vss  sg13_lv_nmos w=2u   l=0.13u ng=1     ; cuts the copy in power-down
+XMen1f  p1   enf  n1f  vss  sg13_lv_nmos w=2u   l=0.13u ng=1     ; cuts the full-mode slice
 XMP3    p1   p1   vdd  vdd  sg13_lv_pmos w=80u  l=2u    ng=16    ; weak inversion, so MP4 works with 0.15 V
 XMP4    vb1  p1   vdd  vdd  sg13_lv_pmos w=80u  l=2u    ng=16
 XMB     vb1  vb1  vss  vss  sg13_lv_nmos w=0.4u l=0.15u ng=1     ; 1:120 of M1
@@ -48,6 +50,12 @@ Xdac    vb3  vb1  en code4 code3 code2 code1 code0 vdd vss trim_dac
 *===============================================================================
 XMenp   enb  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1     ; EN inverter
 XMenn   enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* full-mode slice enable, enf = en and not lp
+XMfp1   fm   enb  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMfp2   enf  lp   fm   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMfn1   enf  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMfn2   enf  lp   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMoff1  vb1  enb  vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1     ; pulls VB1 to VSS
 XMoffq  p1   en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1     ; holds MP3 and MP4 off
 XMoff3  vb3  enb  vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1     ; only leakage to sink

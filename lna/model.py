@@ -87,6 +87,18 @@ def code_bits(code):
     return " ".join(f"b{bit}={code >> bit & 1}" for bit in range(5))
 
 
+def receive_mode():
+    """1 in low-power receive, 0 in full receive, as the row's lp sets it."""
+    text = os.environ.get("SIGNOFF_LP", "0").strip()
+    try:
+        mode = float(text)
+    except ValueError:
+        mode = None
+    if mode not in (0.0, 1.0):
+        raise ModelError(f"SIGNOFF_LP is '{text}'; 0 or 1 is needed")
+    return int(mode)
+
+
 #===============================================================================
 # Core sweeps
 #===============================================================================
@@ -94,7 +106,7 @@ SWEEP_DECK = """* abb_linear_lna core sweeps for the transconductance model: {wh
 .include {header}
 .include {netlist}
 
-.param enable=1 {bits}
+.param enable=1 lp={lp} {bits}
 .include {root}/benches/supply_pins.sp
 .include {root}/benches/code_pins.sp
 Vd      d    0    dc {{vdd}} ac 0
@@ -102,7 +114,7 @@ Vs      s    0    dc 0 ac 0
 Vg1     g1   0    dc 0 ac 0
 Vg3     g3   0    dc 0 ac 0
 {pins}
-Xcore   d g1 g3 s iref vb1 vb3 vcas en code4 code3 code2 code1 code0 vdd 0 lna_core
+Xcore   d g1 g3 s iref vb1 vb3 vcas en lp code4 code3 code2 code1 code0 vdd 0 lna_core
 
 .control
 set appendwrite
@@ -160,7 +172,7 @@ def _run(folder, what, header, netlist, pins, steps):
     for old in folder.glob("*.raw"):
         old.unlink()
     deck = SWEEP_DECK.format(what=what, header=header, netlist=netlist, root=ROOT,
-                             bits=code_bits(0), pins=pins, steps=steps)
+                             lp=receive_mode(), bits=code_bits(0), pins=pins, steps=steps)
     return benchlog.run(folder, deck)
 
 
@@ -316,7 +328,7 @@ pre_osdi {osdi}
 .endc
 .include {header}
 
-.subckt lna_core d g1 g3 s iref vb1 vb3 vcas en code4 code3 code2 code1 code0 vdd vss
+.subckt lna_core d g1 g3 s iref vb1 vb3 vcas en lp code4 code3 code2 code1 code0 vdd vss
 Ngm     x g1 g3 s vss gm
 {card}
 {kept}
@@ -332,7 +344,7 @@ Riref   iref vss  {riref:.6g}
 .include {root}/cells/inductor_q10.sp
 .include {root}/cells/lna.sp
 
-.param enable=1 {bits}
+.param enable=1 lp={lp} {bits}
 .param tone_lo={amplitude} tone_hi={amplitude} f_lo={f_lo} f_hi={f_hi}
 .include {root}/benches/supply_pins.sp
 .include {root}/benches/code_pins.sp
@@ -386,7 +398,7 @@ def two_tone(folder, header_path, kept, point, code):
         card=gmfit.model_card("gm", point.main, point.aux),
         vb1=point.bias["vb1"], vb3=point.bias["vb3"], vcas=point.bias["vcas"],
         rvb1=point.output["vb1"], rvb3=point.output["vb3"], rvcas=point.output["vcas"],
-        riref=point.bias["iref"] / IREF, bits=code_bits(code),
+        riref=point.bias["iref"] / IREF, lp=receive_mode(), bits=code_bits(code),
         amplitude=twotone.source_amplitude(POWER_DBM), f_lo=F_LO, f_hi=F_HI,
         sample=LENGTH / SAMPLES, stop=START + LENGTH, start=START, max_step=MAX_STEP)
     (folder / "run.out").write_text(benchlog.run(folder, deck))

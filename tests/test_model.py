@@ -12,7 +12,7 @@ HEADER = """* tt
 .param vdd=1.08
 """
 
-CORE = """.subckt lna_core d g1 g3 s iref vb1 vb3 vcas en code4 code3 code2 code1 code0 vdd vss
+CORE = """.subckt lna_core d g1 g3 s iref vb1 vb3 vcas en lp code4 code3 code2 code1 code0 vdd vss
 X1 d vcas x vss sg13_lv_nmos w=8u l=0.13u m=190
 X2 x g1 s vss sg13_lv_nmos w=2u l=0.15u m=24
 X3 x g3 s vss sg13_lv_nmos w=4u l=0.13u m=24
