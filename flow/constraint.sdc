@@ -12,11 +12,12 @@ set_clock_uncertainty -setup 0.20 [get_clocks clk]
 set_clock_uncertainty -hold  0.05 [get_clocks clk]
 
 # ---- Ports
-# The hub launches rx_en and trim and captures en, code and ready on the same
-# clock, and spends 30% of the period in its own registers and wiring.
+# The hub launches rx_en, lp, trim and trim_lp and captures en, lp_mode, code
+# and ready on the same clock, and spends 30% of the period in its own
+# registers and wiring.
 set io_delay        [expr {$io_fraction * $clk_period}]
-set data_inputs     [get_ports {rx_en trim[*]}]
-set data_outputs    [get_ports {en code[*] ready}]
+set data_inputs     [get_ports {rx_en lp trim[*] trim_lp[*]}]
+set data_outputs    [get_ports {en lp_mode code[*] ready}]
 
 set_input_delay  -clock clk -max $io_delay $data_inputs
 set_input_delay  -clock clk -min 0.0       $data_inputs
