@@ -15,8 +15,12 @@
 .param t1={floor(code/2)-2*floor(code/4)}
 .param t0={code-2*floor(code/2)}
 
+* low-power request and its stored code, full mode throughout
+.param lp_first=0 lp_then=0 lp_step=1u
+.param u4=0 u3=0 u2=0 u1=0 u0=0
+
 * held controller outputs of the operating points: zero while disabled
-.param enable=0
+.param enable=0 lp=0
 .param b4={enable*t4} b3={enable*t3} b2={enable*t2} b1={enable*t1} b0={enable*t0}
 
 *===============================================================================

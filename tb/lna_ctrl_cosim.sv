@@ -6,18 +6,21 @@
 `timescale 1ns / 1ps
 
 module lna_ctrl_cosim (
-    input  logic [7:0] inputs,    // clk rst_n rx_en trim[4:0]
-    output logic [6:0] outputs    // en code[4:0] ready
+    input  logic [13:0] inputs,    // clk rst_n rx_en trim[4:0] lp trim_lp[4:0]
+    output logic [7:0]  outputs    // en code[4:0] ready lp_mode
 );
 
     lna_ctrl control (
-        .clk   (inputs[7]),
-        .rst_n (inputs[6]),
-        .rx_en (inputs[5]),
-        .trim  (inputs[4:0]),
-        .en    (outputs[6]),
-        .code  (outputs[5:1]),
-        .ready (outputs[0])
+        .clk     (inputs[13]),
+        .rst_n   (inputs[12]),
+        .rx_en   (inputs[11]),
+        .trim    (inputs[10:6]),
+        .lp      (inputs[5]),
+        .trim_lp (inputs[4:0]),
+        .en      (outputs[7]),
+        .code    (outputs[6:2]),
+        .ready   (outputs[1]),
+        .lp_mode (outputs[0])
     );
 
 endmodule
