@@ -94,9 +94,10 @@ VDD less 0.46 V, which is 0.62 V at 1.08 V. A PMOS mirror of the kit (20 um at L
 meets this with M1's current within 0.8% of an ideal source at every corner (row
 iref_mirror, section 6).
 
-The control block ``lna_ctrl`` (rtl/lna_ctrl.sv) has the ports listed below. rx_en and
-trim[4:0] are synchronous to clk. The hub launches them from the rising edge of clk, and
-lna_ctrl samples them on the next one. rst_n is asynchronous in both directions.
+The control block ``lna_ctrl`` (rtl/lna_ctrl.sv) has the ports listed below. rx_en, lp,
+trim[4:0] and trim_lp[4:0] are synchronous to clk. The hub launches them from the rising
+edge of clk, and lna_ctrl samples them on the next one. rst_n is asynchronous in both
+directions.
 
 .. list-table::
    :header-rows: 1
@@ -110,23 +111,36 @@ lna_ctrl samples them on the next one. rst_n is asynchronous in both directions.
      - 32 MHz hub clock
    * - rst_n
      - input
-     - asynchronous reset, active low; gives en = 0, code = 0 and ready = 0 at once, and
-       is released through a two-stage synchroniser
+     - asynchronous reset, active low; gives en = 0, lp_mode = 0, code = 0 and ready = 0
+       at once, and is released through a two-stage synchroniser
    * - rx_en
      - input
      - receive request from the hub, synchronous to clk
+   * - lp
+     - input
+     - 1 = low-power receive, 0 = full receive, synchronous to clk and ignored in
+       power-down
    * - trim[4:0]
      - input
-     - the code stored at production trim, synchronous to clk
+     - the code stored at production trim, for full receive, synchronous to clk
+   * - trim_lp[4:0]
+     - input
+     - the code stored for low-power receive, synchronous to clk
    * - en
      - output
      - to the LNA's EN
+   * - lp_mode
+     - output
+     - to the LNA's LP through a standard-cell buffer, held low while en is low
    * - code[4:0]
      - output
-     - to the LNA's CODE4 to CODE0
+     - to the LNA's CODE4 to CODE0. The code of the mode in use is loaded on every
+       receive request and on every change of lp while receiving, on the same edge as
+       lp_mode.
    * - ready
      - output
-     - the LNA has settled and may be used
+     - the LNA has settled and may be used. It falls on a change of lp while receiving
+       and rises again MODE_CYCLES (56) clock cycles later.
 
 3. Operating conditions
 =======================

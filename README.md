@@ -111,6 +111,22 @@ In power-down, VB1, VB3 and VCAS are pulled to VSS and the DAC reference and the
 are cut, so the supply current is IREF plus leakage (50.0 to 50.2 uA, idd_off of the rx
 bench). While every code bit is low, a series stack in the DAC holds VB3 at VSS.
 
+The ports of the control block lna_ctrl are listed below. rx_en, lp, trim and trim_lp are
+synchronous to clk, and rst_n is asynchronous.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 32 MHz hub clock |
+| rst_n | input | reset, active low, released through a two-stage synchroniser |
+| rx_en | input | receive request |
+| lp | input | 1 = low-power receive, 0 = full receive, ignored in power-down |
+| trim[4:0] | input | code stored for full receive |
+| trim_lp[4:0] | input | code stored for low-power receive |
+| en | output | to the LNA's EN |
+| lp_mode | output | to the LNA's LP, held low while en is low |
+| code[4:0] | output | to CODE4 ... CODE0. The code of the mode in use is loaded on every receive request and every change of lp while receiving. |
+| ready | output | the LNA has settled. It rises 56 cycles after a request and MODE_CYCLES (56) cycles after a change of lp while receiving. |
+
 ## 3. Results
 
 Every row of the specification is met on the extracted core, and every row of
