@@ -1,4 +1,4 @@
-* abb_linear_lna wake bench: lna_ctrl enables at a trim code, supply and M3 gate settling
+* abb_linear_lna wake bench: lna_ctrl enables at a trim code in a receive mode, supply and M3 bias settling
 *-------------------------------------------------------------------------------
 * wake.sp  Wake-up from rx_en through lna_ctrl at one code
 *-------------------------------------------------------------------------------
@@ -6,7 +6,7 @@
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 
-.param vdd=1.2 cosim=0 rx_on=100n code=16
+.param vdd=1.2 lp=0 cosim=0 rx_on=100n code=16
 
 * stored trim bits of the code
 .param t4={floor(code/16)}
@@ -15,12 +15,12 @@
 .param t1={floor(code/2)-2*floor(code/4)}
 .param t0={code-2*floor(code/2)}
 
-* low-power request and its stored code, full mode throughout
-.param lp_first=0 lp_then=0 lp_step=1u
-.param u4=0 u3=0 u2=0 u1=0 u0=0
+* receive mode lp throughout, both stored codes at the code
+.param lp_first={lp} lp_then={lp} lp_step=1u
+.param u4={t4} u3={t3} u2={t2} u1={t1} u0={t0}
 
 * held controller outputs of the operating points: zero while disabled
-.param enable=0 lp=0
+.param enable=0
 .param b4={enable*t4} b3={enable*t3} b2={enable*t2} b1={enable*t1} b0={enable*t0}
 
 *===============================================================================
@@ -55,15 +55,15 @@ let v_iref_on = v(iref)
 let v_g1_on = v(xdut.g1)
 let v_g3_on = v(xdut.xstage.g3)
 print idd_on v_iref_on v_g1_on v_g3_on
-write wake_final i(vdd) v(xdut.xstage.g3) v(code4) v(code3) v(code2) v(code1) v(code0)
+write wake_final i(vdd) v(xdut.xstage.g3) v(xdut.xstage.vb3) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 * controller from reset, rx_en rises at 100 ns
 alterparam cosim=1
 reset
 option method=gear reltol=1e-4
-save i(vdd) v(xdut.xstage.g3) v(vdd) v(rx_en) v(en) v(ready) v(code4) v(code3) v(code2) v(code1) v(code0)
+save i(vdd) v(xdut.xstage.g3) v(xdut.xstage.vb3) v(vdd) v(rx_en) v(en) v(ready) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 1n 6.1u 0 2n
-write wake_run i(vdd) v(xdut.xstage.g3) v(vdd) v(rx_en) v(en) v(ready)
+write wake_run i(vdd) v(xdut.xstage.g3) v(xdut.xstage.vb3) v(vdd) v(rx_en) v(en) v(ready)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

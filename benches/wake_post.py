@@ -11,6 +11,7 @@ from lna import raw, benchlog, settle, crossing  # noqa: E402
 CURRENT_SHARE = 0.01
 GATE_VOLTS = 1e-3
 GATE = "v(xdut.xstage.g3)"
+BIAS = "v(xdut.xstage.vb3)"
 
 
 def wake_figures(time, run, final):
@@ -33,11 +34,13 @@ def wake_figures(time, run, final):
     supply = settle.settling_time(time, -run["i(vdd)"], current_final,
                                   abs(current_final) * CURRENT_SHARE, enable)
     gate = settle.settling_time(time, run[GATE], final[GATE], GATE_VOLTS, enable)
-    wake = max(supply, gate)
+    bias = settle.settling_time(time, run[BIAS], final[BIAS], GATE_VOLTS, enable)
+    wake = max(supply, gate, bias)
 
     return {
         "wake_supply": supply,
         "wake_g3": gate,
+        "wake_vb3": bias,
         "wake": wake,
         "en_delay": enable - request,
         "code_delay": loaded - request,
@@ -51,7 +54,7 @@ def main():
     benchlog.check(folder / "run.log")
     final = raw.find_plot(raw.read_raw(folder / "wake_final"), "Operating Point")
     run = raw.find_plot(raw.read_raw(folder / "wake_run"), "Transient Analysis")
-    held = ["i(vdd)", GATE] + [f"v(code{bit})" for bit in range(5)]
+    held = ["i(vdd)", GATE, BIAS] + [f"v(code{bit})" for bit in range(5)]
     moving = ["v(vdd)", "v(rx_en)", "v(en)", "v(ready)"] + held
     figures = wake_figures(run.vector("time").real,
                            {name: run.vector(name).real for name in moving},
@@ -59,6 +62,7 @@ def main():
 
     print(f"wake_supply_us = {figures['wake_supply'] * 1e6:.4f}")
     print(f"wake_g3_us = {figures['wake_g3'] * 1e6:.4f}")
+    print(f"wake_vb3_us = {figures['wake_vb3'] * 1e6:.4f}")
     print(f"wake_us = {figures['wake'] * 1e6:.4f}")
     print(f"en_delay_ns = {figures['en_delay'] * 1e9:.4f}")
     print(f"code_delay_ns = {figures['code_delay'] * 1e9:.4f}")

@@ -34,6 +34,8 @@ XMB     vb1  vb1  vss  vss  sg13_lv_nmos w=0.4u l=0.15u ng=1     ; 1:120 of M1
 * VCAS is a replica of VGS2 stacked on MC1. At 1.08 V MP2 runs out of room
 * and VCAS rides just under VDD.
 XMN2    pc   vb1  vss  vss  sg13_lv_nmos w=0.5u l=0.2u  ng=1     ; about 60 uA
+XMN2l   nl   vb1  vss  vss  sg13_lv_nmos w=1u   l=0.2u  ng=2     ; twice XMN2, on in low-power receive
+XMlp    pc   lp   nl   vss  sg13_lv_nmos w=2u   l=0.13u ng=1     ; so VCAS still slews at full current
 XMP1    pc   pc   vdd  vdd  sg13_lv_pmos w=24u  l=0.5u  ng=6     ; low VDSAT, so VCAS can near VDD
 XMP2    vcas pc   vdd  vdd  sg13_lv_pmos w=24u  l=0.5u  ng=6
 XMC2    vcas vcas nc   vss  sg13_lv_nmos w=6.4u l=0.13u ng=1     ; twice M2's density

@@ -179,18 +179,22 @@ def test_rx_printed_names(monkeypatch, tmp_path, capsys):
 # Request at 1.001 us, EN at 1.501 us, code bits 1, 2 and 4 (code 22) at 1.101,
 # 1.201 and 1.401 us, and ready at 4.001 us. The supply current overshoots to
 # 8.8 mA and falls back into 1 % of 8 mA at 2.45 us. G3 overshoots to 0.5 V and
-# falls back into 1 mV of 0.45 V at 1.996 us.
+# falls back into 1 mV of 0.45 V at 1.996 us. VB3 ramps to 0.4 V at 2.7 us and
+# enters 1 mV of it 3 ns earlier, last of the three.
 WAKE_CODE  = 22
 IDD_FINAL  = 8e-3
 G3_FINAL   = 0.45
+VB3_FINAL  = 0.4
+VB3_IN     = 2.7e-6 - 1e-3 / VB3_FINAL * (2.7e-6 - 1.501e-6)
 WAKE_TIMES = {
     "wake_supply":  2.45e-6 - 1.501e-6,
     "wake_g3":      1.996e-6 - 1.501e-6,
-    "wake":         2.45e-6 - 1.501e-6,
+    "wake_vb3":     VB3_IN - 1.501e-6,
+    "wake":         VB3_IN - 1.501e-6,
     "en_delay":     1.501e-6 - 1.001e-6,
     "code_delay":   1.401e-6 - 1.001e-6,
     "ready":        4.001e-6 - 1.001e-6,
-    "ready_margin": 4.001e-6 - 1.501e-6 - (2.45e-6 - 1.501e-6),
+    "ready_margin": 4.001e-6 - 1.501e-6 - (VB3_IN - 1.501e-6),
 }
 
 
@@ -209,7 +213,8 @@ def wake_record():
                                [0, 0, 8.8e-3, IDD_FINAL, IDD_FINAL])
     run[wake_post.GATE] = np.interp(time, [0, 1.501e-6, 1.8e-6, 2.0e-6, 1.0],
                                     [0, 0, 0.5, G3_FINAL, G3_FINAL])
-    final = {"i(vdd)": -IDD_FINAL, wake_post.GATE: G3_FINAL}
+    run[wake_post.BIAS] = np.interp(time, [0, 1.501e-6, 2.7e-6, 1.0], [0, 0, VB3_FINAL, VB3_FINAL])
+    final = {"i(vdd)": -IDD_FINAL, wake_post.GATE: G3_FINAL, wake_post.BIAS: VB3_FINAL}
     final.update({f"v(code{bit})": SUPPLY_V * (WAKE_CODE >> bit & 1) for bit in range(5)})
     return time, run, final
 
@@ -238,6 +243,7 @@ def test_wake_printed_names(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(wake_post.raw, "find_plot", lambda found, name: plots[name])
     wake_post.main()
     assert capsys.readouterr().out == ("wake_supply_us = 0.9490\nwake_g3_us = 0.4950\n"
-                                       "wake_us = 0.9490\nen_delay_ns = 500.0000\n"
+                                       "wake_vb3_us = 1.1960\n"
+                                       "wake_us = 1.1960\nen_delay_ns = 500.0000\n"
                                        "code_delay_ns = 400.0000\nready_us = 3.0000\n"
-                                       "ready_margin_us = 1.5510\n")
+                                       "ready_margin_us = 1.3040\n")
