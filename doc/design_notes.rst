@@ -363,7 +363,7 @@ rx_en at 100 ns. The wake figures at tt and code 5 are unchanged to the last dig
 (runs/wake_code5.md). The failure was seen once in about 50 co-simulated runs, so the
 change is not proven by a rerun count; a run that loads the wrong code still fails its
 post script, because the rx and wake posts check the code bits against the held code.
-=======
+
 29. The ac benches coupled their copies through the control pins
 ================================================================
 
