@@ -24,8 +24,7 @@ DEVICES = {
     "M1":    ("nmos", 48,    0.15, 24,   85.3,   6.22),
     "M2":    ("nmos", 1536,  0.13, 192,  33.0,   12.7),
     "MB":    ("nmos", 0.4,   0.15, 1,    100.3,  7.82),
-    "MR":    ("nmos", 10,    1.0,  2,    36.0,   26.5),
-    "MN1":   ("nmos", 10,    1.0,  2,    41.0,   26.5),
+    "Men1f": ("nmos", 2,     0.13, 1,    44.0,   26.5),
     "Men1":  ("nmos", 2,     0.13, 1,    47.0,   26.5),
     "MN2":   ("nmos", 0.5,   0.2,  1,    50.0,   26.5),
     "MC2":   ("nmos", 6.4,   0.13, 1,    53.0,   26.5),
@@ -34,6 +33,8 @@ DEVICES = {
     "Moff1": ("nmos", 1,     0.13, 1,    62.0,   26.5),
     "Moff3": ("nmos", 1,     0.13, 1,    65.0,   26.5),
     "Moffc": ("nmos", 1,     0.13, 1,    68.0,   26.5),
+    "Mfn1":  ("nmos", 0.5,   0.13, 1,    71.0,   26.5),
+    "Mfn2":  ("nmos", 0.5,   0.13, 1,    74.0,   26.5),
     "MP3":   ("pmos", 80,    2.0,  16,   2.0,    41.1),
     "MP4":   ("pmos", 80,    2.0,  16,   41.5,   41.1),
     "MP1":   ("pmos", 24,    0.5,  6,    82.0,   41.1),
@@ -41,6 +42,8 @@ DEVICES = {
     "Menp":  ("pmos", 1,     0.13, 1,    97.0,   41.1),
     "Moffq": ("pmos", 1,     0.13, 1,    100.0,  41.1),
     "Moffp": ("pmos", 1,     0.13, 1,    103.0,  41.1),
+    "Mfp1":  ("pmos", 1,     0.13, 1,    106.0,  41.1),
+    "Mfp2":  ("pmos", 1,     0.13, 1,    107.5,  41.1),
 }
 
 # M3 and MD in common centroid: m for an M3 unit, d for MD, x for a dummy
@@ -72,12 +75,32 @@ TRACK     = 0.2
 
 # Bias channel and rails, um
 PTAP_Y    = (25.2, 25.8)
-TRACKS    = ("vb3", "vcas", "nc", "pc", "vb1", "enb", "en", "p1", "n1", "iref")
+TRACKS    = ("vb3", "vcas", "nc", "pc", "vb1", "enb", "en", "p1", "n1", "iref", "lp", "enf", "n1f")
 TRACK_Y   = 34.0
 PITCH     = 0.6
 DRAIN_BAR = 1.1
 NTAP_Y    = (47.0, 49.0)
 WELL      = (0.05, 40.3, EDGE, 49.3)
+LP_X      = 136.2
+LP_Y      = (0.0, 0.4)
+
+# MR, MN1 and MN1f in one row of 1 um units: r for MR, n for MN1, f for MN1f,
+# x for a dummy. MR and the sum of the copies share the row's centre. MN1
+# alone sits a sixth of a step off it, the least that three units allow.
+MIRROR       = "x rfnrrffrrfnrrffrrnfr x"
+MIRROR_UNIT  = (1, 1.0, 1)
+MIRROR_AT    = (78.0, 26.5)
+MIRROR_STEP  = 2.0
+MIRROR_ROW   = 0.3
+
+# Drain net and units of each symbol, its drain row above the gate bar, and the
+# x of the row's Metal4 line from the array's left edge, um
+#                 net     units  row   line
+MIRROR_NETS  = {
+    "r":         ("iref", 10,    0.0,  44.5),
+    "n":         ("n1",   3,     0.6,  -0.6),
+    "f":         ("n1f",  7,     1.2,  -1.8),
+}
 
 # Trim DAC corner and pins, in the DAC's own um
 DAC_AT    = (1.75, 4.0)
@@ -133,6 +156,16 @@ def line(cell, x, bottom, net):
     wire(cell, "Metal4", x, bottom + LINE / 2, x, track_y(net), LINE)
     via(cell, x, track_y(net), "Metal3", "Metal4", wires=("Metal3", "Metal4"))
     reach[net].append(x)
+
+
+def lift(cell, x, y, net):
+    """A via stack at (x, y) and a Metal4 line to the net's channel track.
+
+    Metal2 risers cannot reach the tracks above the PMOS drain bars, so the
+    nets of those tracks leave the NMOS row on Metal4.
+    """
+    via(cell, x, y, "Metal1", "Metal4")
+    line(cell, x, y - LINE / 2, net)
 
 
 def port(cell, metal, x1, x2, y1, y2, name):
@@ -300,6 +333,42 @@ def mirror(cell, names, nets, drop, ntap_bottom):
     reach[nets[1]].append(x)
 
 
+def draw_mirror(cell, ptap_top):
+    """MR, MN1 and MN1f units in one row, gates and MR drains on one Metal2 bar."""
+    units = MIRROR.replace(" ", "")
+    for symbol, (net, count, _, _) in MIRROR_NETS.items():
+        if units.count(symbol) != count:
+            raise ValueError(f"mirror plan: {net} has {units.count(symbol)} units, not {count}")
+
+    x0, y0 = MIRROR_AT
+    rows = defaultdict(list)
+    for index, symbol in enumerate(units):
+        unit = mos(cell, "nmos", x0 + index * MIRROR_STEP, y0, *MIRROR_UNIT)
+        source, drain = unit.sources[0], unit.drains[0]
+        rect(cell, "Metal1", source[0], ptap_top, source[1], unit.bottom)
+
+        # dummy: gate on the drain, both to the rail
+        if symbol == "x":
+            _, pad_y = gate_contact(cell, unit, "top", x=centre(drain))
+            rect(cell, "Metal1", drain[0], ptap_top, drain[1], pad_y)
+            continue
+
+        gate_x, bar_y = gate_contact(cell, unit, "top")
+        via(cell, gate_x, bar_y, "Metal1", "Metal2", wires=("Metal1", "Metal2"))
+        rows["iref"].append(gate_x)
+        net, _, row, _ = MIRROR_NETS[symbol]
+        rect(cell, "Metal1", drain[0], unit.top, drain[1], bar_y + row)
+        via(cell, centre(drain), bar_y + row, "Metal1", "Metal2", wires=("Metal2",))
+        rows[net].append(centre(drain))
+
+    # drain rows, each to its track on Metal4
+    for net, _, row, drop in MIRROR_NETS.values():
+        x, y = x0 + drop, bar_y + row
+        wire(cell, "Metal2", min(rows[net] + [x]), y, max(rows[net] + [x]), y, MIRROR_ROW)
+        via(cell, x, y, "Metal2", "Metal4", wires=("Metal2",))
+        line(cell, x, y - LINE / 2, net)
+
+
 def draw_bias(cell):
     ptap = tap(cell, "ptap1", VSS_X, PTAP_Y[0], EDGE - VSS_X, PTAP_Y[1] - PTAP_Y[0])
     rect(cell, "Metal1", EDGE - 1.5, STRAP[0] + 0.05, EDGE - 0.24, ptap[3])
@@ -308,18 +377,18 @@ def draw_bias(cell):
     label(cell, "Metal1", (ntap[0], ntap[1], ntap[0] + 2.0, ntap[3]), "vdd")
     top, bottom = ptap[3] - 0.1, ntap[1] + 0.1
 
-    # reference: pin diode, copy and its enable
-    diode(cell, "MR", "iref", top)
-    copy = device(cell, "MN1")
-    for source in copy.sources:
-        rect(cell, "Metal1", source[0], top, source[1], copy.bottom)
-    riser(cell, *gate_contact(cell, copy, "top", x=copy.gates[0][0] + 0.5), "iref")
-    riser(cell, centre(copy.drains[0]), middle(copy), "n1")
-
+    # reference: pin diode and copies, and the copies' enables
+    draw_mirror(cell, top)
     enable = device(cell, "Men1")
     riser(cell, *gate_contact(cell, enable, "top", x=enable.left - 0.4), "en")
     riser(cell, centre(enable.sources[0]), middle(enable), "n1")
     riser(cell, centre(enable.drains[0]), middle(enable), "p1")
+
+    # gate pad further out, so that its Metal4 line clears the source's
+    enable = device(cell, "Men1f")
+    lift(cell, *gate_contact(cell, enable, "top", x=enable.left - 0.9), "enf")
+    lift(cell, centre(enable.sources[0]), enable.bottom + 0.4, "n1f")
+    riser(cell, centre(enable.drains[0]), enable.top - 0.4, "p1")
 
     # cascode bias
     switch(cell, "MN2", "vb1", "pc", top, bottom)
@@ -340,6 +409,24 @@ def draw_bias(cell):
     switch(cell, "Moffq", "en", "p1", top, bottom)
     switch(cell, "Moffp", "en", "pc", top, bottom)
 
+    # full-mode enable, a NOR of enb and lp
+    first, second = device(cell, "Mfn1"), device(cell, "Mfn2")
+    for unit in (first, second):
+        source = unit.sources[0]
+        rect(cell, "Metal1", source[0], top, source[1], unit.bottom)
+        lift(cell, centre(unit.drains[0]), middle(unit), "enf")
+    riser(cell, *gate_contact(cell, first, "top", x=centre(first.sources[0])), "enb")
+    lift(cell, *gate_contact(cell, second, "top", x=second.left - 0.4), "lp")
+
+    # PMOS pair in series, joined at fm by a Metal1 jumper
+    upper, lower = device(cell, "Mfp1"), device(cell, "Mfp2")
+    source = upper.sources[0]
+    rect(cell, "Metal1", source[0], upper.top, source[1], bottom)
+    riser(cell, *gate_contact(cell, upper, "bottom", x=centre(source)), "enb")
+    rect(cell, "Metal1", upper.drains[0][0], middle(upper) - 0.15, lower.sources[0][1], middle(upper) + 0.15)
+    riser(cell, *gate_contact(cell, lower, "bottom", x=centre(lower.sources[0])), "lp")
+    riser(cell, centre(lower.drains[0]), middle(lower), "enf")
+
     # PMOS mirrors
     mirror(cell, ("MP3", "MP4"), ("p1", "vb1"), 10.0, bottom)
     mirror(cell, ("MP1", "MP2"), ("pc", "vcas"), 84.0, bottom)
@@ -348,6 +435,12 @@ def draw_bias(cell):
     reach["iref"].append(EDGE - VIA_END)
     label(cell, "Metal3", (EDGE - 0.5, track_y("iref") - TRACK / 2, EDGE, track_y("iref") + TRACK / 2),
           "iref")
+
+    # lp pin on the lower edge, on a stub long enough for the Metal2 minimum area
+    port(cell, "Metal2", LP_X - 0.1, LP_X + 0.1, *LP_Y, "lp")
+    wire(cell, "Metal2", LP_X, LP_Y[0], LP_X, 2 * LP_Y[1], TRACK, 0)
+    via(cell, LP_X, centre(LP_Y), "Metal2", "Metal4", wires=("Metal2",))
+    line(cell, LP_X, LP_Y[0], "lp")
 
 
 # ------------------------------------------------------------------------------
