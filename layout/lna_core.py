@@ -21,9 +21,9 @@ LAYER_PROPERTIES = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.ly
 # Devices as in the schematic, and the lower left corner of each Activ, um
 #           kind    w      l     ng    x       y
 DEVICES = {
-    "M1":    ("nmos", 48,    0.15, 24,   85.3,   6.22),
+    "M1":    ("nmos", 48,    0.15, 24,   101.5,  6.22),
     "M2":    ("nmos", 1536,  0.13, 192,  33.0,   12.7),
-    "MB":    ("nmos", 0.4,   0.15, 1,    100.3,  7.82),
+    "MB":    ("nmos", 0.4,   0.15, 1,    116.5,  7.82),
     "MR":    ("nmos", 10,    1.0,  2,    36.0,   26.5),
     "MN1":   ("nmos", 10,    1.0,  2,    41.0,   26.5),
     "Men1":  ("nmos", 2,     0.13, 1,    47.0,   26.5),
@@ -44,7 +44,7 @@ DEVICES = {
 }
 
 # M3 and MD in common centroid: m for an M3 unit, d for MD, x for a dummy
-PLAN      = "x mdmdmdmdmdm mdmdmdmdmdm x"
+PLAN      = "x mdmdmdmmdmdmdmdm d mdmdmdmdmmdmdmdm x"
 UNIT      = (8, 0.13, 2)
 UNIT_X    = 33.0
 UNIT_Y    = 4.2
@@ -58,14 +58,14 @@ STRAP     = (0.6, 2.4)
 S_BAR     = (3.0, 6.0)
 X_BAR     = (9.2, 12.2)
 D_BAR     = (21.7, 24.7)
-S_DROP    = (80.3, 83.3)
-D_DROP    = (132.0, 135.0)
-G1_X      = 84.3
+S_DROP    = (96.5, 99.5)
+D_DROP    = (148.2, 151.2)
+G1_X      = 100.5
 VB3_X     = 28.0
 VCAS_X    = 29.5
 VSS_X     = 31.5
-VB1_X     = 102.3
-EDGE      = 137.5
+VB1_X     = 118.5
+EDGE      = 153.7
 VIA_RUN   = 1.8
 LINE      = 0.5
 TRACK     = 0.2
