@@ -21,9 +21,9 @@ LAYER_PROPERTIES = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.ly
 # Devices as in the schematic, and the lower left corner of each Activ, um
 #           kind    w      l     ng    x       y
 DEVICES = {
-    "M1":    ("nmos", 48,    0.15, 24,   85.3,   6.22),
+    "M1":    ("nmos", 48,    0.15, 24,   101.5,  6.22),
     "M2":    ("nmos", 1536,  0.13, 192,  33.0,   12.7),
-    "MB":    ("nmos", 0.4,   0.15, 1,    100.3,  7.82),
+    "MB":    ("nmos", 0.4,   0.15, 1,    116.5,  7.82),
     "Men1f": ("nmos", 2,     0.13, 1,    44.0,   26.5),
     "Men1":  ("nmos", 2,     0.13, 1,    47.0,   26.5),
     "MN2":   ("nmos", 0.5,   0.2,  1,    50.0,   26.5),
@@ -35,6 +35,8 @@ DEVICES = {
     "Moffc": ("nmos", 1,     0.13, 1,    68.0,   26.5),
     "Mfn1":  ("nmos", 0.5,   0.13, 1,    71.0,   26.5),
     "Mfn2":  ("nmos", 0.5,   0.13, 1,    74.0,   26.5),
+    "MN2l":  ("nmos", 1,     0.2,  2,    124.0,  26.5),
+    "Mlp":   ("nmos", 2,     0.13, 1,    128.0,  26.5),
     "MP3":   ("pmos", 80,    2.0,  16,   2.0,    41.1),
     "MP4":   ("pmos", 80,    2.0,  16,   41.5,   41.1),
     "MP1":   ("pmos", 24,    0.5,  6,    82.0,   41.1),
@@ -47,7 +49,7 @@ DEVICES = {
 }
 
 # M3 and MD in common centroid: m for an M3 unit, d for MD, x for a dummy
-PLAN      = "x mdmdmdmdmdm mdmdmdmdmdm x"
+PLAN      = "x mdmdmdmmdmdmdmdm d mdmdmdmdmmdmdmdm x"
 UNIT      = (8, 0.13, 2)
 UNIT_X    = 33.0
 UNIT_Y    = 4.2
@@ -61,27 +63,27 @@ STRAP     = (0.6, 2.4)
 S_BAR     = (3.0, 6.0)
 X_BAR     = (9.2, 12.2)
 D_BAR     = (21.7, 24.7)
-S_DROP    = (80.3, 83.3)
-D_DROP    = (132.0, 135.0)
-G1_X      = 84.3
+S_DROP    = (96.5, 99.5)
+D_DROP    = (148.2, 151.2)
+G1_X      = 100.5
 VB3_X     = 28.0
 VCAS_X    = 29.5
 VSS_X     = 31.5
-VB1_X     = 102.3
-EDGE      = 137.5
+VB1_X     = 118.5
+EDGE      = 153.7
 VIA_RUN   = 1.8
 LINE      = 0.5
 TRACK     = 0.2
 
 # Bias channel and rails, um
 PTAP_Y    = (25.2, 25.8)
-TRACKS    = ("vb3", "vcas", "nc", "pc", "vb1", "enb", "en", "p1", "n1", "iref", "lp", "enf", "n1f")
+TRACKS    = ("vb3", "vcas", "nc", "pc", "vb1", "enb", "en", "p1", "n1", "iref", "lp", "enf", "n1f", "nl")
 TRACK_Y   = 34.0
 PITCH     = 0.6
 DRAIN_BAR = 1.1
 NTAP_Y    = (47.0, 49.0)
 WELL      = (0.05, 40.3, EDGE, 49.3)
-LP_X      = 136.2
+LP_X      = 152.6
 LP_Y      = (0.0, 0.4)
 
 # MR, MN1 and MN1f in one row of 1 um units: r for MR, n for MN1, f for MN1f,
@@ -399,6 +401,17 @@ def draw_bias(cell):
     riser(cell, x, y, "vcas")
     riser(cell, centre(stack.sources[0]), stack.bottom + 1.0, "nc")
     diode(cell, "MC1", "nc", top)
+
+    # low-power slice of the cascode bias, switched in by lp
+    slice_ = device(cell, "MN2l")
+    for source in slice_.sources:
+        rect(cell, "Metal1", source[0], top, source[1], slice_.bottom)
+    riser(cell, *gate_contact(cell, slice_, "top", x=slice_.left - 0.4), "vb1")
+    lift(cell, centre(slice_.drains[0]), middle(slice_), "nl")
+    switch_ = device(cell, "Mlp")
+    lift(cell, *gate_contact(cell, switch_, "top", x=switch_.left - 0.9), "lp")
+    lift(cell, centre(switch_.sources[0]), switch_.bottom + 0.4, "nl")
+    riser(cell, centre(switch_.drains[0]), switch_.top - 0.4, "pc")
 
     # power-down
     switch(cell, "Menn", "en", "enb", top, bottom)
