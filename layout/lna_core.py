@@ -49,7 +49,7 @@ DEVICES = {
 }
 
 # M3 and MD in common centroid: m for an M3 unit, d for MD, x for a dummy
-PLAN      = "x mdmdmdmmdmdmdmdm d mdmdmdmdmmdmdmdm x"
+PLAN      = "x mdmdmmdmdmdmmdm d mdmmdmdmdmmdmdm x"
 UNIT      = (8, 0.13, 2)
 UNIT_X    = 33.0
 UNIT_Y    = 4.2
