@@ -19,9 +19,9 @@ XM3     x    g3   s    vss  sg13_lv_nmos w=144u l=0.13u ng=36    ; g3 peak well 
 *===============================================================================
 * IREF lands on a long, low-density diode, so the pin sits near 0.5 V and an
 * outside PMOS mirror keeps its current at 1.08 V. A PMOS copy feeds MB.
-XMR     iref iref vss  vss  sg13_lv_nmos w=10u  l=1u    ng=10    ; pin diode
-XMN1    n1   iref vss  vss  sg13_lv_nmos w=3u   l=1u    ng=3     ; 15 uA, all that low-power receive keeps
-XMN1f   n1f  iref vss  vss  sg13_lv_nmos w=7u   l=1u    ng=7     ; 35 uA more in full receive
+XMR     iref iref vss  vss  sg13_lv_nmos w=14u  l=1u    ng=14    ; pin diode
+XMN1    n1   iref vss  vss  sg13_lv_nmos w=4u   l=1u    ng=4     ; 14.3 uA, all that low-power receive keeps
+XMN1f   n1f  iref vss  vss  sg13_lv_nmos w=10u  l=1u    ng=10    ; 35.7 uA more in full receive
 XMen1   p1   en   n1   vss  sg13_lv_nmos w=2u   l=0.13u ng=1     ; cuts the copy in power-down
 XMen1f  p1   enf  n1f  vss  sg13_lv_nmos w=2u   l=0.13u ng=1     ; cuts the full-mode slice
 XMP3    p1   p1   vdd  vdd  sg13_lv_pmos w=80u  l=2u    ng=16    ; weak inversion, so MP4 works with 0.15 V

@@ -35,8 +35,8 @@ DEVICES = {
     "Moffc": ("nmos", 1,     0.13, 1,    68.0,   26.5),
     "Mfn1":  ("nmos", 0.5,   0.13, 1,    71.0,   26.5),
     "Mfn2":  ("nmos", 0.5,   0.13, 1,    74.0,   26.5),
-    "MN2l":  ("nmos", 1,     0.2,  2,    124.0,  26.5),
-    "Mlp":   ("nmos", 2,     0.13, 1,    128.0,  26.5),
+    "MN2l":  ("nmos", 1,     0.2,  2,    141.0,  26.5),
+    "Mlp":   ("nmos", 2,     0.13, 1,    145.0,  26.5),
     "MP3":   ("pmos", 80,    2.0,  16,   2.0,    41.1),
     "MP4":   ("pmos", 80,    2.0,  16,   41.5,   41.1),
     "MP1":   ("pmos", 24,    0.5,  6,    82.0,   41.1),
@@ -87,9 +87,8 @@ LP_X      = 152.6
 LP_Y      = (0.0, 0.4)
 
 # MR, MN1 and MN1f in one row of 1 um units: r for MR, n for MN1, f for MN1f,
-# x for a dummy. MR and the sum of the copies share the row's centre. MN1
-# alone sits a sixth of a step off it, the least that three units allow.
-MIRROR       = "x rfnrrffrrfnrrffrrnfr x"
+# x for a dummy. The row is a palindrome, so each device sits on its centre.
+MIRROR       = "x rfrnrfrfrfrnfr rfnrfrfrfrnrfr x"
 MIRROR_UNIT  = (1, 1.0, 1)
 MIRROR_AT    = (78.0, 26.5)
 MIRROR_STEP  = 2.0
@@ -99,9 +98,9 @@ MIRROR_ROW   = 0.3
 # x of the row's Metal4 line from the array's left edge, um
 #                 net     units  row   line
 MIRROR_NETS  = {
-    "r":         ("iref", 10,    0.0,  44.5),
-    "n":         ("n1",   3,     0.6,  -0.6),
-    "f":         ("n1f",  7,     1.2,  -1.8),
+    "r":         ("iref", 14,    0.0,  60.5),
+    "n":         ("n1",   4,     0.6,  -0.6),
+    "f":         ("n1f",  10,    1.2,  -1.8),
 }
 
 # Trim DAC corner and pins, in the DAC's own um
