@@ -12,7 +12,7 @@
 * L = 0.15 um keeps VDSAT low enough for 0.15 V of margin at 1.08 V, 85 C.
 XM1     x    g1   s    vss  sg13_lv_nmos w=48u  l=0.15u ng=24    ; 6 mA, VDSAT 0.35 V at ss_hot
 XM2     d    vcas x    vss  sg13_lv_nmos w=1536u l=0.13u ng=192  ; low VGS leaves X room under VCAS at 1.08 V
-XM3     x    g3   s    vss  sg13_lv_nmos w=144u l=0.13u ng=36    ; g3 peak well over M1's, so the first null is deep
+XM3     x    g3   s    vss  sg13_lv_nmos w=192u l=0.13u ng=48    ; g3 peak twice M1's, so the first null stays deep at ff
 
 *===============================================================================
 * Reference and M1 mirror
@@ -44,7 +44,7 @@ XMC1    nc   nc   vss  vss  sg13_lv_nmos w=1u   l=0.2u  ng=1     ; near M1's den
 *===============================================================================
 * M3 bias
 *===============================================================================
-XMD     vb3  vb3  vss  vss  sg13_lv_nmos w=104u l=0.13u ng=26    ; 13:18 of M3 in common centroid, sets the DAC step
+XMD     vb3  vb3  vss  vss  sg13_lv_nmos w=160u l=0.13u ng=40    ; 5:6 of M3 in common centroid, sets the DAC step
 Xdac    vb3  vb1  en code4 code3 code2 code1 code0 vdd vss trim_dac
 
 *===============================================================================

@@ -21,9 +21,9 @@ LAYER_PROPERTIES = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.ly
 # Devices as in the schematic, and the lower left corner of each Activ, um
 #           kind    w      l     ng    x       y
 DEVICES = {
-    "M1":    ("nmos", 48,    0.15, 24,   101.5,  6.22),
-    "M2":    ("nmos", 1536,  0.13, 192,  33.0,   12.7),
-    "MB":    ("nmos", 0.4,   0.15, 1,    116.5,  7.82),
+    "M1":    ("nmos", 48,    0.15, 24,   121.3,  6.22),
+    "M2":    ("nmos", 1536,  0.13, 192,  52.8,   12.7),
+    "MB":    ("nmos", 0.4,   0.15, 1,    136.3,  7.82),
     "Men1f": ("nmos", 2,     0.13, 1,    44.0,   26.5),
     "Men1":  ("nmos", 2,     0.13, 1,    47.0,   26.5),
     "MN2":   ("nmos", 0.5,   0.2,  1,    50.0,   26.5),
@@ -35,8 +35,8 @@ DEVICES = {
     "Moffc": ("nmos", 1,     0.13, 1,    68.0,   26.5),
     "Mfn1":  ("nmos", 0.5,   0.13, 1,    71.0,   26.5),
     "Mfn2":  ("nmos", 0.5,   0.13, 1,    74.0,   26.5),
-    "MN2l":  ("nmos", 1,     0.2,  2,    141.0,  26.5),
-    "Mlp":   ("nmos", 2,     0.13, 1,    145.0,  26.5),
+    "MN2l":  ("nmos", 1,     0.2,  2,    150.0,  26.5),
+    "Mlp":   ("nmos", 2,     0.13, 1,    154.0,  26.5),
     "MP3":   ("pmos", 80,    2.0,  16,   2.0,    41.1),
     "MP4":   ("pmos", 80,    2.0,  16,   41.5,   41.1),
     "MP1":   ("pmos", 24,    0.5,  6,    82.0,   41.1),
@@ -49,7 +49,7 @@ DEVICES = {
 }
 
 # M3 and MD in common centroid: m for an M3 unit, d for MD, x for a dummy
-PLAN      = "x mdmdmmdmdmdmmdm d mdmmdmdmdmmdmdm x"
+PLAN      = "x mdmdmdmmdmdmdmdmmdmdmd dmdmdmmdmdmdmdmmdmdmdm x"
 UNIT      = (8, 0.13, 2)
 UNIT_X    = 33.0
 UNIT_Y    = 4.2
@@ -63,14 +63,14 @@ STRAP     = (0.6, 2.4)
 S_BAR     = (3.0, 6.0)
 X_BAR     = (9.2, 12.2)
 D_BAR     = (21.7, 24.7)
-S_DROP    = (96.5, 99.5)
-D_DROP    = (148.2, 151.2)
-G1_X      = 100.5
+S_DROP    = (116.3, 119.3)
+D_DROP    = (168.0, 171.0)
+G1_X      = 120.3
 VB3_X     = 28.0
 VCAS_X    = 29.5
 VSS_X     = 31.5
-VB1_X     = 118.5
-EDGE      = 153.7
+VB1_X     = 140.3
+EDGE      = 173.5
 VIA_RUN   = 1.8
 LINE      = 0.5
 TRACK     = 0.2
@@ -83,7 +83,7 @@ PITCH     = 0.6
 DRAIN_BAR = 1.1
 NTAP_Y    = (47.0, 49.0)
 WELL      = (0.05, 40.3, EDGE, 49.3)
-LP_X      = 152.6
+LP_X      = 172.4
 LP_Y      = (0.0, 0.4)
 
 # MR, MN1 and MN1f in one row of 1 um units: r for MR, n for MN1, f for MN1f,
@@ -256,7 +256,7 @@ def draw_signal(cell):
 
     # X bar
     m2 = device(cell, "M2")
-    rect(cell, "Metal2", m2.left, X_BAR[0], m2.right, X_BAR[1])
+    rect(cell, "Metal2", UNIT_X, X_BAR[0], m2.right, X_BAR[1])
 
     # M2: sources down to X, drains up to D, gate bar on top to the vcas line.
     # Vias sit only at each strip's own end, so that source and drain fingers
