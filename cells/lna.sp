@@ -7,7 +7,7 @@
 * M1 stage: core with degeneration, load, bias feeds and decoupling
 *===============================================================================
 .subckt lna_stage d g1 vdd vss iref en lp code4 code3 code2 code1 code0
-XCex    g1    s           cap_cmim     w=9u l=9u        ; 0.13 pF, with M3's gate it sets the input Q
+XCex    g1    s           cap_cmim     w=7u l=7u        ; 80 fF, with M3's gate it sets the input Q
 XLs     s     vss         inductor_q10 l=0.545n         ; gm Ls / C = 50 ohm
 XLd     vtank d           inductor_q10 l=2.2n           ; tunes M2's 1.5 pF on D
 XRsn    d     dsn   vss   rsil         w=1u l=14u      ; 100 ohm snubber
