@@ -44,7 +44,7 @@ XMC1    nc   nc   vss  vss  sg13_lv_nmos w=1u   l=0.2u  ng=1     ; near M1's den
 *===============================================================================
 * M3 bias
 *===============================================================================
-XMD     vb3  vb3  vss  vss  sg13_lv_nmos w=160u l=0.13u ng=40    ; 5:6 of M3 in common centroid, sets the DAC step
+XMD     vb3  vb3  vss  vss  sg13_lv_nmos w=128u l=0.13u ng=32    ; 2:3 of M3 in common centroid, sets the DAC step
 Xdac    vb3  vb1  en code4 code3 code2 code1 code0 vdd vss trim_dac
 
 *===============================================================================

@@ -376,3 +376,53 @@ one copy at a time through ``.if`` on a copy parameter and sets the code with ``
 Held apart, the packaged stage on the board ground reads mu 0.0005 higher (0.9005 at tt)
 and the packaged amplifier's band figures move by 0.0004 dB at most, and the ac bench runs
 in a fifth of its time (runs/bench_cost.md).
+
+30. The fast samples' nulls were shallow, and M3 grew to twice M1's g3
+======================================================================
+
+Widening M3 alone (120 and 144 um, MD kept at 5:6) took the 30 typical samples into codes
+9 to 17, because the second maximum moved out with M3's width. The fast samples did not
+follow. At the fast corner's 27 C point M3's positive g3 peak only just exceeds M1's
+negative g3, so the null is shallow and sits near the top code, and with M3 at 144 um one
+of ten samples took code 30. Raising M3's share of the DAC current (MD at 13:18 of M3)
+moved every null down by the same factor and brought the second maximum in with it, so a
+fast sample took code 31 from the rising tail. M3 at 192 um with MD at 160 um (5:6 again)
+doubles the g3 peak over the first design. Every tt, ss_hot and ff_hot sample then has one
+clear null, at codes 10 to 15, 6 to 8 and 19 to 27 (runs/m3_width_attempts.md). The core
+grew from 137.5 to 173.5 um in width to hold the longer array, with M1, MB and the signal
+drops moved right beside it.
+
+31. The wider M3 detuned the input
+==================================
+
+M3's gate hangs on G1 through Cc, so the wider M3 added about 0.1 pF to the capacitance
+that Lg resonates. The input resonance moved below the band, S11 at ss_hot rose to
+-11.8 dB and S21 at ss_hot fell from 11.18 to 10.45 dB on the ideal bench, below the
+packaged row's 11 dB. Cex was reduced from 11 to 7 um square to restore the total. The
+smaller Cex also raises gm Ls / C, which the low-power mode needs. With Cex at 7 um the
+ac bench reads 11.82 dB at ss_hot and S11 of -13.2 dB at ff_hot (the worst), on the
+extracted core. Cex at 8 um gave 0.36 dB less gain at ss_hot and 3.8 dB more S11 margin.
+
+32. The low-power mode lowers the density, not the width
+========================================================
+
+Two ways to take the receive power to about a third were compared at tt and ss_hot
+(runs/lowpower_candidates.md): the same devices at a third of the current, and a third of
+M1's fingers at the full density with Cex grown to keep Lg's capacitance. The slice lost
+8 to 9 dB of gain, because M1's gm falls with its width while Lg still needs the full
+capacitance, and its NF passed 4.5 dB at ss_hot. The density candidate cost about 3 dB.
+LP therefore switches off a slice of the IREF copy that feeds M1's mirror (10 of 14
+units, so 4 of 14 stay), and the cascode bias, the DAC reference and M3's step follow
+VB1. A third of the reference drew 3.03 mW at tt on the extracted core, above the mode's
+3.0 mW, so the slice keeps 4 of 14 units (0.286).
+
+33. Low-power wake-up was set by VCAS, not by M3
+================================================
+
+The first wake bench into low-power receive read 3.05 us at ss_hot on the schematic,
+twice the mode's limit, while VB3 and G3 settled in 0.71 us. The cascode bias had fallen
+to a third with VB1, and its 18 uA took about 2.7 us to charge the 48 pF on VCAS. A slice
+twice the size of XMN2 (XMN2l) is switched in by LP, so VCAS slews at nearly the full
+mode's current. The wake-up into the mode fell to 1.28 us at ss_hot, for 36 uA more in
+the mode, and VCAS now sits about 60 mV higher than a third of the current would set,
+which gives M1 more drain voltage and 0.2 dB more gain at tt.

@@ -21,9 +21,9 @@ LAYER_PROPERTIES = Path("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.ly
 # Devices as in the schematic, and the lower left corner of each Activ, um
 #           kind    w      l     ng    x       y
 DEVICES = {
-    "M1":    ("nmos", 48,    0.15, 24,   121.3,  6.22),
-    "M2":    ("nmos", 1536,  0.13, 192,  52.8,   12.7),
-    "MB":    ("nmos", 0.4,   0.15, 1,    136.3,  7.82),
+    "M1":    ("nmos", 48,    0.15, 24,   114.1,  6.22),
+    "M2":    ("nmos", 1536,  0.13, 192,  45.6,   12.7),
+    "MB":    ("nmos", 0.4,   0.15, 1,    129.1,  7.82),
     "Men1f": ("nmos", 2,     0.13, 1,    44.0,   26.5),
     "Men1":  ("nmos", 2,     0.13, 1,    47.0,   26.5),
     "MN2":   ("nmos", 0.5,   0.2,  1,    50.0,   26.5),
@@ -35,8 +35,8 @@ DEVICES = {
     "Moffc": ("nmos", 1,     0.13, 1,    68.0,   26.5),
     "Mfn1":  ("nmos", 0.5,   0.13, 1,    71.0,   26.5),
     "Mfn2":  ("nmos", 0.5,   0.13, 1,    74.0,   26.5),
-    "MN2l":  ("nmos", 1,     0.2,  2,    150.0,  26.5),
-    "Mlp":   ("nmos", 2,     0.13, 1,    154.0,  26.5),
+    "MN2l":  ("nmos", 1,     0.2,  2,    145.0,  26.5),
+    "Mlp":   ("nmos", 2,     0.13, 1,    149.0,  26.5),
     "MP3":   ("pmos", 80,    2.0,  16,   2.0,    41.1),
     "MP4":   ("pmos", 80,    2.0,  16,   41.5,   41.1),
     "MP1":   ("pmos", 24,    0.5,  6,    82.0,   41.1),
@@ -49,7 +49,7 @@ DEVICES = {
 }
 
 # M3 and MD in common centroid: m for an M3 unit, d for MD, x for a dummy
-PLAN      = "x mdmdmdmmdmdmdmdmmdmdmd dmdmdmmdmdmdmdmmdmdmdm x"
+PLAN      = "x mdmdmmdmdmmdmdmmdmdm mdmdmmdmdmmdmdmmdmdm x"
 UNIT      = (8, 0.13, 2)
 UNIT_X    = 33.0
 UNIT_Y    = 4.2
@@ -63,14 +63,14 @@ STRAP     = (0.6, 2.4)
 S_BAR     = (3.0, 6.0)
 X_BAR     = (9.2, 12.2)
 D_BAR     = (21.7, 24.7)
-S_DROP    = (116.3, 119.3)
-D_DROP    = (168.0, 171.0)
-G1_X      = 120.3
+S_DROP    = (109.1, 112.1)
+D_DROP    = (160.8, 163.8)
+G1_X      = 113.1
 VB3_X     = 28.0
 VCAS_X    = 29.5
 VSS_X     = 31.5
-VB1_X     = 140.3
-EDGE      = 173.5
+VB1_X     = 133.1
+EDGE      = 166.3
 VIA_RUN   = 1.8
 LINE      = 0.5
 TRACK     = 0.2
@@ -83,7 +83,7 @@ PITCH     = 0.6
 DRAIN_BAR = 1.1
 NTAP_Y    = (47.0, 49.0)
 WELL      = (0.05, 40.3, EDGE, 49.3)
-LP_X      = 172.4
+LP_X      = 165.2
 LP_Y      = (0.0, 0.4)
 
 # MR, MN1 and MN1f in one row of 1 um units: r for MR, n for MN1, f for MN1f,
