@@ -57,7 +57,9 @@ sim: all
 # Each process runs at the code that its extracted trim record holds. The codes
 # are read from the records at run time, because the records are renewed. A
 # CODE_TT, CODE_SS or CODE_FF given on the command line takes a record's place.
-best_code = $(shell sed -n 's/^best_code = //p' $(1))
+# the full mode's and the low-power mode's trimmed code in a trim record
+best_code    = $(shell sed -n '/ lp=1/d; s/^trim .*, best_code=\([0-9]*\),.*/\1/p' $(1))
+best_code_lp = $(shell sed -n '/ lp=1/!d; s/^trim .*, best_code=\([0-9]*\),.*/\1/p' $(1))
 
 touchstone: VIEW =
 touchstone: CODE_TT ?= $(call best_code,runs/trim_tt_extracted.log)
