@@ -228,11 +228,13 @@ sweep-extracted:
 	$(PYTHON) benches/sweep_plot.py code doc/img/iip3_code_extracted.png "--view=tt, extracted core" \
 	  transistors=runs/sweep_tt_extracted.csv model=runs/sweep_tt_extracted.csv:model_dbm
 
-# S-parameters and NF of the ac bench's middle code, 16
+# S-parameters and NF of the ac bench's middle code, 16, in both receive modes
 curves:
-	$(SIGNOFF) sim signoff/lna.toml ac --corner tt -j 1 --out build/signoff/curves_ac
+	$(SIGNOFF) sim signoff/lna.toml ac --corner tt -j 2 --out build/signoff/curves_ac
 	$(PYTHON) benches/ac_plot.py build/signoff/curves_ac/spec/ac/tt 16 \
 	  doc/img/sparameters.png doc/img/nf.png
+	$(PYTHON) benches/ac_plot.py build/signoff/curves_ac/spec/ac/tt_lp_1 16 \
+	  doc/img/sparameters_lp.png doc/img/nf_lp.png
 
 # the model at ss_hot and ff_hot beside the transistors at the code that it holds
 model-corners:

@@ -377,8 +377,8 @@ Held apart, the packaged stage on the board ground reads mu 0.0005 higher (0.900
 and the packaged amplifier's band figures move by 0.0004 dB at most, and the ac bench runs
 in a fifth of its time (runs/bench_cost.md).
 
-30. The fast samples' nulls were shallow, and M3 grew to twice M1's g3
-======================================================================
+30. The fast samples' nulls were shallow, and M3 grew to twice its width
+=======================================================================
 
 Widening M3 alone (120 and 144 um, MD kept at 5:6) took the 30 typical samples into codes
 9 to 17, because the second maximum moved out with M3's width. The fast samples did not
@@ -386,11 +386,12 @@ follow. At the fast corner's 27 C point M3's positive g3 peak only just exceeds 
 negative g3, so the null is shallow and sits near the top code, and with M3 at 144 um one
 of ten samples took code 30. Raising M3's share of the DAC current (MD at 13:18 of M3)
 moved every null down by the same factor and brought the second maximum in with it, so a
-fast sample took code 31 from the rising tail. M3 at 192 um with MD at 160 um (5:6 again)
-doubles the g3 peak over the first design. Every tt, ss_hot and ff_hot sample then has one
-clear null, at codes 10 to 15, 6 to 8 and 19 to 27 (runs/m3_width_attempts.md). The core
-grew from 137.5 to 173.5 um in width to hold the longer array, with M1, MB and the signal
-drops moved right beside it.
+fast sample took code 31 from the rising tail (runs/m3_width_attempts.md). M3 is now
+192 um, twice the first design, so its g3 peak stands well above M1's at the fast corner
+too. With MD at 5:6 of it and Cex at 7 um (design note 31) the fast corner's nominal
+sample still rose to code 31 without a null, so MD is 2:3 of M3: each code step moves M3
+by 1.5 units of the DAC's current. The core grew from 137.5 to 166.3 um in width to hold
+the longer array, with M1, M2, MB and the signal drops moved right beside it.
 
 31. The wider M3 detuned the input
 ==================================

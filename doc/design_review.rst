@@ -15,8 +15,7 @@ drawn. The table in section 2 keeps each finding with its fix and the test or ru
 covers it, and section 3 gives the state of each in the current design. The signed-off
 design was read once more, with S-parameter runs of copies of the ac bench on a package
 model, which added DR22 to DR27, and the plan beyond the specification (the package, a
-centred trim and a low-power mode) added DR28 to DR31. DR28 and DR31 belong to the
-low-power mode and are carried in when it is designed. The first packaged design was read
+centred trim and a low-power mode) added DR28 to DR31. The first packaged design was read
 with runs of copies of the packaged bench (the supply impedance, the stage's loop with each
 return moved in turn, and the cascode and tank resized at ss_hot, 1.08 V), which added
 DR32 to DR35.
@@ -228,6 +227,17 @@ The findings are listed below in the order in which they were raised.
      - A wake row at the lowest best code of any process corner and mismatch sample,
        code 5 on the re-centred DAC.
      - Row wakeup_lowest_code (wake bench, every corner); runs/wake_code5.md.
+   * - DR28
+     - high
+     - A low-power mode at a third of the current cannot give 10 dB of S21 at every
+       corner, because gm falls about as the current to the power 0.4. Turning off two
+       thirds of M1's fingers with Lg's capacitance made up loses about 7 dB more.
+     - The mode lowers the density of the same devices. Its rows are the project's own:
+       power at most 3.0 mW at tt, S21 at least 8 dB on both benches at every corner,
+       NF and S11 as the full mode's, the full mode keeping every row.
+     - The density and slice candidates at tt and ss_hot (runs/lowpower_candidates.md);
+       rows lp_power, lp_s21, lp_nf, lp_s11, lp_package_s21, lp_package_nf and
+       lp_package_s11; the gain and power attempts in runs/lowpower_attempts.md.
    * - DR29
      - medium
      - The 1 nH bond and the 0.3 nH ground add 11% to Lg + Ls and 55% to the
@@ -240,6 +250,16 @@ The findings are listed below in the order in which they were raised.
      - M1's stage in the package had not been judged with its ports on the board ground.
      - A row on the packaged stage, ports on the board ground.
      - Row package_mu_stage (pending).
+   * - DR31
+     - medium
+     - A mode-change row timed to the supply current alone passes with VB3 never
+       moving, and a wake straight into the low-power mode had no row.
+     - Wake-up into the mode and each mode change are timed to the supply current within
+       1% and VB3 and G3 within 1 mV, at the lowest code in use, within 1.5 us; the
+       controller's count after a mode change is set from the slowest.
+     - Rows lp_wakeup (wake bench) and lp_mode_change (mode bench, both directions) at
+       every corner; the mode-change cases of the logic bench and the planted fault
+       mode_code_kept.patch.
    * - DR32
      - high
      - The 2 ohm damping rsil sits in series with the 96 pF, and Ld returns through it,
