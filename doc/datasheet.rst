@@ -28,8 +28,18 @@ The IP has the functions listed below.
   value (runs/trim_tt_extracted.log, section 8).
 - Power-down from one pin, with the bias nodes pulled to VSS and a standby current of the
   reference current alone.
-- A control block, lna_ctrl, that loads the stored trim code on every receive request and
-  asserts ready once the bias has settled.
+- A low-power receive mode (LP = 1) at a little under 3 mW, about a third of the full
+  mode's power, for about 4 dB less gain with the same match and NF limits (section 6).
+- A control block, lna_ctrl, that loads the stored trim code of the mode in use on every
+  receive request and mode change, and asserts ready once the bias has settled.
+
+The low-power mode runs the same devices at lower density. LP switches off 10 of the 14
+units of the IREF copy that feeds M1's mirror, so M1, the cascode bias and the DAC's
+reference run at 4/14 of the full mode's current, and M3's code step follows. Lg still
+resonates the same gate capacitance, so the match holds and the gain is what the mode
+spends. A slice of the cascode bias is switched in by LP so that VCAS keeps its full
+slew current on a wake-up into the mode (design note 33). The mode has its own M3 code,
+found by the same two-tone search.
 
 The block diagram below shows the signal path and the bias paths. Lg, Ls and Ld are lumped
 inductors outside the drawn core; the core holds M1, M2, M3, the diode MD, the M1 mirror
@@ -53,10 +63,10 @@ MB with its reference, the cascode bias, the power-down switches and the DAC.
                                 |     Cex     |                  |
                                RB1     +--- S +             5-bit DAC
                                 |           |                    |
-      IREF (50 uA) --> MR --> VB1, MB       Ls (Q 10)        CODE4..0, EN
-                                            |                    ^
+      IREF (50 uA) --> MR --> VB1, MB       Ls (Q 10)        CODE4..0, EN, LP
+            (4 of 14 units in LP)           |                    ^
                                            VSS                   |
-                           hub: clk, rst_n, rx_en, trim --> lna_ctrl --> ready
+           hub: clk, rst_n, rx_en, lp, trim, trim_lp --> lna_ctrl --> ready
 
 2. Ports
 ========
@@ -85,6 +95,10 @@ The analog IP is the subcircuit ``lna`` (cells/lna.sp). Its ports are listed bel
    * - EN
      - input
      - 1 = receive, 0 = power-down; driven by lna_ctrl through a standard-cell buffer
+   * - LP
+     - input
+     - 1 = low-power receive, 0 = full receive; ignored in power-down; driven by lna_ctrl
+       through a standard-cell buffer
    * - CODE4 to CODE0
      - input
      - M3 bias trim, binary, CODE4 the MSB; code 0 turns M3 off
@@ -140,7 +154,7 @@ directions.
    * - ready
      - output
      - the LNA has settled and may be used. It falls on a change of lp while receiving
-       and rises again MODE_CYCLES (56) clock cycles later.
+       and rises again MODE_CYCLES (32) clock cycles later.
 
 3. Operating conditions
 =======================

@@ -2,12 +2,12 @@
 // lna_ctrl.sv  Enable, mode, trim code and ready for the LNA
 //------------------------------------------------------------------------------
 // rx_en, lp, trim and trim_lp are synchronous to clk, rst_n is not. READY_CYCLES
-// at 32 MHz is 1.75 us, the slowest extracted wake-up (1.26 us, ss_hot) with
-// 0.49 us of margin. MODE_CYCLES is set equal to it, to cover the slowest change
-// of mode with margin until that change has been simulated on the core.
+// at 32 MHz is 1.75 us, over the slowest extracted wake-up into either mode
+// (1.32 us, low-power, ss_hot). MODE_CYCLES is 1.0 us, over the slowest mode
+// change (0.48 us, into low-power, ss_hot).
 module lna_ctrl #(
     parameter int READY_CYCLES = 56,
-    parameter int MODE_CYCLES  = 56
+    parameter int MODE_CYCLES  = 32
 ) (
     input  logic       clk,
     input  logic       rst_n,

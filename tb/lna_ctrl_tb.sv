@@ -6,7 +6,7 @@
 module lna_ctrl_tb;
 
     parameter  int  READY_CYCLES   = 56;
-    parameter  int  MODE_CYCLES    = 56;
+    parameter  int  MODE_CYCLES    = 32;
     localparam real PERIOD_NS      = 31.25;
     localparam int  RANDOM_CYCLES  = 20000;
     localparam int  DIRECTED_LIMIT = 5000;

@@ -125,7 +125,7 @@ synchronous to clk, and rst_n is asynchronous.
 | en | output | to the LNA's EN |
 | lp_mode | output | to the LNA's LP, held low while en is low |
 | code[4:0] | output | to CODE4 ... CODE0. The code of the mode in use is loaded on every receive request and every change of lp while receiving. |
-| ready | output | the LNA has settled. It rises 56 cycles after a request and MODE_CYCLES (56) cycles after a change of lp while receiving. |
+| ready | output | the LNA has settled. It rises 56 cycles after a request and MODE_CYCLES (32) cycles after a change of lp while receiving. |
 
 ## 3. Results
 
