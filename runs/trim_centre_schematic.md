@@ -13,7 +13,7 @@ search has run on it. Each point's 32-code curve follows its summary.
 model tt: best_code=18, iip3_trim_point_dbm=7.9508, iip3_code0_trim_point_dbm=1.0325, iip3_dbm=7.9508
 model ss_hot: best_code=31, iip3_trim_point_dbm=10.203, iip3_code0_trim_point_dbm=1.4253, iip3_dbm=5.7079
 model ff_hot: best_code=9, iip3_trim_point_dbm=5.529, iip3_code0_trim_point_dbm=0.6374, iip3_dbm=3.8678
-Not a sign-off. Schematic of lna_core; runs in /tmp/trim/model_base/spec
+Not a sign-off. Schematic of lna_core; runs in <scratch>/model_base/spec
 == tt
 code  0:   1.033 dBm at 27 C, 1.2 V
 code  1:   3.254 dBm at 27 C, 1.2 V
@@ -124,7 +124,7 @@ code  9 held:   3.868 dBm at 85 C, 1.32 V
 model tt: best_code=26, iip3_trim_point_dbm=7.8672, iip3_code0_trim_point_dbm=1.0325, iip3_dbm=7.8672
 model ss_hot: best_code=5, iip3_trim_point_dbm=8.7634, iip3_code0_trim_point_dbm=1.4253, iip3_dbm=4.1485
 model ff_hot: best_code=19, iip3_trim_point_dbm=5.542, iip3_code0_trim_point_dbm=0.6374, iip3_dbm=3.857
-Not a sign-off. Schematic of lna_core; runs in /tmp/trim/model_sch/spec
+Not a sign-off. Schematic of lna_core; runs in <scratch>/model_sch/spec
 == tt
 code  0:   1.033 dBm at 27 C, 1.2 V
 code  1:   2.246 dBm at 27 C, 1.2 V
