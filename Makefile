@@ -143,6 +143,9 @@ HOLD_tt  = --corner tt --at temp=-40,27,85
 HOLD_ss  = --corner ss_hot,ss_cold
 HOLD_ff  = --corner ff_hot,ff_cold
 
+# the full receive mode alone, for the records that follow one code
+FULL     = --at lp=0
+
 # $(call record,NAME,OPTIONS): summary, then each run's own output
 define record
 $(TRIM) $(2) --out build/signoff/$(1) | tee runs/$(1).log
@@ -186,9 +189,9 @@ envelope:
 
 spacing:
 	@test -n "$(CODE)" || { echo "make spacing CODE=N: the code found at tt"; exit 1; }
-	TRIM_SPACING_HZ=40e6 TRIM_CODE=0,$(CODE) $(call record,spacing_40mhz,--corner tt)
-	TRIM_SPACING_HZ=10e6 TRIM_CODE=0,$(CODE) $(call record,spacing_10mhz,--corner tt)
-	TRIM_SPACING_HZ=4e6 TRIM_CODE=0,$(CODE) $(call record,spacing_4mhz,--corner tt)
+	TRIM_SPACING_HZ=40e6 TRIM_CODE=0,$(CODE) $(call record,spacing_40mhz,--corner tt $(FULL))
+	TRIM_SPACING_HZ=10e6 TRIM_CODE=0,$(CODE) $(call record,spacing_10mhz,--corner tt $(FULL))
+	TRIM_SPACING_HZ=4e6 TRIM_CODE=0,$(CODE) $(call record,spacing_4mhz,--corner tt $(FULL))
 	$(PYTHON) benches/sweep_plot.py spacing doc/img/iip3_spacing.png \
 	  runs/spacing_40mhz.log runs/spacing_10mhz.log runs/spacing_4mhz.log
 
@@ -202,9 +205,9 @@ COMPRESSION_POWERS = -40,-30,-20,-15,-12,-10,-8,-6,-4,-2,0
 
 levels:
 	@test -n "$(CODE)" || { echo "make levels CODE=N: the code found at tt"; exit 1; }
-	TRIM_CODE=0,$(CODE) TRIM_POWERS=$(LEVEL_POWERS) $(call record,levels_tt,--corner tt)
+	TRIM_CODE=0,$(CODE) TRIM_POWERS=$(LEVEL_POWERS) $(call record,levels_tt,--corner tt $(FULL))
 	TRIM_CODE=$(CODE) TRIM_TONES=1 TRIM_POWERS=$(COMPRESSION_POWERS) \
-	  $(call record,compression_tt,--corner tt)
+	  $(call record,compression_tt,--corner tt $(FULL))
 	$(PYTHON) benches/sweep_plot.py levels doc/img/iip3_levels.png runs/levels_tt.log \
 	  0,$(CODE) $(LEVEL_POWERS)
 	$(PYTHON) benches/sweep_plot.py compression doc/img/compression.png runs/compression_tt.log \
@@ -215,7 +218,7 @@ ACCURACY_POWERS = -27,-26,-25,-24,-23
 trim-accuracy:
 	@test -n "$(CODE)" || { echo "make trim-accuracy CODE=N: the code found at tt"; exit 1; }
 	TRIM_CODE=$$(($(CODE) - 1)),$(CODE),$$(($(CODE) + 1)) TRIM_POWERS=$(ACCURACY_POWERS) \
-	  $(call record,trim_accuracy_tt,--corner tt)
+	  $(call record,trim_accuracy_tt,--corner tt $(FULL))
 
 trim-corners-extracted:
 	$(call record,trim_tt_extracted,$(POINT_tt))
