@@ -227,7 +227,7 @@ trim-corners-extracted:
 
 # its own picture, because iip3_code.png holds the schematic's three processes
 sweep-extracted:
-	TRIM_SWEEP=$(CURDIR)/runs/sweep_tt_extracted.csv $(call record,sweep_tt_extracted,$(POINT_tt))
+	TRIM_SWEEP=$(CURDIR)/runs/sweep_tt_extracted.csv $(call record,sweep_tt_extracted,$(POINT_tt) $(FULL))
 	$(PYTHON) benches/sweep_plot.py code doc/img/iip3_code_extracted.png "--view=tt, extracted core" \
 	  transistors=runs/sweep_tt_extracted.csv model=runs/sweep_tt_extracted.csv:model_dbm
 
@@ -241,15 +241,15 @@ curves:
 
 # the model at ss_hot and ff_hot beside the transistors at the code that it holds
 model-corners:
-	$(SIGNOFF) sim signoff/lna.toml model --corner ss_hot,ff_hot --samples 0 -j 2 \
+	$(SIGNOFF) sim signoff/lna.toml model --corner ss_hot,ff_hot --samples 0 $(FULL) -j 2 \
 	  --out build/signoff/model_corners | tee runs/model_corners.log
 	for corner in ss_hot ff_hot; do \
 	  echo "== $$corner"; cat build/signoff/model_corners/spec/model/$$corner/command.log; \
 	done >> runs/model_corners.log
 	TRIM_CODE=$$(sed -n 's/^best_code = //p' build/signoff/model_corners/spec/model/ss_hot/command.log) \
-	  $(call record,held_ss_hot_extracted,--corner ss_hot)
+	  $(call record,held_ss_hot_extracted,--corner ss_hot $(FULL))
 	TRIM_CODE=$$(sed -n 's/^best_code = //p' build/signoff/model_corners/spec/model/ff_hot/command.log) \
-	  $(call record,held_ff_hot_extracted,--corner ff_hot)
+	  $(call record,held_ff_hot_extracted,--corner ff_hot $(FULL))
 
 # the model bench with ten mismatch samples at the slow and fast hot corners
 MODEL_SAMPLES = 10
