@@ -241,7 +241,7 @@ curves:
 
 # the model at ss_hot and ff_hot beside the transistors at the code that it holds
 model-corners:
-	$(SIGNOFF) sim signoff/lna.toml model --corner ss_hot,ff_hot --samples 0 $(FULL) -j 2 \
+	$(SIGNOFF) sim signoff/lna.toml model --corner ss_hot,ff_hot --samples 0 -j 2 \
 	  --out build/signoff/model_corners | tee runs/model_corners.log
 	for corner in ss_hot ff_hot; do \
 	  echo "== $$corner"; cat build/signoff/model_corners/spec/model/$$corner/command.log; \
