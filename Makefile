@@ -98,13 +98,22 @@ power-corners: VIEW =
 power-corners: CODE_TT ?= $(call best_code,runs/trim_tt_extracted.log)
 power-corners: CODE_SS ?= $(call best_code,runs/trim_ss_27c_extracted.log)
 power-corners: CODE_FF ?= $(call best_code,runs/trim_ff_27c_extracted.log)
+power-corners: CODE_TT_LP ?= $(call best_code_lp,runs/trim_tt_extracted.log)
+power-corners: CODE_SS_LP ?= $(call best_code_lp,runs/trim_ss_27c_extracted.log)
+power-corners: CODE_FF_LP ?= $(call best_code_lp,runs/trim_ff_27c_extracted.log)
 power-corners: all
-	$(SIGNOFF) sim signoff/lna.toml power --corner tt --at code=$(CODE_TT) -j 1 \
+	$(SIGNOFF) sim signoff/lna.toml power --corner tt --at lp=0 --at code=$(CODE_TT) -j 1 \
 	  --out build/signoff/power_tt | tee runs/power_corners.log
-	$(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_ss) --at code=$(CODE_SS) -j 2 \
+	$(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_ss) --at lp=0 --at code=$(CODE_SS) -j 2 \
 	  --out build/signoff/power_ss | tee -a runs/power_corners.log
-	$(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_ff) --at code=$(CODE_FF) -j 2 \
+	$(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_ff) --at lp=0 --at code=$(CODE_FF) -j 2 \
 	  --out build/signoff/power_ff | tee -a runs/power_corners.log
+	$(SIGNOFF) sim signoff/lna.toml power --corner tt --at lp=1 --at code=$(CODE_TT_LP) -j 1 \
+	  --out build/signoff/power_tt_lp | tee -a runs/power_corners.log
+	$(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_ss) --at lp=1 --at code=$(CODE_SS_LP) -j 2 \
+	  --out build/signoff/power_ss_lp | tee -a runs/power_corners.log
+	$(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_ff) --at lp=1 --at code=$(CODE_FF_LP) -j 2 \
+	  --out build/signoff/power_ff_lp | tee -a runs/power_corners.log
 	! grep -E "exited with|runs failed|SIGNOFF ERROR" runs/power_corners.log
 
 #===============================================================================
