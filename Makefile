@@ -250,14 +250,14 @@ curves:
 
 # the model at ss_hot and ff_hot beside the transistors at the code that it holds
 model-corners:
-	$(SIGNOFF) sim signoff/lna.toml model --corner ss_hot,ff_hot --samples 0 -j 2 \
+	$(SIGNOFF) sim signoff/lna.toml model --corner ss_hot,ff_hot --samples 0 $(FULL) -j 2 \
 	  --out build/signoff/model_corners | tee runs/model_corners.log
 	for corner in ss_hot ff_hot; do \
-	  echo "== $$corner"; cat build/signoff/model_corners/spec/model/$$corner/command.log; \
+	  echo "== $$corner"; cat build/signoff/model_corners/spec/model/$$corner*/command.log; \
 	done >> runs/model_corners.log
-	TRIM_CODE=$$(sed -n 's/^best_code = //p' build/signoff/model_corners/spec/model/ss_hot/command.log) \
+	TRIM_CODE=$$(sed -n 's/^best_code = //p' build/signoff/model_corners/spec/model/ss_hot*/command.log) \
 	  $(call record,held_ss_hot_extracted,--corner ss_hot $(FULL))
-	TRIM_CODE=$$(sed -n 's/^best_code = //p' build/signoff/model_corners/spec/model/ff_hot/command.log) \
+	TRIM_CODE=$$(sed -n 's/^best_code = //p' build/signoff/model_corners/spec/model/ff_hot*/command.log) \
 	  $(call record,held_ff_hot_extracted,--corner ff_hot $(FULL))
 
 # the model bench with ten mismatch samples at the slow and fast hot corners
