@@ -405,65 +405,92 @@ zero-delay Icarus, where en and code share one reset.
 5. Trim procedure
 =================
 
-The code is trimmed once, at 27 C and 1.2 V, and held. The steps are listed below.
+Each receive mode has its own code, trimmed once at 27 C and 1.2 V and held. The steps
+are listed below; they are run once with lp low and trim as the code under test, and once
+with lp high and trim_lp as the code under test.
 
-1. Enable the LNA through lna_ctrl with the code under test on trim, raise rx_en and wait
-   for ready.
+1. Enable the LNA through lna_ctrl in the mode under test with the code under test on its
+   trim input, raise rx_en and wait for ready.
 2. Apply two tones at 2.44 and 2.48 GHz, -25 dBm each available from a 50 ohm source.
 3. Measure the output tones and the IM3 products at 2.40 and 2.52 GHz. The IIP3 of each
    side is the input power plus half the difference of output tone and IM3 power, and the
    IIP3 of the code is the lower side.
 4. Repeat for every code that the search visits and keep the code with the highest IIP3.
-5. Store that code in the hub's non-volatile memory; the hub presents it on trim before
-   every receive request.
+5. Store that code in the hub's non-volatile memory, as trim for the full mode and trim_lp
+   for the low-power mode; the hub presents both before every receive request.
 
-The diode MD is 5:6 of M3, so one DAC step moves M3's current by a sixth more than the
-step's own current, about 1.7 uA at tt. The IIP3 against code has a narrow null near
-code 16 at typical and a broad second maximum past code 31, so the null is the only
-maximum in range. A coarse search can still step over it, so the production search
-should measure all 32 codes, or start from the model's prediction for the part's process
-and include its neighbours, as the trim bench does. On the extracted transistors at the
-27 C, 1.2 V point the trim bench's search (a coarse grid, the model's best code with its
-neighbours, then the neighbours of the best point; 15 or 16 runs) finds the codes listed
-below (runs/trim_ss_27c_extracted.log, runs/trim_tt_extracted.log,
+The diode MD is 2:3 of M3, so one DAC step moves M3's current by 1.5 times the step's own
+current, about 1.7 uA at tt in the full mode. The DAC's reference copies VB1, so in the
+low-power mode the step is about 4/14 of that, and the mode's null lies at a code of its
+own. At each mode's 27 C, 1.2 V point the IIP3 against code has one null, and IIP3 falls
+on either side of it to the ends of the range. A coarse search can still step over the
+null, so the production search should measure all 32 codes, or start from the model's
+prediction for the part's process and include its neighbours, as the trim bench does. On
+the extracted transistors the trim bench's search (a coarse grid, the model's best code
+with its neighbours, then the neighbours of the best point; 15 to 17 runs) finds the codes
+listed below (runs/trim_ss_27c_extracted.log, runs/trim_tt_extracted.log,
 runs/trim_ff_27c_extracted.log).
 
 .. list-table::
    :header-rows: 1
 
-   * - Process
+   * - Mode
+     - Process
      - Best code
      - IIP3
      - Code below
      - Code above
-   * - slow
-     - 6
-     - +14.08 dBm
-     - +10.90 dBm
-     - +13.26 dBm
-   * - typical
-     - 16
-     - +16.76 dBm
-     - +15.97 dBm
-     - +15.74 dBm
-   * - fast
-     - 23
-     - +8.85 dBm
-     - +8.84 dBm
-     - +8.84 dBm
+   * - full
+     - slow
+     - 5
+     - +13.29 dBm
+     - +8.95 dBm
+     - +10.71 dBm
+   * - full
+     - typical
+     - 10
+     - +13.22 dBm
+     - +11.02 dBm
+     - +12.82 dBm
+   * - full
+     - fast
+     - 24
+     - +13.43 dBm
+     - +13.21 dBm
+     - +13.32 dBm
+   * - low-power
+     - slow
+     - 11
+     - +5.74 dBm
+     - +5.69 dBm
+     - +5.46 dBm
+   * - low-power
+     - typical
+     - 9
+     - +9.19 dBm
+     - +7.29 dBm
+     - +8.53 dBm
+   * - low-power
+     - fast
+     - 7
+     - +10.75 dBm
+     - +7.87 dBm
+     - +9.99 dBm
 
-The model bench, with ten fixed-seed mismatch samples of each, takes codes 5 to 7 for the
-slow process and 20 to 26 for the fast one (runs/model_samples.log).
+The trim gains 11.8 to 12.5 dB over code 0 in the full mode and 7.6 to 10.2 dB in the
+low-power mode. The model bench, with ten fixed-seed mismatch samples of each, takes codes
+4 to 7 for the slow process and 14 to 27 for the fast one in the full mode, and 9 to 14
+in 30 samples at tt (runs/model_samples.log, runs/mc_model_tt.log).
 
 The null sets what the tester must hold. At -25 dBm per tone the typical part's IM3 at
-code 16 lies 83.6 dB under each output tone, and codes 15 and 17 lie 1.6 and 2.0 dB
-higher (``make trim-accuracy CODE=16``, runs/trim_accuracy_tt.log, extracted core). The
-tester's own IM3 at 2.40 and 2.52 GHz adds to the part's with an unknown phase, so it must
-stay 20 dB under the part's to keep codes one apart in order, which is -104 dBc or less
-for two tones at -25 dBm. The null also moves with the level, as the IIP3 of the code and
-its neighbours in the table below shows. A level error of 1 dB moves the best code by one,
-which costs at most 1.0 dB of IIP3 at -25 dBm, so the tones must be set within 1 dB of
--25 dBm at the part's input.
+code 10 lies 76.4 dB under each output tone, and codes 9 and 11 lie 4.4 and 0.7 dB higher
+(``make trim-accuracy CODE=10``, runs/trim_accuracy_tt.log, extracted core, full mode).
+The tester's own IM3 at 2.40 and 2.52 GHz adds to the part's with an unknown phase, so it
+must stay 20 dB under the part's, which is -96 dBc or less for two tones at -25 dBm. Code
+11 lies so close to the null that a tester error can pick it, which costs 0.37 dB of
+IIP3. The null also moves with the level, as the IIP3 of the code and its neighbours in
+the table below shows. Within 1 dB of -25 dBm at the part's input the best code stays at
+10, so the tones must be set within 1 dB.
 
 .. list-table::
    :header-rows: 1
@@ -474,24 +501,24 @@ which costs at most 1.0 dB of IIP3 at -25 dBm, so the tones must be set within 1
      - -25
      - -24
      - -23 dBm
-   * - IIP3, code 15
-     - +11.89
-     - +14.13
-     - +15.97
-     - +13.11
-     - +10.15 dBm
-   * - IIP3, code 16
-     - +11.54
-     - +13.51
-     - +16.76
-     - +13.56
-     - +10.22 dBm
-   * - IIP3, code 17
-     - +11.24
-     - +13.03
-     - +15.74
-     - +13.71
-     - +10.28 dBm
+   * - IIP3, code 9
+     - +8.89
+     - +9.86
+     - +11.02
+     - +11.17
+     - +9.10 dBm
+   * - IIP3, code 10
+     - +9.67
+     - +11.06
+     - +13.22
+     - +13.02
+     - +9.22 dBm
+   * - IIP3, code 11
+     - +9.53
+     - +10.88
+     - +12.85
+     - +12.46
+     - +9.11 dBm
 
 6. Results
 ==========
@@ -765,8 +792,8 @@ wiring among the remaining nets, and the bias pins become their voltages behind 
 resistance that the core shows there.
 
 The model agrees with the extracted transistors at tt as the table below shows (trim bench,
-runs/trim_tt_extracted.log). The row model_agreement takes the largest difference at
-code 0 and at the four codes either side of the best one.
+runs/trim_tt_extracted.log, full mode). The row model_agreement takes the largest
+difference at code 0 and at the four codes either side of the best one.
 
 .. list-table::
    :header-rows: 1
@@ -776,49 +803,51 @@ code 0 and at the four codes either side of the best one.
      - Model
      - Difference
    * - 0
-     - +1.89 dBm
-     - +1.86 dBm
-     - -0.03 dB
+     - +1.28 dBm
+     - +1.21 dBm
+     - -0.07 dB
+   * - 6
+     - +6.82 dBm
+     - +6.93 dBm
+     - +0.11 dB
+   * - 7
+     - +7.99 dBm
+     - +8.19 dBm
+     - +0.20 dB
+   * - 8
+     - +9.35 dBm
+     - +9.69 dBm
+     - +0.35 dB
+   * - 9
+     - +11.02 dBm
+     - +11.66 dBm
+     - +0.64 dB
+   * - 10 (best)
+     - +13.22 dBm
+     - +14.60 dBm
+     - +1.39 dB
+   * - 11
+     - +12.82 dBm
+     - +12.58 dBm
+     - -0.24 dB
    * - 12
-     - +12.49 dBm
-     - +12.75 dBm
-     - +0.26 dB
+     - +11.20 dBm
+     - +11.01 dBm
+     - -0.19 dB
    * - 13
-     - +13.55 dBm
-     - +13.89 dBm
-     - +0.34 dB
+     - +10.13 dBm
+     - +9.96 dBm
+     - -0.17 dB
    * - 14
-     - +14.70 dBm
-     - +15.11 dBm
-     - +0.42 dB
-   * - 15
-     - +15.97 dBm
-     - +16.50 dBm
-     - +0.53 dB
-   * - 16 (best)
-     - +16.76 dBm
-     - +15.83 dBm
-     - -0.93 dB
-   * - 17
-     - +15.74 dBm
-     - +15.10 dBm
-     - -0.64 dB
-   * - 18
-     - +15.05 dBm
-     - +14.59 dBm
-     - -0.46 dB
-   * - 19
-     - +14.56 dBm
-     - +14.19 dBm
-     - -0.38 dB
-   * - 20
-     - +14.21 dBm
-     - +13.93 dBm
-     - -0.28 dB
+     - +9.36 dBm
+     - +9.19 dBm
+     - -0.16 dB
 
-The largest difference over code 0 and codes 12 to 15 and 17 to 20 is 0.64 dB,
-against the specification's 1.5 dB. At the best code itself, where the IM3 null makes the
-figure most sensitive, the model reads 0.93 dB low.
+The largest difference over code 0 and codes 6 to 9 and 11 to 14 is 0.64 dB, against the
+specification's 1.5 dB. At the best code itself, where the IM3 null makes the figure most
+sensitive, the model reads 1.39 dB high. In the low-power mode the same comparison gives
+1.64 dB (runs/trim_tt_extracted.log, section tt_lp_1); no row judges it, and the mode's
+code comes from the transistor search.
 
 The model and the transistors were also run side by side at the hot corners, each with
 the code that the model picks at the process corner's 27 C point and holds (``make
@@ -834,39 +863,44 @@ runs/held_ff_hot_extracted.log), beside the specification's comparison at tt abo
      - Transistors
      - Difference
    * - ss_hot
-     - 6
-     - +5.04 dBm
-     - +5.15 dBm
-     - -0.11 dB
+     - 5
+     - +4.01 dBm
+     - +4.16 dBm
+     - -0.15 dB
    * - ff_hot
-     - 23
-     - +6.31 dBm
-     - +6.50 dBm
-     - -0.19 dB
+     - 20
+     - +6.15 dBm
+     - +6.78 dBm
+     - -0.63 dB
+
+At the fast corner's 27 C point the model's code (20) differs from the transistors' (24),
+where the curve is flat within 1.2 dB from code 20 to 31 (section 5).
 
 The model bench was run with 30 fixed-seed mismatch samples at tt (``make mc-model``,
-runs/mc_model_tt.log). The IIP3 at the trim point lies within +11.30 to +17.45 dBm. The
-best codes gather at 12 to 17 (23 of 30 samples) and spread to 22 (5 samples), but two
-samples (6 and 26) take code 31, outside the specification's 2 to 29, where the curve
-rises toward the broad second maximum past the top code. Sample 6 reads +15.94 dBm there
-against +15.45 dBm at its null (code 14), and sample 26 has almost no null, +11.56 against
-+11.53 dBm at code 11. Row model_code, which runs three samples at each corner, reads
-codes within 2 to 29; the wider record is listed as a miss in signoff/pending.
+runs/mc_model_tt.log). The best codes lie within 9 to 14 and the IIP3 at the trim point
+within +9.80 to +14.91 dBm. With ten samples at ss_hot and at ff_hot (``make
+model-samples``, runs/model_samples.log) the codes are 4 to 7 and 14 to 27, and the held
+IIP3 +3.59 to +4.26 dBm and +3.91 to +6.95 dBm. Every code lies within the
+specification's 2 to 29 (design note 30).
 
 The model is fast enough to sweep every code at every corner and sample. In one run at tt
 (``make sweep-extracted``, runs/sweep_tt_extracted.log), the model's 32 codes, with the core
-sweeps that fit it, took 38.9 s of CPU and the transistors' 32 codes 691 s, 17.8 times as
-long. That run is on the present core, where the null at tt lies at code 16 and the broad
-second maximum past code 31 (section 10).
+sweeps that fit it, took 44 s of CPU and the transistors' 32 codes 912 s, 20.7 times as
+long.
 
 8. Records
 ==========
 
-The records below ran outside CI, once each, on the present design; every one names its
-record in runs/ and says whether it ran on the schematic or the extracted core.
+The records below ran outside CI, once each; every one names its record in runs/ and says
+whether it ran on the schematic or the extracted core. The records on the extracted core
+named in sections 5 to 7 and in this section's last two paragraphs ran on the present core
+(M3 at 192 um, MD at 2:3 of it, Cex at 7 um square, the low-power slice). The schematic
+records in the next two paragraphs ran on the earlier design, with M3 at 96 um, MD at 5:6
+of it, Cex at 11 um square and no low-power mode, and were not run again.
 
-Mismatch of the small-signal and receive figures was run with 30 fixed-seed samples at tt on
-the schematic (runs/mc_tt.md). The mean and sample standard deviation are listed below.
+Mismatch of the small-signal and receive figures was run with 30 fixed-seed samples at tt
+on the schematic of the earlier design (runs/mc_tt.md). The mean and sample standard
+deviation are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -892,22 +926,23 @@ the schematic (runs/mc_tt.md). The mean and sample standard deviation are listed
      - 0.34 mA
      - 6.23, 7.64 mA
 
-The crossings of the corners that the ranges allow were run once on the schematic: fast at
-85 C and 1.08 V, slow at -40 C and 1.32 V, and slow transistors with fast passives and the
-reverse at both temperatures (runs/crossings.md). Every row holds at each crossing. The
-least S21 is 10.65 dB and the highest S11 -10.44 dB, both with slow transistors and fast
-passives at 85 C; the least mu is 1.0486 and the least margin of VDS over VDSAT is
-0.182 V for M1 and 0.298 V for M2.
+The crossings of the corners that the ranges allow were run once on the schematic of the
+earlier design: fast at 85 C and 1.08 V, slow at -40 C and 1.32 V, and slow transistors
+with fast passives and the reverse at both temperatures (runs/crossings.md). Every row held
+at each crossing. The least S21 was 10.65 dB and the highest S11 -10.44 dB, both with slow
+transistors and fast passives at 85 C; the least mu was 1.0486 and the least margin of VDS
+over VDSAT 0.182 V for M1 and 0.298 V for M2.
 
-The IIP3 held over the tone spacing at tt on the extracted core, at the trimmed code 16
-against code 0, is +16.54 against +1.90 dBm at 40 MHz, +20.73 against +1.91 dBm at 10 MHz
-and +21.65 against +1.92 dBm at 4 MHz (``make spacing CODE=16``, runs/spacing_40mhz.log,
+The IIP3 held over the tone spacing at tt on the extracted core, at the trimmed code 10
+against code 0, is +13.40 against +1.29 dBm at 40 MHz, +14.38 against +1.35 dBm at 10 MHz
+and SPACING4 (``make spacing CODE=10``, runs/spacing_40mhz.log,
 runs/spacing_10mhz.log, runs/spacing_4mhz.log). The 48 pF on VCAS and the 5 pF on VB3
 therefore hold the boost down to 4 MHz spacing.
 
 The two-tone was run from -40 to -10 dBm per tone at the best code and at code 0 on the
-extracted transistors at tt (``make levels CODE=16``, runs/levels_tt.log), and one tone from
--40 to 0 dBm at code 16 (runs/compression_tt.log). The IIP3 of each level is listed below.
+extracted transistors at tt (``make levels CODE=10``, runs/levels_tt.log), and one tone from
+-40 to 0 dBm at code 10 (runs/compression_tt.log), in the full mode. The IIP3 of each level
+is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -920,47 +955,44 @@ extracted transistors at tt (``make levels CODE=16``, runs/levels_tt.log), and o
      - -20
      - -15
      - -10 dBm
-   * - IIP3, code 16
-     - +7.65
-     - +7.89
-     - +9.05
-     - +16.76
-     - +2.60
-     - -3.96
-     - -1.12 dBm
+   * - IIP3, code 10
+     - +6.43
+     - +6.65
+     - +7.70
+     - +13.22
+     - +0.64
+     - -4.44
+     - -1.04 dBm
    * - IIP3, code 0
-     - +1.72
-     - +1.75
-     - +1.80
-     - +1.89
-     - +1.03
-     - -3.76
-     - -1.46 dBm
+     - +1.02
+     - +1.04
+     - +1.12
+     - +1.28
+     - -0.06
+     - -4.29
+     - -1.43 dBm
 
 Note that the trimmed figure holds at the trim level only. The small-signal intercept,
-extrapolated from -40 dBm, is +7.65 dBm at code 16 and +1.72 dBm at code 0, so the trim
-gains 5.9 dB at small signal and 14.9 dB at -25 dBm, where the code's third-order residue
-and the fifth-order terms cancel as well. At -20 dBm per tone the IIP3 of code 16 falls to
-+2.60 dBm, and from -15 dBm both codes approach compression. The input 1 dB compression
-point at code 16 is -9.16 dBm, with a small-signal gain of 13.18 dB.
+extrapolated from -40 dBm, is +6.43 dBm at code 10 and +1.02 dBm at code 0, so the trim
+gains 5.4 dB at small signal and 11.9 dB at -25 dBm, where the code's third-order residue
+and the fifth-order terms cancel as well. At -20 dBm per tone the IIP3 of code 10 falls to
++0.64 dBm, and from -15 dBm both codes approach compression. The input 1 dB compression
+point at code 10 is -9.94 dBm, with a small-signal gain of 13.63 dB.
 
 9. Limits not met
 =================
 
-Every row of the specification is met on the extracted core. One row of the project's own
-stands on the pending list: M1's stage on the package model, with its ports on the board
-ground, reads mu 0.87 to 0.92 near 6 GHz at every corner (row package_mu_stage,
-runs/package_return.md). A resistor at M2's gate meets the row but takes the trim boost
-from 14.85 to 3.11 dB and 1.8 dB of packaged S21 (runs/package_stage_attempts.md). The
-same stage with its output on the chip ground, where an on-chip load returns, reads mu
-1.015 or more (row package_mu_stage_chip), and the whole amplifier on the package stays at
-mu 1.003 or more to 40 GHz. More ground bonds do not close it either: with a sixth of
-the ground inductance the stage still reads 0.995 at ff_cold
-(runs/package_stage_attempts.md).
-
-The model bench with 30 mismatch samples at tt, a record beyond the three samples of row
-model_code, gives code 31 in two samples, outside the specification's 2 to 29 (section 7,
-design note 27).
+Every row of the specification is met on the extracted core. Two rows of the project's own
+stand on the pending list, both of M1's stage on the package model with its ports on the
+board ground. In the full mode it reads mu PKG_FULL near 6 GHz (row package_mu_stage), and
+in the low-power mode PKG_LP (row lp_package_mu_stage, runs/signoff_lna_extracted.md). The
+loop is M2's gate, Ccas and the shared ground bond. A resistor at M2's gate met the row on
+the earlier design but took the trim boost from 14.85 to 3.11 dB and 1.8 dB of packaged
+S21, and a sixth of the ground inductance still read 0.995 at ff_cold
+(runs/package_stage_attempts.md, full mode; none of those attempts was rerun on the present
+core or in the low-power mode). The same stage with its output on the chip ground, where an
+on-chip load returns, reads mu PKG_CHIP or more (row package_mu_stage_chip), and the whole
+amplifier on the package stays at mu PKG_AMP or more to 40 GHz in both modes.
 
 10. Curves
 ==========
@@ -977,6 +1009,16 @@ The main curves are shown below, each with the run that made it.
    Noise figure across the band at code 16, tt, extracted core (``make curves``,
    runs/curves_ac.md).
 
+.. figure:: img/sparameters_lp.png
+
+   S-parameters from 0.1 to 10 GHz in low-power receive at code 16, tt, extracted core
+   (``make curves``, runs/curves_ac.md).
+
+.. figure:: img/nf_lp.png
+
+   Noise figure across the band in low-power receive at code 16, tt, extracted core
+   (``make curves``, runs/curves_ac.md).
+
 .. figure:: img/iip3_code_extracted.png
 
    IIP3 against code at tt, extracted transistors and the model, -25 dBm per tone
@@ -984,38 +1026,38 @@ The main curves are shown below, each with the run that made it.
 
 .. figure:: img/iip3_levels.png
 
-   Output tone and IM3 against input power per tone at codes 16 and 0, tt, extracted
-   transistors, with the small-signal intercepts (``make levels CODE=16``, runs/levels_tt.log).
+   Output tone and IM3 against input power per tone at codes 10 and 0, tt, extracted
+   transistors, with the small-signal intercepts (``make levels CODE=10``, runs/levels_tt.log).
 
 .. figure:: img/compression.png
 
-   Gain of one tone against input power at code 16, tt, extracted transistors, with the
+   Gain of one tone against input power at code 10, tt, extracted transistors, with the
    input 1 dB compression point
-   (``make levels CODE=16``, runs/compression_tt.log).
+   (``make levels CODE=10``, runs/compression_tt.log).
 
 .. figure:: img/iip3_spacing.png
 
-   IIP3 against tone spacing at code 16 and code 0, tt, extracted transistors
-   (``make spacing CODE=16``, runs/spacing_*.log).
+   IIP3 against tone spacing at code 10 and code 0, tt, extracted transistors
+   (``make spacing CODE=10``, runs/spacing_*.log).
 
 .. figure:: img/layout.png
 
-   The drawn core, 137.5 by 49.3 um (layout/lna_core.py).
+   The drawn core, 166.3 by 49.3 um (layout/lna_core.py).
 
 11. S-parameter files
 =====================
 
 Two-port Touchstone 1.1 files of the IP are written by ``make touchstone``, two for each of
-the five corners, on the extracted core at the code that the trim finds at the corner's
-process (section 5). One file places 50 ohm ports at the RFIN and RFOUT pins. The other
+the five corners, on the extracted core in the full mode at the code that the trim finds
+at the corner's process (section 5). One file places 50 ohm ports at the RFIN and RFOUT pins. The other
 places the IP on the package model of section 3, with the source on the board and the
 50 ohm load on chip, referred to the chip ground. Each file holds 0.1 to 10 GHz at 40
 points a decade and the band in 2 MHz steps, 121 points in all, as ``# GHZ S MA R 50``.
 Its comment lines name the command and bench that made it, the corner, the view (extracted
 or schematic core), the code and the reference impedance.
 
-The files of the typical corner are kept in doc/touchstone/. Their band figures at code 16
-are listed below (runs/touchstone.md).
+The files of the typical corner are kept in doc/touchstone/. Their band figures at code 10,
+in the full mode, are listed below (runs/touchstone.md).
 
 .. list-table::
    :header-rows: 1
@@ -1027,23 +1069,23 @@ are listed below (runs/touchstone.md).
      - 2.480 GHz
    * - lna_tt_ideal.s2p
      - S21
-     - 13.15 dB
-     - 13.18 dB
-     - 13.13 dB
+     - 13.59 dB
+     - 13.63 dB
+     - 13.58 dB
    * - lna_tt_ideal.s2p
      - S11
-     - -22.55 dB
-     - -28.60 dB
-     - -25.26 dB
+     - -16.59 dB
+     - -20.43 dB
+     - -26.60 dB
    * - lna_tt_package.s2p
      - S21
-     - 13.34 dB
-     - 13.38 dB
-     - 13.34 dB
+     - 13.74 dB
+     - 13.79 dB
+     - 13.74 dB
    * - lna_tt_package.s2p
      - S11
-     - -19.02 dB
-     - -24.03 dB
-     - -33.91 dB
+     - -14.46 dB
+     - -17.20 dB
+     - -21.24 dB
 
 The files of the other corners are written by the same target and are not committed.

@@ -43,10 +43,19 @@ The block diagram below shows the signal path and the bias paths.
                                         VSS
 ```
 
+A pin LP selects a low-power receive mode at about a third of the power. It switches off
+10 of the 14 units of the IREF copy that feeds M1's mirror, so M1, the cascode bias and
+the DAC's reference run at 4/14 of their current in the same devices, and a slice of the
+cascode bias keeps VCAS's slew current for the wake-up. Lg still resonates the same gate
+capacitance, so the match holds and the mode spends gain. The mode has its own M3 code,
+found by the same two-tone search, because M3's step follows VB1.
+
 The first sizes came from gm/ID tables that `make gmid` writes from ngspice sweeps
 (lna/gmid.py, plot in doc/img/gmid.png). The final sizes came from transistor two-tone
 runs and the headroom at 1.08 V (runs/exploration.md, doc/design_notes.rst). M1 is 48 um at
-L = 0.15 um and carries about 6 mA. M2 is 1536 um wide, so that its low VGS leaves X room
+L = 0.15 um and carries about 6 mA. M3 is 192 um, so that its positive g3 peak stands
+well over M1's negative g3 at the fast corner too, and MD is 2:3 of it (design note 30).
+M2 is 1536 um wide, so that its low VGS leaves X room
 under VCAS at 1.08 V. A smaller M2 with a larger Ld gave more gain on the schematic but cost
 the trimmed IIP3 (doc/design_notes.rst, note 23). MC1 of the cascode
 replica sits near M1's density, so that X follows M1's saturation voltage. IREF lands on a
@@ -62,16 +71,19 @@ series, and a 2.6 ohm rsil in the feed from the VDD pad damps the supply bond's
 resonance, so the tank keeps its Q on bond wires.
 
 The core is drawn by layout/lna_core.py with the kit's PCells (doc/img/layout.png). It
-measures 137.5 by 49.3 um. M3 and MD (5:6 of M3) form one common-centroid row of 4 um
-fingers, MB sits
-beside M1, and the DAC's 31 unit sources and 25 reference units form one common-centroid
-array with a ring of dummies (layout/trim_dac.py). From the drawing on, every row of
+measures 166.3 by 49.3 um. M3 and MD (2:3 of M3) form one common-centroid row of 8 um units
+of two 4 um fingers, MB sits beside M1, the pin diode MR and the two slices of its copy
+(MN1, MN1f) form one palindromic row of 1 um units with dummies at the ends, and the DAC's
+31 unit sources and 25 reference units form one common-centroid array with a ring of
+dummies (layout/trim_dac.py). From the drawing on, every row of
 signoff/lna.toml runs on the extracted core.
 
-The control block lna_ctrl (rtl/lna_ctrl.sv, SystemVerilog) drives EN and CODE from the
-hub's 32 MHz clock. It loads the stored trim into CODE and raises EN when rx_en rises, and
-asserts ready 56 cycles (1.75 us) later, 0.49 us after the slowest extracted wake-up
-(runs/cosim_ss_cold.md). Its reset is released through a two-stage synchroniser. It
+The control block lna_ctrl (rtl/lna_ctrl.sv, SystemVerilog) drives EN, LP and CODE from
+the hub's 32 MHz clock. It loads the stored code of the mode in use (trim or trim_lp) into
+CODE and raises EN when rx_en rises, and asserts ready 56 cycles (1.75 us) later, over the
+slowest extracted wake-up into either mode. A change of lp while receiving reloads the
+code on the same edge as LP and drops ready for 32 cycles (1.0 us), over the slowest mode
+change (runs/signoff_lna_extracted.md). Its reset is released through a two-stage synchroniser. It
 goes through the kit's stock OpenROAD flow (flow/) and runs in Icarus, on its own in a
 self-checking testbench (tb/) and inside the wake and rx benches under ngspice's d_cosim,
 where it drives the LNA pins through the kit's standard-cell buffers. The testbench's 400
@@ -100,6 +112,7 @@ The ports of the subcircuit `lna` are listed below.
 | VDD, VSS | supply | 1.08 to 1.32 V; VSS on two pads (VSS, VSS2) bonded side by side |
 | IREF | input | reference current of 50 uA, sunk on chip in every state |
 | EN | input | 1 = receive, 0 = power-down |
+| LP | input | 1 = low-power receive, 0 = full receive, ignored in power-down |
 | CODE4 ... CODE0 | input | M3 bias trim, binary, CODE4 is the MSB; code 0 turns M3 off |
 
 IREF sits at 0.35 V (ff_hot) to 0.46 V (ss_cold), so its source must keep its current down

@@ -1,6 +1,7 @@
 # Touchstone record
 
-The Touchstone views of the IP were written by `make touchstone` on the extracted core,
+The Touchstone views of the IP were written by `make touchstone` on the extracted core in
+the full receive mode (M3 at 192 um, Cex at 7 um square),
 at the five locked corners, each at the code that its process corner's extracted trim
 record holds. Two files were written for each corner into build/touchstone/, and the tt
 pair was copied to doc/touchstone/.
@@ -33,16 +34,15 @@ runs/trim_ff_27c_extracted.log. `make touchstone` ran the commands below from th
 project's root, each followed by the export, and then the check.
 
 ```
-signoff sim signoff/lna.toml touchstone --corner tt --at code=16 -j 2 --out build/signoff/touchstone_tt
-signoff sim signoff/lna.toml touchstone --corner ss_hot,ss_cold --at code=6 -j 2 --out build/signoff/touchstone_ss
-signoff sim signoff/lna.toml touchstone --corner ff_hot,ff_cold --at code=23 -j 2 --out build/signoff/touchstone_ff
+signoff sim signoff/lna.toml touchstone --corner tt --at code=10 -j 2 --out build/signoff/touchstone_tt
+signoff sim signoff/lna.toml touchstone --corner ss_hot,ss_cold --at code=5 -j 2 --out build/signoff/touchstone_ss
+signoff sim signoff/lna.toml touchstone --corner ff_hot,ff_cold --at code=24 -j 2 --out build/signoff/touchstone_ff
 python3 benches/touchstone_check.py build/touchstone tt=build/signoff/touchstone_tt \
   ss_hot=build/signoff/touchstone_ss ss_cold=build/signoff/touchstone_ss \
   ff_hot=build/signoff/touchstone_ff ff_cold=build/signoff/touchstone_ff
 ```
 
-The whole target took 21 s of wall time (31 s of CPU) for the five corners, with two
-ngspice runs at a time. The check printed the line below.
+The check printed the line below.
 
 ```
 touchstone check: 10 files agree with their runs within 0.01 dB
@@ -56,8 +56,8 @@ printed.
 
 | Corner | Code | S21, ideal | S11, ideal | S21, packaged | S11, packaged |
 |---|---|---|---|---|---|
-| tt | 16 | 13.147, 13.184, 13.130 | -22.552, -28.597, -25.264 | 13.335, 13.382, 13.337 | -19.024, -24.027, -33.910 |
-| ss_hot | 6 | 11.403, 11.358, 11.226 | -25.669, -24.404, -19.613 | 11.529, 11.502, 11.391 | -17.959, -19.571, -19.353 |
-| ss_cold | 6 | 12.541, 12.503, 12.378 | -34.865, -24.622, -19.146 | 12.736, 12.711, 12.601 | -24.963, -28.643, -23.495 |
-| ff_hot | 23 | 13.198, 13.372, 13.450 | -16.188, -19.751, -25.033 | 13.396, 13.577, 13.662 | -14.414, -17.188, -21.418 |
-| ff_cold | 23 | 14.116, 14.270, 14.326 | -16.441, -18.202, -18.904 | 14.401, 14.564, 14.628 | -16.703, -19.715, -23.198 |
+| tt | 10 | 13.588, 13.627, 13.575 | -16.591, -20.428, -26.595 | 13.742, 13.787, 13.741 | -14.457, -17.195, -21.237 |
+| ss_hot | 5 | 11.953, 11.946, 11.855 | -16.072, -19.738, -25.569 | 12.021, 12.026, 11.950 | -13.126, -15.180, -17.656 |
+| ss_cold | 5 | 13.146, 13.137, 13.041 | -18.873, -24.186, -34.165 | 13.292, 13.291, 13.206 | -15.922, -19.057, -23.803 |
+| ff_hot | 24 | 13.703, 13.854, 13.906 | -14.145, -17.095, -21.517 | 13.879, 14.035, 14.091 | -12.570, -14.851, -18.015 |
+| ff_cold | 24 | 14.645, 14.771, 14.797 | -15.847, -18.293, -20.191 | 14.913, 15.046, 15.076 | -15.287, -18.238, -22.326 |
