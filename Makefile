@@ -272,7 +272,7 @@ model-samples:
 
 # largest voltages across M1, M2 and M3 against input power, each process at its held code
 STRESS_POWERS = -20,-15,-10,-9,-8,-7,-6,-5,-3,0,3,5
-STRESS_POINTS = ff_cold:23 tt:16 ss_hot:6
+STRESS_POINTS = ff_cold:24 tt:10 ss_hot:5
 stress:
 	for point in $(STRESS_POINTS); do \
 	  corner=$${point%%:*}; code=$${point##*:}; \

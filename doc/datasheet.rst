@@ -280,11 +280,18 @@ of its PSP models. Both lie under the 1.65 V gate condition and the 2.0 V drain-
 breakdown of the SG13G2 Process Specification (Rev. 1.2, section 2.1). The stress bench
 (benches/stress.sp, ``make stress``) drives one tone at 2.44 GHz from a 50 ohm source into
 the extracted core with EN high and an ideal supply, and reads each device over 50 periods
-after 500 periods (205 ns) of settling. Each process runs at the code that its present trim
-record gives (runs/trim_ff_27c_extracted.log, runs/trim_tt_extracted.log and
-runs/trim_ss_27c_extracted.log).
+after 500 periods (205 ns) of settling, in the full mode.
 
-The highest input power within the limits at each corner that was run is listed below.
+On the present core the bench ran at ff_cold alone, at code 24 (runs/trim_ff_27c_extracted.log),
+at -10, -9 and -8 dBm (runs/stress_ff_cold.md, section Present core). M2's VDS reads
+1.447 V at -10 dBm and 1.503 V at -9 dBm, so the input power at RFIN must not exceed
+-10 dBm, available from 50 ohm. At the rating the drain of M2 reaches 2.29 V against VSS,
+far below the 12 V breakdown of its junction.
+
+The earlier core (M3 at 96 um, Cex at 11 um square) was run at three corners, with the
+results below. Its ff_cold rating was 1 dB higher; the tt and ss_hot rows were not run on
+the present core, whose smaller Cex gives more swing per input power, so they are an
+upper bound only.
 
 .. list-table::
    :header-rows: 1
@@ -314,11 +321,9 @@ The highest input power within the limits at each corner that was run is listed 
      - 0 dBm, M1's VGS 1.897 V
      - runs/stress_ss_hot.md
 
-Every device of ff_hot and ss_cold stays within the limits at -8 dBm
-(runs/stress_ff_cold.md, section 4), so the input power at RFIN must not exceed -9 dBm,
-available from 50 ohm. Note that M2's VDS at ff_cold is only 6 mV under its limit there. At
-the rating the drain of M2 reaches 2.36 V against VSS, far below the 12 V breakdown of its
-junction. The power-down state was not run.
+On the earlier core every device of ff_hot and ss_cold stayed within the limits at
+-8 dBm (runs/stress_ff_cold.md, section 4). The power-down state and the low-power mode
+were not run.
 
 4. Control and wake-up
 ======================
@@ -935,7 +940,7 @@ over VDSAT 0.182 V for M1 and 0.298 V for M2.
 
 The IIP3 held over the tone spacing at tt on the extracted core, at the trimmed code 10
 against code 0, is +13.40 against +1.29 dBm at 40 MHz, +14.38 against +1.35 dBm at 10 MHz
-and SPACING4 (``make spacing CODE=10``, runs/spacing_40mhz.log,
+and +14.70 against +1.37 dBm at 4 MHz (``make spacing CODE=10``, runs/spacing_40mhz.log,
 runs/spacing_10mhz.log, runs/spacing_4mhz.log). The 48 pF on VCAS and the 5 pF on VB3
 therefore hold the boost down to 4 MHz spacing.
 

@@ -343,12 +343,11 @@ the top code, and where a sample's null is shallow the top code wins: sample 6 r
 +15.94 dBm at code 31 against +15.45 dBm at its null, code 14. Row model_code runs three
 samples a corner, and none of them does this.
 
-No fix is in the design. The DAC current where the typical curve starts to rise again is
+No step size fixes it. The DAC current where the typical curve starts to rise again is
 the current that the fast process needs for its null (codes 20 to 26 in the fast samples),
 so no step size keeps both the fast nulls inside the range and the typical rise outside
-it. The search that the datasheet gives measures every code, and on these two samples the
-code it keeps still gives +15.94 and +11.56 dBm at the trim point. The 30-sample record
-stands as a miss in signoff/pending.
+it. The fix is M3's width, which moves the second maximum out and deepens the first null
+at every corner (design note 30).
 
 28. A stored code lost at the start of the co-simulation
 ========================================================

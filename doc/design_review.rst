@@ -463,45 +463,55 @@ run that made it and says whether it is on the schematic or on the extracted cor
 
 The trim search was run on transistors at each process corner's production trim point,
 27 C and 1.2 V, with the passives at their corners. The results are given below on the
-extracted core of the present design, with MD 5:6 of M3 (``make trim-corners-extracted``,
-runs/trim_tt_extracted.log, runs/trim_ss_27c_extracted.log, runs/trim_ff_27c_extracted.log),
-beside the earlier drawn core with MD 1:2 (runs/trim_tt_model_guided.log and the same
-logs before this change, in the project's history) and the schematic with MD 1:2
-(runs/trim_tt.log, runs/trim_ss_27c.log, runs/trim_ff_27c.log).
+extracted core of the present design, M3 at 192 um with MD at 2:3 of it, in both receive
+modes (``make trim-corners-extracted``, runs/trim_tt_extracted.log,
+runs/trim_ss_27c_extracted.log, runs/trim_ff_27c_extracted.log), beside the earlier drawn
+core with M3 at 96 um and MD at 5:6 (the same logs before this change, in the project's
+history).
 
 .. list-table::
    :header-rows: 1
 
    * - Process
-     - Best code, extracted, MD 5:6
-     - IIP3 / code 0, extracted, MD 5:6
-     - Best code, extracted, MD 1:2
-     - Best code, schematic, MD 1:2
-     - IIP3 / code 0, schematic, MD 1:2
+     - Best code, full
+     - IIP3 / code 0, full
+     - Best code, low-power
+     - IIP3 / code 0, low-power
+     - Best code, M3 96 um
+     - IIP3 / code 0, M3 96 um
    * - ss
-     - 4
-     - +14.46 / +2.22 dBm
-     - 3
-     - 31
-     - +10.31 / +1.47 dBm
-   * - tt
+     - 5
+     - +13.29 / +1.47 dBm
      - 11
-     - +16.35 / +1.89 dBm
+     - +5.74 / -1.82 dBm
      - 6
-     - 17
-     - +8.21 / +1.06 dBm
-   * - ff
+     - +14.08 / +2.22 dBm
+   * - tt
+     - 10
+     - +13.22 / +1.28 dBm
+     - 9
+     - +9.19 / -0.47 dBm
      - 16
+     - +16.76 / +1.89 dBm
+   * - ff
+     - 24
+     - +13.43 / +0.95 dBm
+     - 7
+     - +10.75 / +0.53 dBm
+     - 23
      - +8.85 / +1.45 dBm
-     - 9
-     - 9
-     - +5.72 / +0.66 dBm
+
+The present core's smaller Cex (design note 31) gives the gate more voltage per input
+power, so the untrimmed IIP3 is about 0.5 dB lower and the trimmed one at tt 3.5 dB lower,
+while the fast corner's trimmed IIP3 rose by 4.6 dB with the deeper null.
 
 5. Mismatch
 ===========
 
 Three fixed-seed samples of the search and the hold were run at each process corner on the
-schematic (``make mc-trim`` and ``make mc-hold``, runs/mc_trim_*.log, runs/mc_hold_*.log).
+schematic of an earlier design, with M3 at 96 um and MD at 1:2 of it (``make mc-trim`` and
+``make mc-hold``, runs/mc_trim_*.log, runs/mc_hold_*.log). They were not run again on the
+present design, whose mismatch samples are the model records of the datasheet, section 7.
 The best code and the held IIP3 of each sample are given below, with the nominal part
 beside them.
 

@@ -1,5 +1,29 @@
 # Stress under one strong tone at ff_cold
 
+## Present core
+
+The stress bench was run again on the present extracted core (M3 at 192 um, MD at 2:3 of
+it, Cex at 7 um square) at ff_cold, full receive, at code 24, the code that the trim bench
+now holds for the fast process (runs/trim_ff_27c_extracted.log), at three levels around the
+earlier rating: `make stress STRESS_POINTS=ff_cold:24 STRESS_POWERS=-10,-9,-8 JOBS=3`.
+The figures that benches/stress_post.py printed are listed below, in V.
+
+| Input | M1 VDS | M1 VGS | M1 VDG | M2 VDS | M2 VGS | M2 VDG | M3 VDS | M3 VGS | M3 VDG | M2 drain to VSS | Drift |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| -10 dBm | 0.838 | 1.068 | 0.622 | 1.447 | 0.782 | 1.064 | 0.838 | 0.533 | 0.686 | 2.292 | 0.84 mV |
+| -9 dBm | 0.857 | 1.095 | 0.687 | 1.503 | 0.835 | 1.136 | 0.857 | 0.552 | 0.725 | 2.366 | 0.96 mV |
+| -8 dBm | 0.880 | 1.126 | 0.756 | 1.559 | 0.889 | 1.210 | 0.880 | 0.574 | 0.769 | 2.440 | 0.72 mV |
+
+M2's VDS passes the 1.5 V limit at -9 dBm (1.503 V), so on the present core the highest
+input within the limits at ff_cold is -10 dBm, 1 dB below the earlier core's rating. The
+smaller Cex gives the gate, and so the drain, more swing per input power. The other
+corners, and the levels below -10 and above -8 dBm, were not run on the present core.
+
+## Earlier core
+
+The rest of this record ran on the earlier core (M3 at 96 um, MD at 5:6 of it, Cex at
+11 um square), at its fast code 23.
+
 This record gives the largest voltage across each pair of terminals of M1, M2 and M3 with
 one tone at 2.44 GHz at RFIN, from -20 to +5 dBm available from a 50 ohm source. It ran on
 the extracted core at ff_cold (fast MOS, bcs passives, 1.32 V, -40 C), with EN high, the
