@@ -20,11 +20,11 @@ at 27 C, and held over temperature and supply.
 
 The IP has the functions listed below.
 
-- Low-noise gain of 13.0 dB with a noise figure of 2.6 dB at typical (section 6), with S11 under
-  -15 dB and S22 under -10 dB at every corner.
-- Small-signal input third-order intercept of +7.6 dBm at typical once trimmed, against
-  +1.7 dBm untrimmed (extrapolated from -40 dBm per tone, runs/levels_tt.log). At the trim
-  level of -25 dBm per tone the IM3 null gives +16.8 dBm, 14.9 dB above the untrimmed
+- Low-noise gain of 13.5 dB with a noise figure of 2.5 dB at typical (section 6), with S11
+  under -13 dB and S22 under -11 dB at every corner.
+- Small-signal input third-order intercept of +6.4 dBm at typical once trimmed, against
+  +1.0 dBm untrimmed (extrapolated from -40 dBm per tone, runs/levels_tt.log). At the trim
+  level of -25 dBm per tone the IM3 null gives +13.2 dBm, 11.9 dB above the untrimmed
   value (runs/trim_tt_extracted.log, section 8).
 - Power-down from one pin, with the bias nodes pulled to VSS and a standby current of the
   reference current alone.
@@ -200,8 +200,9 @@ The lumped inductors Lg (10.9 nH), Ls (0.545 nH) and Ld (2.2 nH) have a Q of 10 
 The band is 2.402 to 2.480 GHz.
 
 In power-down (EN = 0) switches pull VB1, VB3 and VCAS to VSS and cut the DAC and the
-reference copy. The supply current is then IREF and leakage, 50.0 to 50.2 uA at every
-corner (the rx bench's power-down supply current, runs/corners_extracted.md), and every
+reference copy. The supply current is then IREF and leakage, 50.0 to 50.3 uA at every
+corner (idd_off of the rx bench in the sign-off run of runs/signoff_lna_extracted.md),
+and every
 node keeps a DC path. While every code bit is low, a series stack in the
 DAC holds VB3 at VSS, so M3 is off at code 0 in both states.
 
@@ -248,12 +249,13 @@ sits at the pad. The rsil's resistance at each corner is listed below (runs/rsil
      - 1.78 ohm
 
 With the 1 nH supply bond, the damped network puts the supply resonance near 0.5 GHz.
-The supply impedance at the VDD pad then peaks at 4.84 to 7.74 ohm between 0.45 and
-0.53 GHz and reads 1.86 to 3.11 ohm at 2.44 GHz, while Ld's return sees at most 0.71 ohm
-in the band (packaged bench, runs/package_return.md). The supply source needs no more than
+The supply impedance at the VDD pad then peaks at 4.84 to 7.73 ohm between 0.45 and
+0.53 GHz (row package_z_supply, runs/signoff_lna_extracted.md) and read 1.86 to 3.11 ohm at
+2.44 GHz on the earlier core, while Ld's return saw at most 0.71 ohm in the band
+(packaged bench, runs/package_return.md). The supply source needs no more than
 the 1 nH and 0.1 ohm above, and the chip ground no more than 0.15 nH and 0.05 ohm. The
-core itself measures 137.5 by 49.3 um (6780 um2, signoff's lna_core.area_um2 in
-``signoff run signoff/lna_core.toml``), so the decoupling takes about ten times its area.
+core itself measures 166.3 by 49.3 um (8200 um2, signoff's lna_core.area_um2 in
+``signoff run signoff/lna_core.toml``), so the decoupling takes about eight times its area.
 
 Lg is a parameter of the top (``lg``, default 10.9 nH for a pad driven straight from
 50 ohm). For a bond of L_bond in series with RFIN, set Lg = 10.9 nH - L_bond (9.9 nH for
@@ -265,8 +267,8 @@ Ls and Ld have no self-resonance, so these figures judge the core and its wiring
 the coils.
 
 The packaged NF counts the RF bond as lossless. With 1.5 ohm in series with the bond the
-worst NF in the band at tt rises by 0.10 dB, to 2.47 dB, and the least S21 falls by
-0.14 dB (runs/package_rf_bond.md).
+worst NF in the band at tt rose by 0.10 dB, to 2.47 dB, and the least S21 fell by
+0.14 dB on the earlier core (runs/package_rf_bond.md); this was not run again.
 
 Absolute maximum ratings
 ------------------------
@@ -328,58 +330,72 @@ were not run.
 4. Control and wake-up
 ======================
 
-A low rst_n clears en, code and ready at once. Its rising edge may come at any point of
-the clock cycle. A two-stage synchroniser takes lna_ctrl out of reset on the second rising
-clock edge after rst_n rises, or on the third when the release falls too close to the first,
-so the release can never leave en set without the stored code. After that, lna_ctrl samples
-rx_en on each rising clock edge. On the edge where it first sees rx_en
-high, it loads trim into code and sets en. It holds code while rx_en stays high, whatever
-trim does, and asserts ready exactly 56 clock cycles after en rises. On the first edge
-with rx_en low it clears en and ready and keeps code.
+A low rst_n clears en, lp_mode, code and ready at once. Its rising edge may come at any
+point of the clock cycle. A two-stage synchroniser takes lna_ctrl out of reset on the
+second rising clock edge after rst_n rises, or on the third when the release falls too
+close to the first, so the release can never leave en set without the stored code. After
+that, lna_ctrl samples rx_en and lp on each rising clock edge. On the edge where it first
+sees rx_en high, it loads the code of the mode that lp asks for (trim, or trim_lp with lp
+high) into code, sets lp_mode to lp and sets en, and it asserts ready exactly 56 clock
+cycles after en rises. While rx_en stays high it holds code whatever trim and trim_lp do,
+except on a change of lp: on that edge it loads the new mode's code and lp_mode together,
+drops ready, and raises it again 32 cycles (1.0 us) later. On the first edge with rx_en
+low it clears en, lp_mode and ready and keeps code.
 
-The wake-up of the LNA from EN to the supply current within 1% and M3's gate within 1 mV of
-their final values is listed below, with the controller in the loop (wake bench, lna_ctrl
-in Icarus under d_cosim driving EN and CODE through sg13g2_buf_2 and sg13g2_buf_1, extracted
-core, trim 16; runs/cosim_ss_cold.md).
+The settling times of the LNA are listed below, with the controller in the loop (wake and
+mode benches, lna_ctrl in Icarus under d_cosim driving EN, LP and CODE through the kit's
+sg13g2_buf_2 and sg13g2_buf_1, extracted core; runs/signoff_lna_extracted.md). Each is
+timed from the pin's edge (EN for a wake-up, LP for a mode change) to the supply current
+within 1% and M3's gate within 1 mV of their final values, and VB3 within 1 mV too. The
+full mode's wake-up runs at code 16, the low-power wake-up at code 7, the lowest code that
+the mode's trim takes, and the mode changes between code 4 (full) and code 7 (low-power).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Wake-up from EN
-     - rx_en to ready
-     - Margin of ready
+     - Wake-up, full, code 16
+     - Wake-up, low-power, code 7
+     - Full to low-power
+     - Low-power to full
    * - tt
-     - 1.03 us
-     - 1.76 us
-     - 0.72 us
+     - 1.01 us
+     - 1.10 us
+     - 0.37 us
+     - 0.24 us
    * - ss_hot
-     - 1.26 us
-     - 1.76 us
-     - 0.49 us
+     - 1.25 us
+     - 1.32 us
+     - 0.48 us
+     - 0.30 us
    * - ss_cold
-     - 1.19 us
-     - 1.76 us
-     - 0.56 us
+     - 1.18 us
+     - 1.30 us
+     - 0.39 us
+     - 0.24 us
    * - ff_hot
-     - 0.99 us
-     - 1.76 us
-     - 0.76 us
+     - 0.97 us
+     - 1.03 us
+     - 0.35 us
+     - 0.22 us
    * - ff_cold
-     - 0.87 us
-     - 1.76 us
-     - 0.88 us
+     - 0.85 us
+     - 0.93 us
+     - 0.27 us
+     - 0.17 us
 
-The wake-up at code 5, the lowest best code that any process corner's trim or mismatch
-sample takes (runs/model_samples.log), is 0.87 to 1.26 us, again slowest at ss_hot (row
-wakeup_lowest_code, runs/signoff_lna_extracted.md, and runs/wake_code5.md at tt).
+The full mode's wake-up at code 4, the lowest best code that any process corner's trim or
+mismatch sample takes (runs/model_samples.log), is 0.85 to 1.25 us, slowest at
+ss_hot (row wakeup_lowest_code). The ready count of 56 cycles (1.75 us at 32 MHz) covers
+the slowest wake-up, 1.32 us into the low-power mode at ss_hot, with
+0.43 us of margin, and the count of 32 cycles after a mode change (1.0 us)
+covers the slowest change, 0.48 us into the low-power mode at ss_hot, with
+0.52 us. The wake-up into the low-power mode was set by VCAS, which the
+cascode slice of the mode charges at nearly the full mode's current (design note 33). In
+the wake bench EN reaches the LNA pin 9.7 to 9.8 ns after rx_en, at the next clock edge
+plus the flip-flop's and buffer's delays, and ready follows 1.76 us after rx_en.
 
-The ready count of 56 cycles (1.75 us at 32 MHz) covers the slowest wake-up, 1.26 us at
-ss_hot at code 16 and at code 5, with 0.49 us of margin. In the wake bench EN reaches the LNA pin 9.7 to 9.8 ns
-after rx_en, at the next clock edge plus the flip-flop's and buffer's delays, and ready
-follows 1.76 us after rx_en.
-
-lna_ctrl synthesises to 50 cells, 15 of them flip-flops. Through the kit's stock OpenROAD
+lna_ctrl synthesises to 68 cells, 17 of them flip-flops. Through the kit's stock OpenROAD
 flow it routes with no DRC or antenna violation at the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners with a 5% derate. The worst slacks are listed below (flow
 bench, runs/flow_lna_ctrl.md). The recovery and removal checks time the synchronised reset
@@ -391,13 +407,13 @@ at the registers that it clears.
    * - Check
      - Worst slack
    * - Setup
-     - 20.34 ns
+     - 19.62 ns
    * - Hold
-     - 0.124 ns
+     - 0.119 ns
    * - Recovery
-     - 29.83 ns
+     - 29.75 ns
    * - Removal
-     - 0.184 ns
+     - 0.209 ns
 
 The recovery and removal slacks are the evidence for the synchroniser. With the
 synchroniser bypassed, rst_n (a false path) clears the registers directly and the flow
@@ -405,7 +421,10 @@ finds no recovery or removal path at all, so the flow bench prints no figure for
 flow_recovery and flow_removal and both fail (runs/flow_bypass.md). The testbench's 400
 seeded reset releases are a sequencing check of the release on the second clock edge and
 of what follows it. A release that leaves en set without the stored code cannot occur in
-zero-delay Icarus, where en and code share one reset.
+zero-delay Icarus, where en and code share one reset. The testbench also changes lp at
+random points of a receive (before ready, at ready and long after it), and a planted
+fault that keeps the full mode's code after a change to low-power fails it
+(tests/faults/mode_code_kept.patch).
 
 5. Trim procedure
 =================
@@ -553,74 +572,74 @@ project's own).
      - ff_cold
    * - S21, least in band, codes 0, 16, 31
      - >= 10 dB
-     - 12.99
-     - 11.18
-     - 12.36
-     - 12.91
-     - 13.86
+     - 13.47
+     - 11.82
+     - 13.04
+     - 13.35
+     - 14.35
    * - NF, greatest in band, codes 0, 16, 31
      - <= 4.5 dB
-     - 2.58
-     - 3.06
-     - 2.26
-     - 2.91
-     - 2.23
+     - 2.53
+     - 2.96
+     - 2.19
+     - 2.86
+     - 2.18
    * - S11, greatest in band, codes 0, 16, 31
      - <= -8 dB
-     - -21.40
-     - -19.42
-     - -18.51
+     - -15.58
      - -15.43
-     - -15.82
+     - -17.60
+     - -13.09
+     - -14.53
    * - mu, least from 0.1 to 10 GHz, amplifier and M1's stage
      - > 1
-     - 1.0247
-     - 1.0220
-     - 1.0219
-     - 1.0227
-     - 1.0149
+     - 1.0254
+     - 1.0224
+     - 1.0224
+     - 1.0237
+     - 1.0155
    * - Transient gain, -25 dBm at 2.44 GHz, code 31 (1)
      - >= 10 dB
-     - 13.30
-     - 11.56
-     - 12.67
-     - 13.45
-     - 14.33
+     - 13.84
+     - 12.22
+     - 13.36
+     - 13.93
+     - 14.84
    * - Wake-up from EN, code 16 (1)
      - <= 2 us
-     - 1.03
-     - 1.26
-     - 1.19
-     - 0.99
-     - 0.87
+     - 1.01
+     - 1.25
+     - 1.18
+     - 0.97
+     - 0.85
    * - M1's current with IREF from a kit PMOS mirror
      - within 2%
-     - +0.25
-     - -0.20
+     - +0.27
+     - -0.17
      - -0.32
-     - +0.73
-     - +0.80
+     - +0.76
+     - +0.82
    * - Least VDS - VDSAT of M1 and M2 (2)
      - >= 0.15 V
-     - 0.285
-     - 0.183
-     - 0.182
-     - 0.319
-     - 0.366
+     - 0.281
+     - 0.181
+     - 0.180
+     - 0.317
+     - 0.363
    * - Held IIP3, model, least of 3 samples
      - >= -7 dBm
-     - +12.96
-     - +4.78
-     - +5.84
-     - +5.21
-     - +6.19
+     - +13.51
+     - +3.79
+     - +4.10
+     - +5.42
+     - +7.37
    * - Best code at the 27 C point, model, samples 1 to 3
      - 2 to 29
-     - 14, 17, 12
-     - 7, 7, 6
-     - 7, 7, 6
-     - 25, 24, 23
-     - 25, 24, 23
+     - 12, 9, 12
+     - 6, 4, 6
+     - 6, 4, 6
+     - 25, 18, 26
+     - 25, 18, 26
 
 The rows that the specification sets at typical alone, and the rows of the control block,
 are listed below.
@@ -631,30 +650,30 @@ are listed below.
    * - Row
      - Limit
      - Figure
-   * - Trimmed IIP3, code 16, transistors
+   * - Trimmed IIP3, code 10, transistors
      - >= -3 dBm (stretch >= 0 dBm)
-     - +16.76 dBm
+     - +13.22 dBm
    * - IIP3 at code 0 (M3 off), transistors
      - 
-     - +1.89 dBm
+     - +1.28 dBm
    * - Boost over code 0, transistors
      - >= 6 dB
-     - 14.87 dB
+     - 11.94 dB
    * - Model against transistors, code 0 and best code +-1 to 4
      - <= 1.5 dB
      - 0.64 dB
    * - Receive power, code 31
      - <= 10 mW
-     - 8.30 mW
+     - 8.50 mW
    * - NF, greatest in band
      - stretch <= 3.0 dB
-     - 2.58 dB
-   * - Least IIP3 at code 16 over -40, -30, -25 and -20 dBm per tone, transistors
+     - 2.53 dB
+   * - Least IIP3 at code 10 over -40, -30, -25 and -20 dBm per tone, transistors
      - >= -3 dBm (own row)
-     - +2.60 dBm at -20 dBm
+     - +0.61 dBm at -20 dBm
    * - Failed checks of lna_ctrl's testbench, with 400 seeded reset releases (sequencing)
      - 0
-     - 0 of 189,378
+     - 0 of 244,905
    * - Unknown outputs after reset
      - 0
      - 0
@@ -663,52 +682,73 @@ are listed below.
      - 0
    * - Worst setup slack, slow and fast, 5% derate
      - >= 0 ns
-     - 20.34 ns
+     - 19.62 ns
    * - Worst hold slack, slow and fast, 5% derate
      - >= 0 ns
-     - 0.124 ns
+     - 0.119 ns
    * - Worst recovery and removal slack of the synchronised reset
      - >= 0 ns (own rows)
-     - 29.83 ns, 0.184 ns
+     - 29.75 ns, 0.209 ns
 
-The IIP3 at level comes from the trim bench at tt (runs/trim_tt_extracted.log).
+The IIP3 at level comes from the trim bench at tt (runs/trim_tt_extracted.log). The
+control block's figures are from the logic and flow benches (runs/flow_lna_ctrl.md).
 
-The receive power at each corner is listed below, at the code that the corner's process
-holds and at code 31, from the operating point of the power bench with IREF drawn from
-VDD (``make power-corners``, runs/power_corners.log, extracted core). The transient of the
-rx bench reads about 0.05 mW more at code 31, from the tone and the controller's buffers.
+The receive power at each corner is listed below for each mode, at the code that the
+corner's process holds and at code 31, from the operating point of the power bench with
+IREF drawn from VDD (``make power-corners``, runs/power_corners.log, extracted core). The
+transient of the rx bench reads about 0.05 mW more at code 31, from the tone and the
+controller's buffers. At the fast corners code 31 of the full mode draws 10.03 mW, above
+the 10 mW that the specification sets at typical; the held code stays under it.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Held code
-     - Power at the held code
-     - Power at code 31
+     - Full, held code
+     - Full, power
+     - Full, code 31
+     - Low-power, held code
+     - Low-power, power
+     - Low-power, code 31
    * - tt
-     - 16
-     - 8.17 mW
-     - 8.25 mW
+     - 10
+     - 8.32 mW
+     - 8.44 mW
+     - 9
+     - 2.95 mW
+     - 3.00 mW
    * - ss_hot
-     - 6
-     - 6.49 mW
+     - 5
      - 6.57 mW
+     - 6.67 mW
+     - 11
+     - 2.46 mW
+     - 2.49 mW
    * - ss_cold
-     - 6
-     - 6.43 mW
-     - 6.50 mW
+     - 5
+     - 6.51 mW
+     - 6.60 mW
+     - 11
+     - 2.35 mW
+     - 2.38 mW
    * - ff_hot
-     - 23
-     - 9.66 mW
-     - 9.71 mW
+     - 24
+     - 9.97 mW
+     - 10.03 mW
+     - 7
+     - 3.50 mW
+     - 3.59 mW
    * - ff_cold
-     - 23
-     - 9.70 mW
-     - 9.75 mW
+     - 24
+     - 9.96 mW
+     - 10.02 mW
+     - 7
+     - 3.43 mW
+     - 3.52 mW
 
 The rows of the project's own on the package model of section 3 are listed below
 (packaged and packaged stage benches, extracted core, codes 0, 16 and 31,
-runs/package_return.md). M1's stage with its ports on the board ground does not reach
+runs/signoff_lna_extracted.md). M1's stage with its ports on the board ground does not reach
 mu = 1 and stands on the pending list (section 9).
 
 .. list-table::
@@ -724,65 +764,195 @@ mu = 1 and stands on the pending list (section 9).
      - ff_cold
    * - S21, least in band
      - >= 11 dB
-     - 13.17 dB
-     - 11.35 dB
-     - 12.57 dB
-     - 13.10 dB
-     - 14.14 dB
+     - 13.62 dB
+     - 11.91 dB
+     - 13.19 dB
+     - 13.52 dB
+     - 14.61 dB
    * - NF, greatest in band
      - <= 4.5 dB
-     - 2.37 dB
-     - 2.84 dB
-     - 2.07 dB
-     - 2.68 dB
-     - 2.03 dB
+     - 2.32 dB
+     - 2.76 dB
+     - 2.01 dB
+     - 2.65 dB
+     - 1.98 dB
    * - S11, greatest in band
      - <= -8 dB
-     - -18.01 dB
-     - -17.60 dB
-     - -23.02 dB
      - -13.67 dB
-     - -15.71 dB
+     - -12.71 dB
+     - -15.09 dB
+     - -11.64 dB
+     - -13.84 dB
    * - Supply impedance at the VDD pad, peak to 10 GHz
      - <= 10 ohm
-     - 5.69 ohm
+     - 5.68 ohm
      - 4.84 ohm
      - 5.57 ohm
-     - 6.12 ohm
-     - 7.74 ohm
+     - 6.11 ohm
+     - 7.73 ohm
    * - mu of the amplifier, 0.1 to 40 GHz
      - >= 1.0
-     - 1.0041
+     - 1.0042
      - 1.0034
-     - 1.0038
-     - 1.0043
+     - 1.0039
+     - 1.0044
      - 1.0053
    * - mu of M1's stage, ports on the board ground, 0.1 to 10 GHz
      - >= 1.0
-     - 0.9005
-     - 0.9240
-     - 0.8977
-     - 0.8930
-     - 0.8689
+     - 0.8789
+     - 0.9040
+     - 0.8746
+     - 0.8726
+     - 0.8468
    * - mu of M1's stage, output port on the chip ground, 0.1 to 10 GHz
      - >= 1.0
-     - 1.0247
-     - 1.0261
-     - 1.0219
-     - 1.0227
-     - 1.0149
+     - 1.0255
+     - 1.0270
+     - 1.0224
+     - 1.0237
+     - 1.0156
 
-The wake-up at code 5, the lowest best code of any process corner and mismatch sample, is
+The wake-up at code 4, the lowest best code of any process corner and mismatch sample, is
 listed in section 4 (own row, at most 2 us).
 
-S22 is -10.0 dB or lower and S12 -35.8 dB or lower across the band at every corner
-(ac bench, runs/package_return.md). In power-down the supply current is 50.0 to 50.2 uA, which is
+The rows of the project's own in the low-power mode (lp = 1) are listed below, on the
+ideal bench and on the package model, extracted core, codes 0, 16 and 31 for the
+small-signal rows ((1) with lna_ctrl in the loop, as above). M1's stage on the package
+with its ports on the board ground does not reach mu = 1 in this mode either (section 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 10 10 10
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - S21, least in band, codes 0, 16, 31
+     - >= 8 dB
+     - 9.39
+     - 8.17
+     - 9.28
+     - 9.11
+     - 10.10
+   * - NF, greatest in band
+     - <= 4.5 dB
+     - 3.09
+     - 3.63
+     - 2.68
+     - 3.52
+     - 2.64
+   * - S11, greatest in band
+     - <= -8 dB
+     - -13.74
+     - -13.86
+     - -16.04
+     - -11.55
+     - -13.33
+   * - mu of M1's stage, 0.1 to 10 GHz
+     - >= 1.0
+     - 1.0248
+     - 1.0275
+     - 1.0231
+     - 1.0230
+     - 1.0147
+   * - Packaged S21, least in band
+     - >= 8 dB
+     - 9.51
+     - 8.25
+     - 9.42
+     - 9.24
+     - 10.31
+   * - Packaged NF, greatest in band
+     - <= 4.5 dB
+     - 2.91
+     - 3.46
+     - 2.50
+     - 3.34
+     - 2.45
+   * - Packaged S11, greatest in band
+     - <= -8 dB
+     - -11.65
+     - -11.37
+     - -13.19
+     - -10.03
+     - -11.82
+   * - Packaged mu of the amplifier, 0.1 to 40 GHz
+     - >= 1.0
+     - 1.0046
+     - 1.0038
+     - 1.0045
+     - 1.0049
+     - 1.0059
+   * - Packaged mu of M1's stage, board ground, 0.1 to 10 GHz
+     - >= 1.0 (not met)
+     - 0.9243
+     - 0.9519
+     - 0.9166
+     - 0.9202
+     - 0.8898
+   * - Held IIP3, model, the mode's code
+     - >= -7 dBm
+     - +7.28
+     - +2.20
+     - +3.35
+     - +5.11
+     - +1.62
+   * - Wake-up into the mode, code 7 (1)
+     - <= 1.5 us
+     - 1.10
+     - 1.32
+     - 1.30
+     - 1.03
+     - 0.93
+   * - Mode change, worst of both ways, codes 4 and 7 (1)
+     - <= 1.5 us
+     - 0.37
+     - 0.48
+     - 0.39
+     - 0.35
+     - 0.27
+
+The rows that the low-power mode sets at typical alone are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - Receive power at the mode's trimmed code 9, IREF included
+     - <= 3.0 mW
+     - 2.945 mW
+   * - Trimmed IIP3, code 9, transistors
+     - >= -7 dBm
+     - +9.19 dBm
+   * - IIP3 at code 0 (M3 off), transistors
+     - 
+     - -0.47 dBm
+   * - Trim gain over code 0, transistors
+     - 
+     - 9.65 dB
+
+The mode costs 4.1 dB of S21 at tt and 3.7 dB at ss_hot against the full mode, and 0.6 dB
+of NF at tt. Its gain at ss_hot, 8.17 dB on the ideal bench and 8.25 dB packaged, is the
+closest figure to its limit; the attempts that set it against the power at tt are in
+runs/lowpower_attempts.md. S22 in the mode is -9.5 dB or lower across the band at every
+corner (ac bench).
+
+
+S22 is -11.3 dB or lower and S12 -32.1 dB or lower across the band at every corner in the
+full mode (ac bench). In power-down the supply current is 50.0 to 50.3 uA, which is
 IREF. The planted faults are caught: the source inductor a decade too large fails S11, the
 coupling capacitor a decade too small moves the model's best code to 31, the logic's ready
 raised a count early fails its testbench, and a slip in the DAC's common-centroid plan fails
 LVS, and the supply decoupling a decade too small lifts the supply impedance's peak above
 10 ohm. The reset synchroniser bypassed leaves the flow with no recovery path and fails row
-flow_recovery.
+flow_recovery, and the full mode's code kept after a change to low-power fails the
+testbench.
 
 7. The transconductance model
 =============================
@@ -989,15 +1159,15 @@ point at code 10 is -9.94 dBm, with a small-signal gain of 13.63 dB.
 
 Every row of the specification is met on the extracted core. Two rows of the project's own
 stand on the pending list, both of M1's stage on the package model with its ports on the
-board ground. In the full mode it reads mu PKG_FULL near 6 GHz (row package_mu_stage), and
-in the low-power mode PKG_LP (row lp_package_mu_stage, runs/signoff_lna_extracted.md). The
+board ground. In the full mode it reads mu 0.847 to 0.904 near 6 GHz (row package_mu_stage), and
+in the low-power mode 0.890 to 0.952 (row lp_package_mu_stage, runs/signoff_lna_extracted.md). The
 loop is M2's gate, Ccas and the shared ground bond. A resistor at M2's gate met the row on
 the earlier design but took the trim boost from 14.85 to 3.11 dB and 1.8 dB of packaged
 S21, and a sixth of the ground inductance still read 0.995 at ff_cold
 (runs/package_stage_attempts.md, full mode; none of those attempts was rerun on the present
 core or in the low-power mode). The same stage with its output on the chip ground, where an
-on-chip load returns, reads mu PKG_CHIP or more (row package_mu_stage_chip), and the whole
-amplifier on the package stays at mu PKG_AMP or more to 40 GHz in both modes.
+on-chip load returns, reads mu 1.0156 or more (row package_mu_stage_chip), and the whole
+amplifier on the package stays at mu 1.0034 or more to 40 GHz in both modes.
 
 10. Curves
 ==========

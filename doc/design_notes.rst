@@ -333,7 +333,7 @@ other wrote it. benches/trim.py now drops repeated codes before it starts the ru
 code still runs once with the same deck, so the printed figures do not change.
 
 27. Two mismatch samples take the top code
-===================================
+==========================================
 
 
 The model bench with 30 fixed-seed samples at tt takes codes 12 to 22 in 28 samples, but
@@ -377,7 +377,7 @@ and the packaged amplifier's band figures move by 0.0004 dB at most, and the ac 
 in a fifth of its time (runs/bench_cost.md).
 
 30. The fast samples' nulls were shallow, and M3 grew to twice its width
-=======================================================================
+========================================================================
 
 Widening M3 alone (120 and 144 um, MD kept at 5:6) took the 30 typical samples into codes
 9 to 17, because the second maximum moved out with M3's width. The fast samples did not

@@ -398,7 +398,7 @@ run that made it and says whether it is on the schematic or on the extracted cor
        datasheet states (section 8). The model follows the swept currents (DR15) and
        agrees with the transistors within 0.34 dB at the compared codes.
    * - DR20
-     - Fixed. The least mu is 1.0147 (M1's stage, ff_cold, 10 GHz) on the extracted core,
+     - Fixed. The least mu is 1.0155 (ff_cold, 10 GHz) on the present extracted core,
        after the snubber on D (design note 14).
    * - DR21
      - Fixed. The trim deck converges at codes 0 and 31 at all five corners
@@ -409,42 +409,58 @@ run that made it and says whether it is on the schematic or on the extracted cor
        supply impedance and the amplifier's mu at every corner on the extracted core
        (runs/package_return.md).
    * - DR23
-     - Open, with DR33. M1's stage on the board ground reads mu 0.87 to 0.92 after the
-       repairs of DR32 (0.8689 at ff_cold, runs/signoff_lna_extracted.md); row
-       package_mu_stage stands on the pending list.
+     - Open, with DR33. M1's stage on the board ground reads mu 0.847 to 0.904 on the
+       present core (0.8468 at ff_cold, runs/signoff_lna_extracted.md), and 0.890 to
+       0.952 in the low-power mode; rows package_mu_stage and lp_package_mu_stage stand
+       on the pending list.
    * - DR24
-     - Row iip3_levels reads +2.60 dBm at -20 dBm per tone, the least of the four levels
-       (code 16, tt, extracted, runs/trim_tt_extracted.log). On the extracted core at
-       code 16 the IIP3 is +16.54, +20.73 and +21.65 dBm at 40, 10 and 4 MHz spacing
-       against +1.90 to +1.92 dBm at code 0 (``make spacing CODE=16``,
+     - Row iip3_levels reads +0.61 dBm at -20 dBm per tone, the least of the four levels
+       (code 10, tt, extracted, runs/trim_tt_extracted.log). On the extracted core at
+       code 10 the IIP3 is +13.40, +14.38 and +14.70 dBm at 40, 10 and 4 MHz spacing
+       against +1.29 to +1.37 dBm at code 0 (``make spacing CODE=10``,
        runs/spacing_*.log).
    * - DR25
-     - Fixed. MD is 5:6 of M3 and the DAC unit is about 1.7 uA at tt. The transistor
-       trims at the 27 C points give codes 6, 16 and 23 (ss, tt, ff), and the slow null
-       spans codes 6 and 7 within 0.82 dB (+14.08 and +13.26 dBm). The model's ten samples
-       give codes 5 to 7 at ss_hot and 20 to 26 at ff_hot, all within 4 to 27
-       (runs/trim_*_extracted.log, runs/model_samples.log, design note 25).
+     - Fixed. M3 is 192 um, MD is 2:3 of it and the DAC unit is about 1.7 uA at tt. The
+       transistor trims at the 27 C points give codes 5, 10 and 24 (ss, tt, ff) in the
+       full mode and 11, 9 and 7 in the low-power mode. The model's ten samples give codes
+       4 to 7 at ss_hot and 14 to 27 at ff_hot, and its 30 samples at tt codes 9 to 14,
+       all within 4 to 27 (runs/trim_*_extracted.log, runs/model_samples.log,
+       runs/mc_model_tt.log, design notes 25 and 30).
    * - DR26
      - Fixed. Recovery and removal slack are 29.83 and 0.18 ns (runs/flow_lna_ctrl.md).
        With the synchroniser bypassed the flow finds no recovery or removal path, and
        both rows fail for want of a figure (runs/flow_bypass.md). The 400 seeded
        releases, 200 with rx_en high, follow the model's sequence.
    * - DR27
-     - Met at code 5, the lowest code in use. The wake-up is 1.26 us at ss_hot, the worst
-       corner, and lna_ctrl's ready comes 0.49 us later (runs/signoff_lna_extracted.md).
-       The receive power at every corner, at the held code and at code 31, is 6.43 to
-       9.75 mW (runs/power_corners.log, datasheet section 6).
+     - Met at code 4, the lowest code in use. The wake-up is 1.25 us at ss_hot, the worst
+       corner, and lna_ctrl's ready comes 0.50 us later (runs/signoff_lna_extracted.md).
+       The receive power at every corner, at the held code and at code 31, is 6.51 to
+       10.03 mW; code 31 passes 10 mW at the fast corners, where the held code draws
+       9.97 mW at most (runs/power_corners.log, datasheet section 6).
+   * - DR28
+     - Met, with the least margin in the gain at ss_hot. The mode draws 2.95 mW at tt at
+       its code 9 (row lp_power) and gives S21 of 8.17 dB on the ideal bench and 8.25 dB
+       packaged at ss_hot, NF of 3.63 dB and S11 of -10.03 dB at worst
+       (runs/signoff_lna_extracted.md). The density candidate was chosen over the slice
+       (runs/lowpower_candidates.md, design note 32), and the gain against the power is
+       in runs/lowpower_attempts.md.
    * - DR29
      - Fixed for the ideal package model. Lg = 9.9 nH against the 1 nH bond
        (runs/package_return.md).
    * - DR30
      - Open, with DR23.
+   * - DR31
+     - Met. The wake-up into the low-power mode at code 7 is 1.32 us at ss_hot and the
+       slowest mode change 0.48 us (into low-power, ss_hot), both timed to the supply
+       current, VB3 and G3 (rows lp_wakeup and lp_mode_change). lna_ctrl drops ready for
+       32 cycles (1.0 us) after a mode change. The logic bench changes lp at random points
+       of a receive, and mode_code_kept.patch fails it (design note 33).
    * - DR32
      - Fixed. Packaged S21 at ss_hot reads 11.34 dB against 10.01 dB, and the supply
        impedance at the pad peaks at 4.84 to 7.74 ohm near 0.45 to 0.53 GHz, with Ld's return
        at 0.71 ohm or less in the band (runs/package_return.md, design note 22).
    * - DR33
-     - Open for the board-ground row, met for the chip-ground row (1.0149 at ff_cold).
+     - Open for the board-ground row, met for the chip-ground row (1.0156 at ff_cold).
        The gate rsil meets the board-ground row (1.10 to 1.11) but takes the trim boost at
        tt from 14.85 to 3.11 dB, so it is not in the design (runs/package_stage_attempts.md,
        design note 24).

@@ -121,7 +121,7 @@ it with M1's current within 0.8% of an ideal source at every corner (iref bench,
 iref_mirror, runs/iref.md).
 
 In power-down, VB1, VB3 and VCAS are pulled to VSS and the DAC reference and the PMOS copy
-are cut, so the supply current is IREF plus leakage (50.0 to 50.2 uA, idd_off of the rx
+are cut, so the supply current is IREF plus leakage (50.0 to 50.3 uA, idd_off of the rx
 bench). While every code bit is low, a series stack in the DAC holds VB3 at VSS.
 
 The ports of the control block lna_ctrl are listed below. rx_en, lp, trim and trim_lp are
@@ -143,52 +143,52 @@ synchronous to clk, and rst_n is asynchronous.
 ## 3. Results
 
 Every row of the specification is met on the extracted core, and every row of
-signoff/lna_core.toml too. One row of the project's own, M1's stage on the package model
-with its ports on the board ground (package_mu_stage), is not met and stands in
-signoff/pending with the records and parts not made yet. The sign-off
-table of the rows is kept in runs/signoff_lna_extracted.md and the figures, with the
-records of the longer runs, are in the datasheet (doc/datasheet.rst, sections 6 to 9). The
-main figures are listed below.
+signoff/lna_core.toml too. Two rows of the project's own, M1's stage on the package model
+with its ports on the board ground in each receive mode (package_mu_stage and
+lp_package_mu_stage), are not met and stand in signoff/pending. The sign-off table of the
+rows is kept in runs/signoff_lna_extracted.md and the figures, with the records of the
+longer runs, are in the datasheet (doc/datasheet.rst, sections 4 to 9). The main figures
+are listed below, the worst over the five corners unless the row is set at tt alone.
 
-| Row | Limit | tt | Worst | Where |
-|---|---|---|---|---|
-| Trimmed IIP3 (code 16), transistors | >= -3 dBm | +16.76 dBm | | tt only |
-| Boost over code 0, transistors | >= 6 dB | 14.87 dB | | tt only |
-| Model against transistors, code 0 and best +-1 to 4 | <= 1.5 dB | 0.64 dB | | tt only |
-| Held IIP3, model, 3 samples a corner | >= -7 dBm | +12.96 dBm | +4.78 dBm | ss_hot |
-| Best code, model | 2 to 29 | 12 to 17 | 6 and 25 | ss_hot, ss_cold; ff_hot, ff_cold |
-| S21 across the band | >= 10 dB | 12.99 dB | 11.18 dB | ss_hot |
-| NF across the band | <= 4.5 dB | 2.58 dB | 3.06 dB | ss_hot |
-| S11 across the band | <= -8 dB | -21.40 dB | -15.43 dB | ff_hot |
-| Receive power, code 31 | <= 10 mW | 8.30 mW | | tt only |
-| Wake-up from EN | <= 2 us | 1.03 us | 1.26 us | ss_hot |
-| Wake-up at code 5, own row | <= 2 us | 1.03 us | 1.26 us | ss_hot |
-| IIP3 of code 16 over -40 to -20 dBm per tone, own row | >= -3 dBm | +2.60 dBm | | tt only |
-| Packaged S21, own row | >= 11 dB | 13.17 dB | 11.35 dB | ss_hot |
-| Packaged NF, own row | <= 4.5 dB | 2.37 dB | 2.84 dB | ss_hot |
-| Packaged S11, own row | <= -8 dB | -18.01 dB | -13.67 dB | ff_hot |
-| Supply impedance peak at the VDD pad, own row | <= 10 ohm | 5.69 ohm | 7.74 ohm | ff_cold |
-| Packaged amplifier mu to 40 GHz, own row | >= 1.0 | 1.0041 | 1.0034 | ss_hot |
-| Packaged M1 stage mu to 10 GHz, board ground, own row | >= 1.0 | 0.901 | 0.869 (not met) | ff_cold |
-| Packaged M1 stage mu to 10 GHz, output on the chip ground, own row | >= 1.0 | 1.025 | 1.015 | ff_cold |
+| Row | Limit, full | Full, tt | Full, worst | Limit, low-power | Low-power, tt | Low-power, worst |
+|---|---|---|---|---|---|---|
+| Trimmed IIP3, transistors | >= -3 dBm | +13.22 dBm (code 10) | tt only | >= -7 dBm | +9.19 dBm (code 9) | tt only |
+| Boost over code 0, transistors | >= 6 dB | 11.94 dB | tt only | | 9.65 dB | tt only |
+| Model against transistors, code 0 and best +-1 to 4 | <= 1.5 dB | 0.64 dB | tt only | | 1.64 dB | tt only |
+| Held IIP3, model | >= -7 dBm | +13.51 dBm | +3.79 dBm (ss_hot) | >= -7 dBm | +7.28 dBm | +1.62 dBm (ff_cold) |
+| Best code, model | 2 to 29 | 9 to 12 | 4 and 26 (ss, ff) | 4 to 27 | 9 | 7 and 11 (ff, ss) |
+| S21 across the band | >= 10 dB | 13.47 dB | 11.82 dB (ss_hot) | >= 8 dB | 9.39 dB | 8.17 dB (ss_hot) |
+| NF across the band | <= 4.5 dB | 2.53 dB | 2.96 dB (ss_hot) | <= 4.5 dB | 3.09 dB | 3.63 dB (ss_hot) |
+| S11 across the band | <= -8 dB | -15.58 dB | -13.09 dB (ff_hot) | <= -8 dB | -13.74 dB | -11.56 dB (ff_hot) |
+| Receive power | <= 10 mW, code 31 | 8.50 mW | tt only | <= 3.0 mW, code 9 | 2.95 mW | tt only |
+| Wake-up | <= 2 us, code 16 | 1.01 us | 1.25 us (ss_hot) | <= 1.5 us, code 7 | 1.10 us | 1.32 us (ss_hot) |
+| Mode change, both ways | | | | <= 1.5 us | 0.37 us | 0.48 us (ss_hot) |
+| Packaged S21 | >= 11 dB | 13.62 dB | 11.91 dB (ss_hot) | >= 8 dB | 9.51 dB | 8.25 dB (ss_hot) |
+| Packaged NF | <= 4.5 dB | 2.32 dB | 2.76 dB (ss_hot) | <= 4.5 dB | 2.91 dB | 3.46 dB (ss_hot) |
+| Packaged S11 | <= -8 dB | -13.67 dB | -11.64 dB (ff_hot) | <= -8 dB | -11.66 dB | -10.03 dB (ff_hot) |
+| Supply impedance peak at the VDD pad | <= 10 ohm | 5.69 ohm | 7.73 ohm (ff_cold) | | | |
+| Packaged amplifier mu to 40 GHz | >= 1.0 | 1.0042 | 1.0034 (ss_hot) | >= 1.0 | 1.0046 | 1.0038 (ss_hot) |
+| Packaged M1 stage mu to 10 GHz, board ground | >= 1.0 | 0.879 | 0.847 (ff_cold, not met) | >= 1.0 | 0.924 | 0.890 (ff_cold, not met) |
+| Packaged M1 stage mu to 10 GHz, output on the chip ground | >= 1.0 | 1.0255 | 1.0156 (ff_cold) | | | |
 
-The packaged figures hold on the package model of the datasheet (section 3): 1 nH bonds on
-RFIN and VDD, 0.15 pF of pad with the kit's 2 kV ESD diodes, and the chip ground on two
-pads, each 0.3 nH from the board (runs/package_return.md).
+The full mode's wake-up at code 4, the lowest code in use, is 1.25 us at most (row
+wakeup_lowest_code), and its IIP3 over -40 to -20 dBm per tone at code 10 is +0.61 dBm at
+least (row iip3_levels). The packaged figures hold on the package model of the datasheet
+(section 3): 1 nH bonds on RFIN and VDD, 0.15 pF of pad with the kit's 2 kV ESD diodes, and
+the chip ground on two pads, each 0.3 nH from the board.
 
 The trimmed IIP3 holds at the specification's -25 dBm per tone; at -40 dBm per tone the
-trimmed code reads +7.65 dBm against +1.72 dBm at code 0 (runs/levels_tt.log).
+trimmed code reads +6.43 dBm against +1.02 dBm at code 0 (runs/levels_tt.log).
 
-The transistor trims at the 27 C points give codes 6, 16 and 23 (ss, tt, ff), within the
-design's aim of 4 to 27, and the model's ten mismatch samples give 5 to 7 at ss_hot and 20
-to 26 at ff_hot (runs/model_samples.log). Of 30 samples at tt, two take code 31, outside
-the specification's 2 to 29, where the IIP3 against code rises toward a second maximum
-past the top code (design note 27); that record stands in signoff/pending.
+The transistor trims at the 27 C points give codes 5, 10 and 24 (ss, tt, ff) in the full
+mode and 11, 9 and 7 in the low-power mode, all within the design's aim of 4 to 27. The
+model's mismatch samples give 4 to 7 at ss_hot and 14 to 27 at ff_hot (ten each,
+runs/model_samples.log) and 9 to 14 at tt (30, runs/mc_model_tt.log).
 
-Receive power at the held code is 6.43 to 9.70 mW over the corners, and 9.75 mW at most at
-code 31 (runs/power_corners.log). `make touchstone` writes two-port Touchstone files of
-each corner, ideal and packaged, at the corner's trimmed code; the tt pair is kept in
-doc/touchstone/.
+Receive power at the held code is 6.51 to 9.97 mW over the corners in the full mode, and
+2.35 to 3.50 mW in the low-power mode (runs/power_corners.log). `make touchstone` writes
+two-port Touchstone files of each corner, ideal and packaged, at the corner's trimmed code
+in the full mode; the tt pair is kept in doc/touchstone/.
 
 ## 4. Use
 
