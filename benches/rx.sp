@@ -6,13 +6,13 @@
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 
-.param vdd=1.2 cosim=0 rx_on=100n
+.param vdd=1.2 lp=0 cosim=0 rx_on=100n
 .param t4=1 t3=1 t2=1 t1=1 t0=1
-* low-power request and its stored code, full mode throughout
-.param lp_first=0 lp_then=0 lp_step=1u
-.param u4=0 u3=0 u2=0 u1=0 u0=0
+* receive mode lp throughout, both stored codes at 31
+.param lp_first={lp} lp_then={lp} lp_step=1u
+.param u4=1 u3=1 u2=1 u1=1 u0=1
 * held controller outputs of the operating points
-.param enable=0 lp=0 b4=0 b3=0 b2=0 b1=0 b0=0
+.param enable=0 b4=0 b3=0 b2=0 b1=0 b0=0
 * -25 dBm available from 50 ohm: 35.57 mV open-circuit amplitude
 .param tone=35.57m tone_on=2u
 

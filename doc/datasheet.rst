@@ -1168,6 +1168,14 @@ S21, and a sixth of the ground inductance still read 0.995 at ff_cold
 core or in the low-power mode). The same stage with its output on the chip ground, where an
 on-chip load returns, reads mu 1.0156 or more (row package_mu_stage_chip), and the whole
 amplifier on the package stays at mu 1.0034 or more to 40 GHz in both modes.
+In the low-power mode 23 or 8 ohm of rsil at M2's gate meets the row, but the same
+resistor stays in the full mode, where 8 ohm leaves the full row at 0.935 and takes the
+trim boost from 11.94 to 6.32 dB (runs/package_stage_lp_attempts.md).
+
+The packaged stage bench also prints the mu of M1's stage on ideal ports from 10 to
+40 GHz, which no row judges. It reads -0.98 to -0.99 on the present core, where the gate
+port's reflection reaches 1.03 near 40 GHz; the amplifier itself, with Lg in front of the
+gate, keeps mu over 1 to 40 GHz on the package (design note 34).
 
 10. Curves
 ==========

@@ -426,3 +426,17 @@ twice the size of XMN2 (XMN2l) is switched in by LP, so VCAS slews at nearly the
 mode's current. The wake-up into the mode fell to 1.28 us at ss_hot, for 36 uA more in
 the mode, and VCAS now sits about 60 mV higher than a third of the current would set,
 which gives M1 more drain voltage and 0.2 dB more gain at tt.
+
+34. The ideal stage's mu above 10 GHz turned negative with the wider M3
+=======================================================================
+
+The packaged stage bench also prints mu of M1's stage on ideal 50 ohm ports from 10 to
+40 GHz, a figure that no row judges. On the present core it reads -0.98 to -0.99 at every
+corner in both modes, where the core with M3 at 96 um read 1.003 (runs/bench_cost.md):
+the gate port's reflection reaches 1.03 near 40 GHz. The core with M3 at 144 um and the
+first shift of the signal path already read -0.95 at tt, and Cex back at 11 um square
+gave -0.98, so the cause lies in the core (M3's gate-drain capacitance into G1 through
+Cc, or the longer wiring of the shifted signal path), not in Cex. Which of the two sets it
+was not run apart. The rows that bear on the IP as used hold: the amplifier on the package
+reads mu 1.0034 or more to 40 GHz in both modes, and M1's stage on ideal ports 1.0147 or
+more to 10 GHz. With Lg in front of G1 the gate never sees a 50 ohm source at 40 GHz.

@@ -448,7 +448,9 @@ run that made it and says whether it is on the schematic or on the extracted cor
      - Fixed for the ideal package model. Lg = 9.9 nH against the 1 nH bond
        (runs/package_return.md).
    * - DR30
-     - Open, with DR23.
+     - Open, with DR23. The ideal stage's mu from 10 to 40 GHz, which the packaged bench
+       prints and no row judges, reads -0.98 to -0.99 on the present core, against 1.003
+       on the core with M3 at 96 um (design note 34).
    * - DR31
      - Met. The wake-up into the low-power mode at code 7 is 1.32 us at ss_hot and the
        slowest mode change 0.48 us (into low-power, ss_hot), both timed to the supply
