@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
-BENCHES := ac package package_stage rx wake margin iref trim model logic flow
+BENCHES := ac package package_stage rx wake mode margin iref trim model logic flow
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -zz -t
 LAYOUT  := layout/lna_core.py layout/trim_dac.py layout/draw.py
 

@@ -89,3 +89,20 @@ def test_spice_numbers():
     assert devices.spice_number("3e-15") == pytest.approx(3e-15)
     with pytest.raises(devices.NetlistError):
         devices.spice_number("p15")
+
+
+# receive mode of the decks
+@pytest.mark.parametrize("text, mode", [(None, 0), ("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
+def test_receive_mode(monkeypatch, text, mode):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_LP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_LP", text)
+    assert model.receive_mode() == mode
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "on", ""])
+def test_receive_mode_refuses_other_values(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_LP", text)
+    with pytest.raises(model.ModelError, match="0 or 1"):
+        model.receive_mode()

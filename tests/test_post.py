@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_post.py    figures of the ac, package, rx and wake post scripts
+# test_post.py    figures of the ac, package, rx, wake and mode post scripts
 # ------------------------------------------------------------------------------
 
 import numpy as np
@@ -13,6 +13,7 @@ package_post = load_bench("package_post")
 package_stage_post = load_bench("package_stage_post")
 rx_post = load_bench("rx_post")
 wake_post = load_bench("wake_post")
+mode_post = load_bench("mode_post")
 
 BAND_HZ = (2.402e9, 2.44e9, 2.48e9)
 
@@ -247,3 +248,54 @@ def test_wake_printed_names(monkeypatch, tmp_path, capsys):
                                        "wake_us = 1.1960\nen_delay_ns = 500.0000\n"
                                        "code_delay_ns = 400.0000\nready_us = 3.0000\n"
                                        "ready_margin_us = 1.3040\n")
+
+
+# ------------------------------------------------------------------------------
+# mode bench
+# ------------------------------------------------------------------------------
+
+# The request changes at 3 us, LP rises at 3.05 us and ready falls at 3.06 us and
+# returns at 4.05 us. The supply current falls from 7 mA into 1 % of 2.5 mA at
+# 3.45 us, VB3 ramps down into 1 mV of 0.30 V at 3.25 us and G3 at 3.60 us.
+MODE_STEP  = 3e-6
+IDD_MODE   = 2.5e-3
+VB3_MODE   = 0.30
+G3_MODE    = 0.31
+G3_IN      = 3.65e-6 - 1e-3 / 0.05 * (3.65e-6 - 3.05e-6)
+
+
+def mode_record(rising=True):
+    time = np.arange(6001) * 1e-9
+    low, high = (0.0, SUPPLY_V) if rising else (SUPPLY_V, 0.0)
+    run = {"v(vdd)": np.full_like(time, SUPPLY_V),
+           "v(lp)": np.interp(time, [0, 3.05e-6, 3.052e-6, 1.0], [low, low, high, high]),
+           "v(ready)": np.interp(time, [0, 3.06e-6, 3.062e-6, 4.05e-6, 4.052e-6, 1.0],
+                                 [SUPPLY_V, SUPPLY_V, 0, 0, SUPPLY_V, SUPPLY_V])}
+    run["i(vdd)"] = -np.interp(time, [0, 3.05e-6, 3.45e-6, 1.0],
+                               [7e-3, 7e-3, IDD_MODE * 1.01, IDD_MODE])
+    run[mode_post.BIAS] = np.interp(time, [0, 3.05e-6, 3.25e-6, 1.0],
+                                    [0.33, 0.33, VB3_MODE + 1e-3, VB3_MODE])
+    run[mode_post.GATE] = np.interp(time, [0, 3.05e-6, 3.65e-6, 1.0],
+                                    [0.36, 0.36, G3_MODE, G3_MODE])
+    final = {"i(vdd)": -IDD_MODE, mode_post.BIAS: VB3_MODE, mode_post.GATE: G3_MODE}
+    return time, run, final
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_mode_times_from_the_lp_edge(rising):
+    time, run, final = mode_record(rising)
+    figures = mode_post.mode_figures(time, run, final, MODE_STEP)
+    change = 3.051e-6
+    assert figures["mode_supply"] == pytest.approx(3.45e-6 - change, abs=2e-9)
+    assert figures["mode_vb3"] == pytest.approx(3.25e-6 - change, abs=2e-9)
+    assert figures["mode_g3"] == pytest.approx(G3_IN - change, abs=2e-9)
+    assert figures["mode"] == pytest.approx(G3_IN - change, abs=2e-9)
+    assert figures["ready"] == pytest.approx(4.051e-6 - change, abs=2e-9)
+    assert figures["ready_margin"] == pytest.approx(4.051e-6 - G3_IN, abs=2e-9)
+
+
+def test_mode_needs_ready_to_fall_after_the_change():
+    time, run, final = mode_record()
+    run["v(ready)"] = np.full_like(time, SUPPLY_V)
+    with pytest.raises(ValueError, match="no fall"):
+        mode_post.mode_figures(time, run, final, MODE_STEP)

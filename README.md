@@ -215,14 +215,15 @@ The longer records run outside CI, each into runs/. On the schematic: `make corn
 `make spacing CODE=N` (the trimmed code against code 0 at 40, 10 and 4 MHz spacing),
 `make trim-accuracy CODE=N` (the code and its neighbours from -27 to -23 dBm per tone),
 `make model-samples` (the model bench with ten samples at ss_hot and ff_hot),
-`make power-corners` (receive power at each corner's held code and at code 31), `make trim-corners-extracted` (the trim at each process corner's 27 C
+`make power-corners` (receive power in both modes at each corner's held code and at code 31), `make trim-corners-extracted` (the trim at each process corner's 27 C
 point), `make sweep-extracted` (transistors and model at all 32 codes, with the
 CPU time of each), `make levels CODE=N` (two-tone from -40 to -10 dBm per tone and the
-1 dB compression point), `make curves` (S-parameters and NF), `make touchstone` (Touchstone
+1 dB compression point), `make curves` (S-parameters and NF of both modes), `make touchstone` (Touchstone
 files, ideal and packaged, at each corner's trimmed code), `make model-corners` (model
 and transistors at ss_hot and ff_hot with the held code), `make mc-model` (the model
 bench with 30 mismatch samples at tt) and `make stress` (the largest device voltages from
--20 to +5 dBm at ff_cold, tt and ss_hot, for the absolute maximum input power). `flow/run.sh` runs the OpenROAD flow on lna_ctrl
+-20 to +5 dBm at ff_cold, tt and ss_hot, for the absolute maximum input power; the
+present core's record ran at ff_cold alone, runs/stress_ff_cold.md). `flow/run.sh` runs the OpenROAD flow on lna_ctrl
 by itself.
 
 ## 5. Repository
