@@ -414,7 +414,10 @@ capacitance, and its NF passed 4.5 dB at ss_hot. The density candidate cost abou
 LP therefore switches off a slice of the IREF copy that feeds M1's mirror (10 of 14
 units, so 4 of 14 stay), and the cascode bias, the DAC reference and M3's step follow
 VB1. A third of the reference drew 3.03 mW at tt on the extracted core, above the mode's
-3.0 mW, so the slice keeps 4 of 14 units (0.286).
+3.0 mW, so the slice keeps 4 of 14 units (0.286). M1 still sits past its own g3 zero at
+the mode's density, so M3 still cancels: the transistor trim gains 7.6, 9.7 and 10.2 dB over
+code 0 at the slow, typical and fast 27 C points, at codes 11, 9 and 7
+(runs/trim_*_extracted.log).
 
 33. Low-power wake-up was set by VCAS, not by M3
 ================================================
