@@ -301,13 +301,18 @@ The findings are listed below in the order in which they were raised.
        synchroniser is the flow's recovery and removal slack, and a planted bypass must
        be caught. The low-code wake record is renewed under its own row.
      - Planted fault reset_sync_bypass.patch, caught by row flow_recovery
-       (runs/flow_bypass.md); row wakeup_lowest_code at code 5 (runs/wake_code5.md).
+       (runs/flow_bypass.md); row wakeup_lowest_code at the lowest code in use (code 4 on
+       the present core, code 5 on the earlier one, runs/wake_code5.md).
 
 3. State
 ========
 
 The state of each finding in the current design is given below. Each figure names the
-run that made it and says whether it is on the schematic or on the extracted core.
+run that made it and says whether it is on the schematic or on the extracted core. The
+records on the schematic, and runs/corners_extracted.md, runs/envelope_*.log,
+runs/cosim_ss_cold.md, runs/corners.md, runs/iref.md and runs/trim_tt_model_guided.log,
+are of earlier designs (M3 at 96 um) and were not run again on the present core; the
+sign-off rows of runs/signoff_lna_extracted.md are.
 
 .. list-table::
    :header-rows: 1
@@ -316,31 +321,29 @@ run that made it and says whether it is on the schematic or on the extracted cor
    * - ID
      - State
    * - DR1
-     - Fixed. The boost at tt is 14.87 dB on the extracted core (trim bench, code 16,
+     - Fixed. The boost at tt is 11.94 dB on the extracted core (trim bench, code 10,
        runs/trim_tt_extracted.log). With M1 and M3 made linear in the model, the IIP3
        of M2, the load and the network alone is +8.78 dBm at code 0, 13.7 dB of IM3 below
        the code-0 total (runs/model_exploration.md, section 5).
    * - DR2
-     - Met at tt. The search puts the best code at 16 on the extracted core (+16.76 dBm),
-       with codes 15 and 17 within 0.79 and 1.02 dB, and reruns it at half the time step
-       within 0.08 dB (runs/trim_tt_extracted.log). The broad second maximum that a coarse
-       search could take (design note 17) lies past code 31 since the DAC step was cut
-       (design note 25).
+     - Met at tt. The search puts the best code at 10 on the extracted core (+13.22 dBm),
+       with codes 9 and 11 within 2.19 and 0.40 dB, and reruns it at half the time step
+       within 0.05 dB (runs/trim_tt_extracted.log). The broad second maximum that a coarse
+       search could take (design note 17) lies past code 31 since M3 was widened (design
+       note 30); code 31 reads +6.31 dBm.
    * - DR3
-     - Met. With the narrowed DAC reference the transistor trims give codes 6, 16 and 23
-       at the 27 C points (section 4), and the model bench's ten samples take codes 5 to
-       7 at ss_hot and 20 to 26 at ff_hot, with a held IIP3 of +4.43 dBm or more
-       (runs/model_samples.log). The typical curve's broad second maximum now lies past
-       code 31, where code 31 reads +13.97 dBm against +16.76 dBm at code 16. Of 30
-       samples at tt two still take code 31, where the curve rises toward it (design
-       note 27, listed in signoff/pending).
+     - Met. The transistor trims give codes 5, 10 and 24 at the 27 C points (section 4),
+       and the model bench's ten samples take codes 4 to 7 at ss_hot and 14 to 27 at
+       ff_hot, with a held IIP3 of +3.59 dBm or more (runs/model_samples.log). Its 30
+       samples at tt take codes 9 to 14 (runs/mc_model_tt.log, design note 30).
    * - DR4
      - Met at tt on the schematic. Code 17 held at -40 and 85 C gives +7.47 and +5.61 dBm,
        against +1.02 and +1.11 dBm at code 0 (runs/hold_tt.log).
    * - DR5
-     - Met. The wake-up is 1.26 us at ss_hot, the worst corner, on the extracted core.
+     - Met. The wake-up is 1.25 us at ss_hot, the worst corner, on the extracted core
+       (runs/signoff_lna_extracted.md).
    * - DR6
-     - Met. In power-down every deck reads 50.0 to 50.2 uA of supply current (idd_off),
+     - Met. In power-down every deck reads 50.0 to 50.3 uA of supply current (idd_off),
        which is IREF.
    * - DR7
      - Met. The least margin of M2 over VDSAT is 0.378 V at the corners on the extracted
@@ -348,7 +351,7 @@ run that made it and says whether it is on the schematic or on the extracted cor
        the schematic (runs/crossings.md). On the envelope it comes within 0.072 V of VDSAT
        at that crossing (runs/envelope_ff_hot_1v08.log).
    * - DR8
-     - Met. S21 at 2.480 GHz is 11.18 dB at ss_hot on the extracted core
+     - Met. S21 at 2.480 GHz is 11.82 dB at ss_hot on the extracted core
        (runs/signoff_lna_extracted.md).
    * - DR9
      - Fixed. model/lna_gm.va has a branch on v(G1,S) and one on v(G3,S), each fitted from
@@ -376,12 +379,12 @@ run that made it and says whether it is on the schematic or on the extracted cor
        +-0.12 V (M3) of gate swing, 1.5 times the -25 dBm two-tone peak, in the gate, drain
        and source-bulk voltages (design note 16).
    * - DR16
-     - Holds. At tt on the schematic, code 17 against code 0 gives +8.27 against
-       +1.07 dBm at 40 MHz spacing, +8.07 against +1.03 dBm at 10 MHz and +8.11 against
-       +1.03 dBm at 4 MHz (runs/spacing_*.log, doc/img/iip3_spacing.png).
+     - Holds. At tt on the extracted core, code 10 against code 0 gives +13.40 against
+       +1.29 dBm at 40 MHz spacing, +14.38 against +1.35 dBm at 10 MHz and +14.70 against
+       +1.37 dBm at 4 MHz (runs/spacing_*.log, doc/img/iip3_spacing.png).
    * - DR17
-     - Fixed. Row headroom of signoff/lna_core.toml reads 0.182 V at ss_cold, the least on
-       the extracted core. At the crossings on the schematic M1 keeps 0.182 V (sf_cold)
+     - Fixed. Row headroom of signoff/lna_core.toml reads 0.180 V at ss_cold, the least on
+       the present extracted core. At the crossings on the schematic M1 keeps 0.182 V (sf_cold)
        and M2 0.313 V (fast, 85 C, 1.08 V). On the envelope the least margin of M1 is
        0.138 V at ss_hot with code 31 and 0.159 V at the fast, 85 C, 1.08 V crossing with
        code 9 (runs/envelope_*.log).
@@ -390,13 +393,13 @@ run that made it and says whether it is on the schematic or on the extracted cor
        -0.32 to +0.80% against an ideal source at every corner (row iref_mirror, extracted;
        runs/iref.md).
    * - DR19
-     - Holds, and recorded. ``make levels CODE=6`` (extracted, tt, runs/levels_tt.log,
-       doc/img/iip3_levels.png) gives the IIP3 of code 6 as +7.76, +9.16, +16.96 and
-       +2.78 dBm at -40, -30, -25 and -20 dBm per tone, against +1.78 to +1.93 dBm at
-       code 0. The small-signal intercept gains 6.0 dB (+7.81 against +1.77 dBm); the
-       15.0 dB at -25 dBm is partly a third- against fifth-order balance, which the
+     - Holds, and recorded. ``make levels CODE=10`` (extracted, tt, runs/levels_tt.log,
+       doc/img/iip3_levels.png) gives the IIP3 of code 10 as +6.43, +7.70, +13.22 and
+       +0.64 dBm at -40, -30, -25 and -20 dBm per tone, against -0.06 to +1.28 dBm at
+       code 0. The small-signal intercept gains 5.4 dB (+6.43 against +1.02 dBm); the
+       11.9 dB at -25 dBm is partly a third- against fifth-order balance, which the
        datasheet states (section 8). The model follows the swept currents (DR15) and
-       agrees with the transistors within 0.34 dB at the compared codes.
+       agrees with the transistors within 0.64 dB at the compared codes.
    * - DR20
      - Fixed. The least mu is 1.0155 (ff_cold, 10 GHz) on the present extracted core,
        after the snubber on D (design note 14).
@@ -474,7 +477,8 @@ run that made it and says whether it is on the schematic or on the extracted cor
      - Fixed. The testbench and the datasheet call the seeded releases a sequencing
        check. With the synchroniser bypassed the flow finds no recovery or removal path
        and row flow_recovery fails for want of a figure (runs/flow_bypass.md). The wake
-       record at the lowest code in use, code 5, is runs/wake_code5.md.
+       record at the lowest code in use is row wakeup_lowest_code, now at code 4
+       (runs/signoff_lna_extracted.md); runs/wake_code5.md holds the earlier core's code 5.
 
 4. Process corners at the trim point
 ====================================
