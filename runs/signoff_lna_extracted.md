@@ -1,4 +1,4 @@
-Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md) in the working tree of commit b91f1dc (the commits after it change documents, records and make targets only), the design with M3 at 192 um, MD at 2:3 of it, Cex at 7 um square and the low-power mode, every row on the extracted core, copied here unchanged below this line. The run ended SIGNOFF OPEN: every row passed except package_mu_stage and lp_package_mu_stage, which stand on the pending list, and the six planted faults were caught. The rx, wake and mode rows carry the kit's standard-cell buffers simulated from their SPICE netlists, so signoff labels them as on the schematic. The spec check took 1107 s and the faults 555 s, on a loaded machine.
+Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md) in the .ci/run of commit 6ba5b46 on a clean clone, with HOME unset and nothing beside the clone but the shared folder of the lock, the design with M3 at 192 um, MD at 2:3 of it, Cex at 7 um square and the low-power mode, every row on the extracted core, copied here unchanged below this line (the run on the working tree of b91f1dc gave the same table). The run ended SIGNOFF OPEN: every row passed except package_mu_stage and lp_package_mu_stage, which stand on the pending list, and the six planted faults were caught. The rx, wake and mode rows carry the kit's standard-cell buffers simulated from their SPICE netlists, so signoff labels them as on the schematic. The whole .ci/run took 20 min 50 s (spec 732 s, faults 489 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
