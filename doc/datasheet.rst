@@ -696,8 +696,8 @@ control block's figures are from the logic and flow benches (runs/flow_lna_ctrl.
 The receive power at each corner is listed below for each mode, at the code that the
 corner's process holds and at code 31, from the operating point of the power bench with
 IREF drawn from VDD (``make power-corners``, runs/power_corners.log, extracted core). The
-transient of the rx bench reads about 0.05 mW more at code 31, from the tone and the
-controller's buffers. At the fast corners code 31 of the full mode draws 10.03 mW, above
+transient of the rx bench reads 8.50 mW at code 31 at tt in the full mode (row power),
+0.06 mW more, from the tone and the controller's buffers. At the fast corners code 31 of the full mode draws 10.03 mW, above
 the 10 mW that the specification sets at typical; the held code stays under it.
 
 .. list-table::
