@@ -56,15 +56,19 @@ sim: all
 #===============================================================================
 # Each process runs at the code that its extracted trim record holds. The codes
 # are read from the records at run time, because the records are renewed. A
-# CODE_TT, CODE_SS or CODE_FF given on the command line takes a record's place.
+# CODE_TT, CODE_SS or CODE_FF (CODE_TT_LP and so on for the low-power mode) given
+# on the command line takes a record's place.
 # the full mode's and the low-power mode's trimmed code in a trim record
 best_code    = $(shell sed -n '/ lp=1/d; s/^trim .*, best_code=\([0-9]*\),.*/\1/p' $(1))
 best_code_lp = $(shell sed -n '/ lp=1/!d; s/^trim .*, best_code=\([0-9]*\),.*/\1/p' $(1))
 
-touchstone: VIEW =
-touchstone: CODE_TT ?= $(call best_code,runs/trim_tt_extracted.log)
-touchstone: CODE_SS ?= $(call best_code,runs/trim_ss_27c_extracted.log)
-touchstone: CODE_FF ?= $(call best_code,runs/trim_ff_27c_extracted.log)
+touchstone power-corners: VIEW =
+touchstone power-corners: CODE_TT ?= $(call best_code,runs/trim_tt_extracted.log)
+touchstone power-corners: CODE_SS ?= $(call best_code,runs/trim_ss_27c_extracted.log)
+touchstone power-corners: CODE_FF ?= $(call best_code,runs/trim_ff_27c_extracted.log)
+power-corners: CODE_TT_LP ?= $(call best_code_lp,runs/trim_tt_extracted.log)
+power-corners: CODE_SS_LP ?= $(call best_code_lp,runs/trim_ss_27c_extracted.log)
+power-corners: CODE_FF_LP ?= $(call best_code_lp,runs/trim_ff_27c_extracted.log)
 
 TOUCHSTONE_tt = tt
 TOUCHSTONE_ss = ss_hot,ss_cold
@@ -93,27 +97,19 @@ touchstone: all
 	@mkdir -p doc/touchstone
 	cp build/touchstone/lna_tt_ideal.s2p build/touchstone/lna_tt_package.s2p doc/touchstone/
 
-# receive power at each process's held code and at code 31
-power-corners: VIEW =
-power-corners: CODE_TT ?= $(call best_code,runs/trim_tt_extracted.log)
-power-corners: CODE_SS ?= $(call best_code,runs/trim_ss_27c_extracted.log)
-power-corners: CODE_FF ?= $(call best_code,runs/trim_ff_27c_extracted.log)
-power-corners: CODE_TT_LP ?= $(call best_code_lp,runs/trim_tt_extracted.log)
-power-corners: CODE_SS_LP ?= $(call best_code_lp,runs/trim_ss_27c_extracted.log)
-power-corners: CODE_FF_LP ?= $(call best_code_lp,runs/trim_ff_27c_extracted.log)
+# receive power at each process's held code and at code 31, in both modes
+# $(call power_sim,PROCESS,MODE,CODE,SUFFIX)
+power_sim = $(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_$(1)) --at lp=$(2) \
+  --at code=$(3) -j 2 --out build/signoff/power_$(1)$(4) | tee -a runs/power_corners.log
+
 power-corners: all
-	$(SIGNOFF) sim signoff/lna.toml power --corner tt --at lp=0 --at code=$(CODE_TT) -j 1 \
-	  --out build/signoff/power_tt | tee runs/power_corners.log
-	$(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_ss) --at lp=0 --at code=$(CODE_SS) -j 2 \
-	  --out build/signoff/power_ss | tee -a runs/power_corners.log
-	$(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_ff) --at lp=0 --at code=$(CODE_FF) -j 2 \
-	  --out build/signoff/power_ff | tee -a runs/power_corners.log
-	$(SIGNOFF) sim signoff/lna.toml power --corner tt --at lp=1 --at code=$(CODE_TT_LP) -j 1 \
-	  --out build/signoff/power_tt_lp | tee -a runs/power_corners.log
-	$(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_ss) --at lp=1 --at code=$(CODE_SS_LP) -j 2 \
-	  --out build/signoff/power_ss_lp | tee -a runs/power_corners.log
-	$(SIGNOFF) sim signoff/lna.toml power --corner $(TOUCHSTONE_ff) --at lp=1 --at code=$(CODE_FF_LP) -j 2 \
-	  --out build/signoff/power_ff_lp | tee -a runs/power_corners.log
+	rm -f runs/power_corners.log
+	$(call power_sim,tt,0,$(CODE_TT),)
+	$(call power_sim,ss,0,$(CODE_SS),)
+	$(call power_sim,ff,0,$(CODE_FF),)
+	$(call power_sim,tt,1,$(CODE_TT_LP),_lp)
+	$(call power_sim,ss,1,$(CODE_SS_LP),_lp)
+	$(call power_sim,ff,1,$(CODE_FF_LP),_lp)
 	! grep -E "exited with|runs failed|SIGNOFF ERROR" runs/power_corners.log
 
 #===============================================================================

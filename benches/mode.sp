@@ -10,16 +10,9 @@
 .param vdd=1.2 lp=1 cosim=0 rx_on=100n lp_step=3u code=5 code_lp=5
 
 * stored codes of the full and low-power modes
-.param t4={floor(code/16)}
-.param t3={floor(code/8)-2*floor(code/16)}
-.param t2={floor(code/4)-2*floor(code/8)}
-.param t1={floor(code/2)-2*floor(code/4)}
-.param t0={code-2*floor(code/2)}
-.param u4={floor(code_lp/16)}
-.param u3={floor(code_lp/8)-2*floor(code_lp/16)}
-.param u2={floor(code_lp/4)-2*floor(code_lp/8)}
-.param u1={floor(code_lp/2)-2*floor(code_lp/4)}
-.param u0={code_lp-2*floor(code_lp/2)}
+.include code_bits.sp
+.param t4={bit(code,4)} t3={bit(code,3)} t2={bit(code,2)} t1={bit(code,1)} t0={bit(code,0)}
+.param u4={bit(code_lp,4)} u3={bit(code_lp,3)} u2={bit(code_lp,2)} u1={bit(code_lp,1)} u0={bit(code_lp,0)}
 .param lp_first={1-lp} lp_then={lp}
 
 * held controller outputs of the final operating point: mode lp and its code

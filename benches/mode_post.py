@@ -5,13 +5,11 @@ import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from lna import raw, benchlog, settle, crossing  # noqa: E402
+from wake_post import BIAS, GATE, bias_settling  # noqa: E402
+from lna import raw, benchlog, crossing  # noqa: E402
 
-CURRENT_SHARE = 0.01
-BIAS_VOLTS = 1e-3
-GATE = "v(xdut.xstage.g3)"
-BIAS = "v(xdut.xstage.vb3)"
 STEP_S = 3e-6          # lp_step of mode.sp
 
 
@@ -29,17 +27,13 @@ def mode_figures(time, run, final, step):
     dropped = crossing.crossing_time(time, run["v(ready)"], half, edge="fall", after=step)
     ready = crossing.crossing_time(time, run["v(ready)"], half, edge="rise", after=dropped)
 
-    current_final = -final["i(vdd)"]
-    supply = settle.settling_time(time, -run["i(vdd)"], current_final,
-                                  abs(current_final) * CURRENT_SHARE, change)
-    bias = settle.settling_time(time, run[BIAS], final[BIAS], BIAS_VOLTS, change)
-    gate = settle.settling_time(time, run[GATE], final[GATE], BIAS_VOLTS, change)
-    mode = max(supply, bias, gate)
+    times = bias_settling(time, run, final, change)
+    mode = max(times.values())
 
     return {
-        "mode_supply": supply,
-        "mode_vb3": bias,
-        "mode_g3": gate,
+        "mode_supply": times["supply"],
+        "mode_vb3": times["vb3"],
+        "mode_g3": times["g3"],
         "mode": mode,
         "ready_drop": dropped - change,
         "ready": ready - change,

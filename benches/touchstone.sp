@@ -10,11 +10,8 @@
 .param vdd=1.2 lp=0 enable=1 code=16
 
 * trim bits of the code
-.param b4={floor(code/16)}
-.param b3={floor(code/8)-2*floor(code/16)}
-.param b2={floor(code/4)-2*floor(code/8)}
-.param b1={floor(code/2)-2*floor(code/4)}
-.param b0={code-2*floor(code/2)}
+.include code_bits.sp
+.param b4={bit(code,4)} b3={bit(code,3)} b2={bit(code,2)} b1={bit(code,1)} b0={bit(code,0)}
 
 *===============================================================================
 * Supply, reference and control pins

@@ -9,11 +9,8 @@
 .param vdd=1.2 lp=0 cosim=0 rx_on=100n code=16
 
 * stored trim bits of the code
-.param t4={floor(code/16)}
-.param t3={floor(code/8)-2*floor(code/16)}
-.param t2={floor(code/4)-2*floor(code/8)}
-.param t1={floor(code/2)-2*floor(code/4)}
-.param t0={code-2*floor(code/2)}
+.include code_bits.sp
+.param t4={bit(code,4)} t3={bit(code,3)} t2={bit(code,2)} t1={bit(code,1)} t0={bit(code,0)}
 
 * receive mode lp throughout, both stored codes at the code
 .param lp_first={lp} lp_then={lp} lp_step=1u

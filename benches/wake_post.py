@@ -14,6 +14,18 @@ GATE = "v(xdut.xstage.g3)"
 BIAS = "v(xdut.xstage.vb3)"
 
 
+def bias_settling(time, run, final, start):
+    """Times from start until the supply current stays within 1% and G3 and VB3
+    within 1 mV of their final values, in s."""
+    current_final = -final["i(vdd)"]
+    return {
+        "supply": settle.settling_time(time, -run["i(vdd)"], current_final,
+                                       abs(current_final) * CURRENT_SHARE, start),
+        "g3": settle.settling_time(time, run[GATE], final[GATE], GATE_VOLTS, start),
+        "vb3": settle.settling_time(time, run[BIAS], final[BIAS], GATE_VOLTS, start),
+    }
+
+
 def wake_figures(time, run, final):
     """Settling from EN and controller delays from the request, in s.
 
@@ -30,17 +42,13 @@ def wake_figures(time, run, final):
     ready = crossing.crossing_time(time, run["v(ready)"], half, after=request)
 
     # settling from EN at the pin
-    current_final = -final["i(vdd)"]
-    supply = settle.settling_time(time, -run["i(vdd)"], current_final,
-                                  abs(current_final) * CURRENT_SHARE, enable)
-    gate = settle.settling_time(time, run[GATE], final[GATE], GATE_VOLTS, enable)
-    bias = settle.settling_time(time, run[BIAS], final[BIAS], GATE_VOLTS, enable)
-    wake = max(supply, gate, bias)
+    times = bias_settling(time, run, final, enable)
+    wake = max(times.values())
 
     return {
-        "wake_supply": supply,
-        "wake_g3": gate,
-        "wake_vb3": bias,
+        "wake_supply": times["supply"],
+        "wake_g3": times["g3"],
+        "wake_vb3": times["vb3"],
         "wake": wake,
         "en_delay": enable - request,
         "code_delay": loaded - request,
