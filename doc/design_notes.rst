@@ -398,10 +398,13 @@ the longer array, with M1, M2, MB and the signal drops moved right beside it.
 M3's gate hangs on G1 through Cc, so the wider M3 added about 0.1 pF to the capacitance
 that Lg resonates. The input resonance moved below the band, S11 at ss_hot rose to
 -11.8 dB and S21 at ss_hot fell from 11.18 to 10.45 dB on the ideal bench, below the
-packaged row's 11 dB. Cex was reduced from 11 to 7 um square to restore the total. The
-smaller Cex also raises gm Ls / C, which the low-power mode needs. With Cex at 7 um the
-ac bench reads 11.82 dB at ss_hot and S11 of -13.2 dB at ff_hot (the worst), on the
-extracted core. Cex at 8 um gave 0.36 dB less gain at ss_hot and 3.8 dB more S11 margin.
+packaged row's 11 dB (runs/cex_sweep.md). Cex was reduced from 11 to 7 um square to
+restore the total. The smaller Cex also raises gm Ls / C, which the low-power mode needs.
+With Cex at 7 um the ac bench reads 11.82 dB at ss_hot and S11 of -13.09 dB at ff_hot (the
+worst) on the extracted core (runs/signoff_lna_extracted.md). Cex at 8 um gave 0.36 dB
+less gain at ss_hot and 3.8 dB more S11 margin (runs/cex_sweep.md). The larger gate swing
+per input power also lowered the absolute maximum input at ff_cold from -9 to -10 dBm,
+where M2's VDS reads 1.503 V at -9 dBm against its 1.5 V (runs/stress_ff_cold.md).
 
 32. The low-power mode lowers the density, not the width
 ========================================================
@@ -413,8 +416,8 @@ M1's fingers at the full density with Cex grown to keep Lg's capacitance. The sl
 capacitance, and its NF passed 4.5 dB at ss_hot. The density candidate cost about 3 dB.
 LP therefore switches off a slice of the IREF copy that feeds M1's mirror (10 of 14
 units, so 4 of 14 stay), and the cascode bias, the DAC reference and M3's step follow
-VB1. A third of the reference drew 3.03 mW at tt on the extracted core, above the mode's
-3.0 mW, so the slice keeps 4 of 14 units (0.286). M1 still sits past its own g3 zero at
+VB1. A slice of 3 of 10 units drew 3.03 mW at tt on the extracted core, above the mode's
+3.0 mW (runs/lowpower_attempts.md), so the slice keeps 4 of 14 units (0.286). M1 still sits past its own g3 zero at
 the mode's density, so M3 still cancels: the transistor trim gains 7.6, 9.7 and 10.2 dB over
 code 0 at the slow, typical and fast 27 C points, at codes 11, 9 and 7
 (runs/trim_*_extracted.log).
@@ -423,10 +426,10 @@ code 0 at the slow, typical and fast 27 C points, at codes 11, 9 and 7
 ================================================
 
 The first wake bench into low-power receive read 3.05 us at ss_hot on the schematic,
-twice the mode's limit, while VB3 and G3 settled in 0.71 us. The cascode bias had fallen
+twice the mode's limit (runs/lp_wake_vcas.md), while VB3 and G3 settled in 0.71 us. The cascode bias had fallen
 to a third with VB1, and its 18 uA took about 2.7 us to charge the 48 pF on VCAS. A slice
 twice the size of XMN2 (XMN2l) is switched in by LP, so VCAS slews at nearly the full
-mode's current. The wake-up into the mode fell to 1.28 us at ss_hot, for 36 uA more in
+mode's current. The wake-up into the mode fell to 1.28 us at ss_hot (runs/lp_wake_vcas.md), for 36 uA more in
 the mode, and VCAS now sits about 60 mV higher than a third of the current would set,
 which gives M1 more drain voltage and 0.2 dB more gain at tt.
 
@@ -435,11 +438,25 @@ which gives M1 more drain voltage and 0.2 dB more gain at tt.
 
 The packaged stage bench also prints mu of M1's stage on ideal 50 ohm ports from 10 to
 40 GHz, a figure that no row judges. On the present core it reads -0.98 to -0.99 at every
-corner in both modes, where the core with M3 at 96 um read 1.003 (runs/bench_cost.md):
+corner in both modes, where the core with M3 at 96 um read 1.003 (runs/stage_mu_40ghz.md):
 the gate port's reflection reaches 1.03 near 40 GHz. The core with M3 at 144 um and the
 first shift of the signal path already read -0.95 at tt, and Cex back at 11 um square
-gave -0.98, so the cause lies in the core (M3's gate-drain capacitance into G1 through
+gave -0.98 (runs/stage_mu_40ghz.md), so the cause lies in the core (M3's gate-drain capacitance into G1 through
 Cc, or the longer wiring of the shifted signal path), not in Cex. Which of the two sets it
 was not run apart. The rows that bear on the IP as used hold: the amplifier on the package
 reads mu 1.0034 or more to 40 GHz in both modes, and M1's stage on ideal ports 1.0147 or
 more to 10 GHz. With Lg in front of G1 the gate never sees a 50 ohm source at 40 GHz.
+
+35. Records that read one code from benches that now run two modes
+==================================================================
+
+Once the low-power rows existed, a plain ``signoff sim`` of the trim, model, ac and power
+benches ran every mode that a row names, and three record targets misread the result. The
+trim records held two ``best_code`` lines, so the Makefile's code look-up would have
+passed two codes to the Touchstone and power targets. ``make model-corners`` with
+``--samples 0`` ran only the low-power part, and its loop found no full-mode folder and
+stopped. The first low-power trim stopped too, because signoff passes the mode as
+``SIGNOFF_LP=1.0`` and the bench accepted only ``0`` and ``1``. The look-up now reads the
+summary line of the mode it wants, the records that follow one code run the full mode
+alone (``--at lp=0``), and lna/model.py reads the mode as a number that must be 0 or 1
+(tests/test_model.py).
