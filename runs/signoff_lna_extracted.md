@@ -1,4 +1,4 @@
-Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md) in the .ci/run of commit 1e2e2dd on a clean clone, with HOME unset and nothing beside the clone, the design with M3 at 192 um, MD at 2:3 of it, Cex at 7 um square and the low-power mode, every row on the extracted core, copied here unchanged below this line (the .ci/run of 6ba5b46, with the lock's shared folder beside the clone, and the run on the working tree of b91f1dc gave the same table). The run ended SIGNOFF OPEN: every row passed except package_mu_stage and lp_package_mu_stage, which stand on the pending list, and the six planted faults were caught. The rx, wake and mode rows carry the kit's standard-cell buffers simulated from their SPICE netlists, so signoff labels them as on the schematic. The whole .ci/run of 1e2e2dd took 18 min 29 s (spec 668 s, faults 414 s).
+Table written by `signoff run signoff/lna.toml` (build/signoff/lna/spec/table.md) in the .ci/run of commit a382443 on a clean clone, with HOME unset and the lock's shared folder beside the clone, the design with M3 at 192 um, MD at 2:3 of it, Cex at 7 um square and the low-power mode, every row on the extracted core, copied here unchanged below this line (the .ci/run of 1e2e2dd with nothing beside the clone, that of 6ba5b46 and the run on the working tree of b91f1dc gave the same table). The run ended SIGNOFF OPEN: every row passed except package_mu_stage and lp_package_mu_stage, which stand on the pending list, and the six planted faults were caught. The rx, wake and mode rows carry the kit's standard-cell buffers simulated from their SPICE netlists, so signoff labels them as on the schematic. The whole .ci/run of a382443 took 19 min 34 s (spec 691 s, faults 455 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
