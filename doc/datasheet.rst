@@ -133,7 +133,7 @@ directions.
    * - lp
      - input
      - 1 = low-power receive, 0 = full receive, synchronous to clk and ignored in
-       power-down
+       power-down. Held from rx_en until ready.
    * - trim[4:0]
      - input
      - the code stored at production trim, for full receive, synchronous to clk
@@ -154,7 +154,9 @@ directions.
    * - ready
      - output
      - the LNA has settled and may be used. It falls on a change of lp while receiving
-       and rises again MODE_CYCLES (32) clock cycles later.
+       and rises again MODE_CYCLES (32) clock cycles later. A change of lp in the first
+       24 cycles after en rises brings ready before the wake-up has settled at the slow
+       corners, so lp must be held from rx_en until ready.
 
 3. Operating conditions
 =======================
@@ -339,8 +341,10 @@ sees rx_en high, it loads the code of the mode that lp asks for (trim, or trim_l
 high) into code, sets lp_mode to lp and sets en, and it asserts ready exactly 56 clock
 cycles after en rises. While rx_en stays high it holds code whatever trim and trim_lp do,
 except on a change of lp: on that edge it loads the new mode's code and lp_mode together,
-drops ready, and raises it again 32 cycles (1.0 us) later. On the first edge with rx_en
-low it clears en, lp_mode and ready and keeps code.
+drops ready, and raises it again 32 cycles (1.0 us) later. The 32 cycles cover a change
+from a settled LNA. A change in the first 24 cycles after en rises brings ready before the
+wake-up has settled at the slow corners, so the hub must hold lp from rx_en until ready.
+On the first edge with rx_en low it clears en, lp_mode and ready and keeps code.
 
 The settling times of the LNA are listed below, with the controller in the loop (wake and
 mode benches, lna_ctrl in Icarus under d_cosim driving EN, LP and CODE through the kit's
@@ -389,7 +393,7 @@ mismatch sample takes (runs/model_samples.log), is 0.85 to 1.25 us, slowest at
 ss_hot (row wakeup_lowest_code). The ready count of 56 cycles (1.75 us at 32 MHz) covers
 the slowest wake-up, 1.32 us into the low-power mode at ss_hot, with
 0.43 us of margin, and the count of 32 cycles after a mode change (1.0 us)
-covers the slowest change, 0.48 us into the low-power mode at ss_hot, with
+covers the slowest change from a settled LNA, 0.48 us into the low-power mode at ss_hot, with
 0.52 us. The wake-up into the low-power mode was set by VCAS, which the
 cascode slice of the mode charges at nearly the full mode's current (design note 33). In
 the wake bench EN reaches the LNA pin 9.7 to 9.8 ns after rx_en, at the next clock edge

@@ -3,8 +3,9 @@
 //------------------------------------------------------------------------------
 // rx_en, lp, trim and trim_lp are synchronous to clk, rst_n is not. READY_CYCLES
 // at 32 MHz is 1.75 us, over the slowest extracted wake-up into either mode
-// (1.32 us, low-power, ss_hot). MODE_CYCLES is 1.0 us, over the slowest mode
-// change (0.48 us, into low-power, ss_hot).
+// (1.32 us, low-power, ss_hot), with lp held from rx_en until ready. MODE_CYCLES
+// is 1.0 us, over the slowest change from a settled LNA (0.48 us, into
+// low-power, ss_hot).
 module lna_ctrl #(
     parameter int READY_CYCLES = 56,
     parameter int MODE_CYCLES  = 32

@@ -83,7 +83,9 @@ the hub's 32 MHz clock. It loads the stored code of the mode in use (trim or tri
 CODE and raises EN when rx_en rises, and asserts ready 56 cycles (1.75 us) later, over the
 slowest extracted wake-up into either mode. A change of lp while receiving reloads the
 code on the same edge as LP and drops ready for 32 cycles (1.0 us), over the slowest mode
-change (runs/signoff_lna_extracted.md). Its reset is released through a two-stage synchroniser. It
+change (runs/signoff_lna_extracted.md). A change of lp in the first 24 cycles after en
+rises brings ready before the wake-up has settled at the slow corners, so lp must be held
+from rx_en until ready. Its reset is released through a two-stage synchroniser. It
 goes through the kit's stock OpenROAD flow (flow/) and runs in Icarus, on its own in a
 self-checking testbench (tb/) and inside the wake and rx benches under ngspice's d_cosim,
 where it drives the LNA pins through the kit's standard-cell buffers. The testbench's 400
@@ -138,7 +140,7 @@ synchronous to clk, and rst_n is asynchronous.
 | en | output | to the LNA's EN |
 | lp_mode | output | to the LNA's LP, held low while en is low |
 | code[4:0] | output | to CODE4 ... CODE0. The code of the mode in use is loaded on every receive request and every change of lp while receiving. |
-| ready | output | the LNA has settled. It rises 56 cycles after a request and MODE_CYCLES (32) cycles after a change of lp while receiving. |
+| ready | output | the LNA has settled. It rises 56 cycles after a request and MODE_CYCLES (32) cycles after a change of lp while receiving. A change of lp in the first 24 cycles after en rises brings ready before the wake-up has settled at the slow corners, so lp must be held from rx_en until ready. |
 
 ## 3. Results
 
