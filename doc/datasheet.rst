@@ -391,11 +391,11 @@ the mode's trim takes, and the mode changes between code 4 (full) and code 7 (lo
 The full mode's wake-up at code 4, the lowest best code that any process corner's trim or
 mismatch sample takes (runs/model_samples.log), is 0.85 to 1.25 us, slowest at
 ss_hot (row wakeup_lowest_code). The ready count of 56 cycles (1.75 us at 32 MHz) covers
-the slowest wake-up, 1.32 us into the low-power mode at ss_hot, with
-0.43 us of margin, and the count of 32 cycles after a mode change (1.0 us)
-covers the slowest change from a settled LNA, 0.48 us into the low-power mode at ss_hot, with
-0.52 us. The wake-up into the low-power mode was set by VCAS, which the
-cascode slice of the mode charges at nearly the full mode's current (design note 33). In
+the slowest wake-up, 1.32 us into the low-power mode at ss_hot, with 0.43 us of margin,
+and the count of 32 cycles after a mode change (1.0 us) covers the slowest change from a
+settled LNA, 0.48 us into the low-power mode at ss_hot, with 0.52 us. The wake-up into
+the low-power mode was set by VCAS, which the cascode slice of the mode charges at nearly
+the full mode's current (design note 33). In
 the wake bench EN reaches the LNA pin 9.7 to 9.8 ns after rx_en, at the next clock edge
 plus the flip-flop's and buffer's delays, and ready follows 1.76 us after rx_en.
 
